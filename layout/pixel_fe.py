@@ -1,287 +1,437 @@
-import re
-import sys
+from pathlib import Path
 import tomllib
 
 import klayout.db as db
 
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3, METAL5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (67, 0)
-PIN, TEXT = 2, 25
-PORTS = "IN PULSE OUTA OUTD IBIAS IBIASN IDB IBIASP IRESET VSHIFT VCASD VCASP VCASN VCASB VDD VSS".split()
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "metal5": (67, 0),
+}
+LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal5": (67, 25)}
 
-STRAP = 0.30
-TRACK_PITCH = 0.56
-VIA = 0.19
-PAD = 0.31
-GATE_COLUMN = 0.60
-SLOT_GAP = 0.50
-ROW_GAP = 1.00
-WELL_GAP = 3.00
-CHANNEL_MARGIN = 1.10
-
-# rows from top to bottom; a row facing down has its channel below it
-ROWS = [
-    ("down", ["ntap VDD", "M6", "M7", "ntap VDD"]),
-    ("up", ["ptap VSS", "M1c", "M0", "M2", "ptap VSS", "M9", "M8", "M10", "ptap VSS"]),
-    ("down", ["ntap n1", "M3", "well", "ntap VDD", "M11", "Mt", "M4", "ntap VDD", "M5", "M1", "ptap VSS"]),
-]
-
-
-def fail(message):
-    print(f"pixel_fe.py: {message}", file=sys.stderr)
-    sys.exit(1)
+CUT = 0.19            # via1 and via2
+WIRE = 0.2            # metal2 straps, metal3 and metal5 lines
+END = CUT / 2 + 0.05  # wire end past a via centre
+RAIL = 0.38           # under 0.39, where the wide-metal spacing starts
+TAP = 0.3             # tie diffusion with one row of contacts
+ACTIV_GAP = 0.21
+POLY_GAP = 0.18
+WELL = 0.31           # nwell around p+ and to n+
+WELL_GAP = 1.8        # nwell to nwell on another net
+TIE_WELL = 0.24       # nwell around its own tie
+PSD_TIE = 0.03        # psd to an n+ tie, and around a p+ tie
+PSD_GATE = 0.3        # psd to an nmos gate
+GATE_POLY = 0.38      # channel edge to the far side of a gate contact's poly
+GATE_METAL = 0.45     # channel edge to the far side of its metal1 pad
 
 
-def read_devices():
-    try:
-        table = tomllib.loads(open(sizes).read())
-        text = open(netlist).read()
-    except (OSError, NameError, tomllib.TOMLDecodeError) as error:
-        fail(f"cannot read the sizes or the netlist: {error}")
+def read_sizes(path):
+    with open(path, "rb") as file:
+        table = tomllib.load(file)
+    return {name: (entry["type"], float(entry["w"]), float(entry["l"])) for name, entry in table["device"].items()}
+
+
+def read_feedback(path):
+    with open(path, "rb") as file:
+        feedback = tomllib.load(file)["feedback"]
+    if feedback.get("layer") != "metal2" or abs(float(feedback["width_um"]) - WIRE) > 1e-9:
+        raise ValueError("Cf is drawn only as metal2 wires of the standard width")
+    return {key: float(feedback[key]) for key in ("length_um", "spacing_um")}
+
+
+def read_netlist(path):
     devices = {}
-    pattern = r"(?im)^x(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_([np]mos)\s+w=([\d.]+)u\s+l=([\d.]+)u"
-    for name, drain, gate, source, body, kind, width, length in re.findall(pattern, text):
-        size = table.get("device", {}).get(name)
-        if not size or abs(size["w"] - float(width)) > 1e-9 or abs(size["l"] - float(length)) > 1e-9:
-            fail(f"{name} differs between the netlist and sizes.toml")
-        devices[name] = dict(kind=kind, d=drain, g=gate, s=source, b=body, w=size["w"], l=size["l"])
-    if not devices or set(devices) != set(table.get("device", {})):
-        fail("the netlist and sizes.toml name different devices")
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("XM"):
+            continue
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        devices[words[0][1:]] = {
+            "nets": dict(zip("dgsb", words[1:5])), "model": words[5],
+            "w": float(values["w"].rstrip("u")), "l": float(values["l"].rstrip("u")),
+        }
+    if not devices:
+        raise ValueError(f"{path} holds no transistors")
     return devices
 
 
+def merged(sizes, netlist):
+    if set(sizes) != set(netlist):
+        raise ValueError(f"sizes and netlist name different devices: {sorted(set(sizes) ^ set(netlist))}")
+    for name, (kind, width, length) in sizes.items():
+        found = netlist[name]
+        if found["model"] != f"sg13_lv_{kind}" or abs(found["w"] - width) > 1e-6 or abs(found["l"] - length) > 1e-6:
+            raise ValueError(f"{name} differs between the netlist ({found['model']} {found['w']}/{found['l']}) and the sizes ({kind} {width}/{length})")
+    return {name: dict(netlist[name], kind=sizes[name][0]) for name in sizes}
+
+
 class Drawing:
-    def __init__(self):
+    def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("pixel_fe")
+        self.top = self.layout.create_cell(name)
 
-    def box(self, layer, left, bottom, right, top):
-        box = db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-        self.top.shapes(self.layout.layer(*layer)).insert(box)
+    def box(self, layer, box):
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
 
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    def rect(self, layer, left, bottom, right, top):
+        self.box(layer, db.DBox(left, bottom, right, top))
 
-    def label(self, layer, x, y, net, size=STRAP):
-        self.square((layer[0], PIN), x, y, size)
-        self.top.shapes(self.layout.layer(layer[0], TEXT)).insert(db.DText(net, db.DTrans(x, y)))
+    def square(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
-    def via1(self, x, y):
-        self.square(VIA1, x, y, VIA)
-        self.square(METAL1, x, y, PAD)
-        self.square(METAL2, x, y, PAD)
+    def hull(self, layer, *boxes):
+        whole = db.DBox()
+        for box in boxes:
+            whole += box
+        self.box(layer, whole)
+
+    def label(self, layer, name, x, y):
+        self.top.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(name, x, y))
+
+    def via1(self, x, y, across=False, landing=False):
+        narrow, long = CUT + 0.02, CUT + 0.1
+        self.square("via1", x, y, CUT)
+        self.square("metal1", x, y, *((long, narrow) if across else (narrow, long)))
+        if landing:
+            self.square("metal1", x, y, 0.3)
+        self.square("metal2", x, y, WIRE, long)
 
     def via2(self, x, y):
-        self.square(VIA2, x, y, VIA)
-        self.square(METAL2, x, y, PAD)
-        self.square(METAL3, x, y, PAD)
+        self.square("via2", x, y, CUT)
+        self.square("metal2", x, y, WIRE, CUT + 0.1)
+        self.square("metal3", x, y, CUT + 0.1, WIRE)
 
-    def pcell(self, kind, params):
-        cell = self.layout.create_cell(kind, "SG13_dev", params)
-        if cell is None:
-            fail(f"the kit's PCell library has no {kind}")
-        return cell
+    def stack(self, x, y):
+        self.via1(x, y)
+        self.via2(x, y)
+        self.square("metal2", x, y, 0.4)
 
-    def boxes(self, cell, layer):
-        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*layer))).merged()
-        return sorted((polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()), key=lambda box: box.left)
+    def strap(self, x, low, high):
+        self.rect("metal2", x - WIRE / 2, min(low, high) - END, x + WIRE / 2, max(low, high) + END)
+
+    def line(self, y, left, right, width=WIRE, layer="metal3"):
+        self.rect(layer, left, y - width / 2, right, y + width / 2)
+
+    def tie(self, left, bottom, right, p_type):
+        top = bottom + TAP
+        self.rect("activ", left, bottom, right, top)
+        self.rect("metal1", left, bottom, right, top)
+        count = int((right - left - 0.14 + 0.18) // 0.34)
+        start = (left + right) / 2 - (count * 0.34 - 0.18) / 2
+        for n in range(count):
+            self.rect("cont", start + n * 0.34, bottom + 0.07, start + n * 0.34 + 0.16, top - 0.07)
+        if p_type:
+            self.rect("psd", left - PSD_TIE, bottom - PSD_TIE, right + PSD_TIE, top + PSD_TIE)
+        return db.DBox(left, bottom, right, top)
 
 
-class Row:
-    def __init__(self, facing, slots):
-        self.sign = 1 if facing == "down" else -1
-        self.slots = slots
-        self.terminals = []
-        self.wells = []
+class Device:
+    """A kit transistor. Before place() its diffusion starts at the origin; the net named left takes the left (turned: lower) pad."""
 
+    def __init__(self, drawing, name, spec, turned=False, left=None):
+        layout = drawing.layout
+        self.drawing, self.name, self.nets = drawing, name, spec["nets"]
+        self.cell = layout.create_cell(spec["kind"], "SG13_dev", {"w": f"{spec['w']:g}u", "l": f"{spec['l']:g}u", "ng": "1"})
+        self.turn = db.DCplxTrans(1, 90 if turned else 0, False, 0, 0)
 
-def draw_row(drawing, devices, row, line, start):
-    sign, x = row.sign, start
-    well_left = None
-    top = 0.0
+        def region(layer):
+            return db.Region(self.cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
 
-    def close_well(end):
-        nonlocal well_left
-        if well_left is not None:
-            row.wells.append((well_left, end, top))
-            well_left = None
+        def box(found):
+            return self.turn * found.bbox().to_dtype(layout.dbu)
 
-    for slot in row.slots:
-        if slot == "well":
-            close_well(x - SLOT_GAP + 0.2)
-            x += WELL_GAP
-            continue
+        start = box(region("activ")).p1
+        self.turn = db.DCplxTrans(-start.x, -start.y) * self.turn
+        self.activ, self.poly = box(region("activ")), box(region("poly"))
+        self.channel = box(region("activ") & region("poly"))
+        pads = region("metal1").merged()
+        self.pads = sorted((box(db.Region(pad)) for pad in pads.each()), key=lambda pad: (pad.left, pad.bottom))
+        first = "s" if left is None or self.nets["s"] == left else "d"
+        self.order = (first, "d" if first == "s" else "s")
 
-        # taps, n-type inside the well of the pmos that follow
-        if slot.startswith(("ntap", "ptap")):
-            kind, net = slot.split()
-            size = 0.78
-            if kind == "ntap":
-                x += 0.3
-                if well_left is None:
-                    well_left, top = x - 0.4, size
-            else:
-                close_well(x - 0.2)
-                x += 0.3
-            centre, level = x + size / 2, line + sign * size / 2
-            if kind == "ptap":
-                tap = drawing.pcell("ptap1", {"w": f"{size}u", "l": f"{size}u"})
-                drawing.top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(x, line if sign > 0 else line - size)))
-            else:
-                # own n-tap: the kit's ntap1 draws nBuLay, which leaves slivers beside the buried layer generated in wide wells
-                drawing.square(ACTIV, centre, level, size)
-                for dx in (-0.17, 0.17):
-                    for dy in (-0.17, 0.17):
-                        drawing.square(CONT, centre + dx, level + dy, 0.16)
-                drawing.square(METAL1, centre, level, 0.6)
-            drawing.via1(centre, level)
-            row.terminals.append((net, centre, level))
-            x += size + SLOT_GAP + 0.3
-            continue
+    def place(self, x, y):
+        shift = db.DVector(x, y)
+        self.drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DCplxTrans(shift) * self.turn))
+        self.activ, self.poly, self.channel = (box.moved(shift) for box in (self.activ, self.poly, self.channel))
+        self.pads = [pad.moved(shift) for pad in self.pads]
+        return self
 
-        device = devices[slot]
-        pcell = drawing.pcell(device["kind"], {"w": f"{device['w']}u", "l": f"{device['l']}u", "ng": 1})
-        contacts = drawing.boxes(pcell, METAL1)
-        gate = drawing.boxes(pcell, GATPOLY)[0]
-        active = drawing.boxes(pcell, ACTIV)[-1]
-        origin = x + GATE_COLUMN + 0.15 - contacts[0].center().x
-        place = db.DTrans(origin, line) if sign > 0 else db.DTrans(db.DTrans.M0, origin, line)
-        drawing.top.insert(db.DCellInstArray(pcell.cell_index(), place))
-        if device["kind"] == "pmos":
-            if well_left is None:
-                well_left, top = x, 0.0
-            top = max(top, active.top)
+    def pad(self, net):
+        found = [self.pads[n] for n, terminal in enumerate(self.order) if self.nets[terminal] == net]
+        if len(found) != 1:
+            raise ValueError(f"{self.name} has no single diffusion on {net}")
+        return found[0]
+
+    def at(self, net):
+        return self.pad(net).center()
+
+    def gate(self, side, at):
+        """Poly contact on side n, s, e or w of the channel, centred at 'at' along it. Returns its metal1 pad."""
+        channel, near, far = self.channel, 0.15, 0.31
+        if side == "n":
+            cont = db.DBox(at - 0.08, channel.top + near, at + 0.08, channel.top + far)
+            metal = db.DBox(at - 0.15, cont.bottom, at + 0.15, cont.bottom + 0.3)
+        elif side == "s":
+            cont = db.DBox(at - 0.08, channel.bottom - far, at + 0.08, channel.bottom - near)
+            metal = db.DBox(at - 0.15, cont.top - 0.3, at + 0.15, cont.top)
+        elif side == "e":
+            cont = db.DBox(channel.right + near, at - 0.08, channel.right + far, at + 0.08)
+            metal = db.DBox(cont.left, at - 0.15, cont.left + 0.3, at + 0.15)
         else:
-            close_well(x - 0.1)
+            cont = db.DBox(channel.left - far, at - 0.08, channel.left - near, at + 0.08)
+            metal = db.DBox(cont.right - 0.3, at - 0.15, cont.right, at + 0.15)
+        self.drawing.box("cont", cont)
+        self.drawing.box("poly", cont.enlarged(0.07, 0.07))
+        self.drawing.box("metal1", metal)
+        return metal.center()
 
-        # source and drain, each on its own column
-        for contact, net in ((contacts[0], device["s"]), (contacts[-1], device["d"])):
-            column, level = origin + contact.center().x, line + sign * 0.155
-            drawing.via1(column, level)
-            row.terminals.append((net, column, level))
 
-        # gate contact outside the channel side of the device, with a jog to its own column
-        neck = min(gate.width(), 0.3)
-        gate_x = origin + gate.left + neck / 2
-        pad = line - sign * 0.55
-        drawing.box(GATPOLY, gate_x - neck / 2, line + sign * gate.bottom, gate_x + neck / 2, pad)
-        drawing.square(GATPOLY, gate_x, pad, 0.32)
-        drawing.square(CONT, gate_x, pad, 0.16)
-        column = x + 0.15
-        drawing.box(METAL1, column, pad - PAD / 2, gate_x + 0.13, pad + PAD / 2)
-        drawing.via1(column, pad)
-        row.terminals.append((device["g"], column, pad))
-        x = origin + pcell.dbbox().right + SLOT_GAP
+ARRANGEMENT = {
+    "M0": {"left": "n2"},
+    "M2": {"left": "n4"},
+    "M3": {"turned": True, "left": "n2"},
+    "M1c": {"left": "n0"},
+    "M5": {"left": "IN"},
+    "M7": {"left": "VSS"},
+    "M11": {"left": "VDD"},
+}
 
-    close_well(x)
-    return x
+
+def build(devices, feedback):
+    draw = Drawing("pixel_fe")
+    part = {name: Device(draw, name, spec, **ARRANGEMENT.get(name, {})) for name, spec in devices.items()}
+    m0, m2, m10, m3 = (part[name] for name in ("M0", "M2", "M10", "M3"))
+    m1, m1c, m8, m9 = (part[name] for name in ("M1", "M1c", "M8", "M9"))
+    m5, m7, m6 = (part[name] for name in ("M5", "M7", "M6"))
+    mt, m4, m11 = (part[name] for name in ("Mt", "M4", "M11"))
+
+    # the follower gate sits under the steering drain, so IN is one short riser
+    in_x = m5.pad("IN").center().x
+    shift_left = in_x - m1.poly.center().x + m1.pad("n1").left - 0.07
+
+    # substrate tie and the bottom row, gates up
+    tie_bottom = 0.0
+    row2_top = tie_bottom + TAP + PSD_TIE + PSD_GATE + max(device.activ.height() for device in (m0, m2, m10))
+    m0.place(shift_left, row2_top - m0.activ.height())
+    m2.place(m0.activ.right + ACTIV_GAP, row2_top - m2.activ.height())
+    m10.place(m2.activ.right + ACTIV_GAP, row2_top - m10.activ.height())
+
+    # level shifter in its own well, tied to its source from above
+    shift_well = row2_top + WELL
+    m3.place(shift_left, shift_well + WELL)
+    shift_tie = m3.activ.top + POLY_GAP + PSD_TIE
+    shift_top = shift_tie + TAP + TIE_WELL
+
+    # input row: follower, its cascode, folded-cascode sink
+    row1 = max(shift_top + WELL, shift_tie + TAP + POLY_GAP + GATE_METAL)
+    m1.place(in_x - m1.poly.center().x, row1)
+    m1c.place(m1.activ.right + ACTIV_GAP, row1)
+    m8.place(m1c.activ.right + 0.27, row1)
+    m9.place(m8.activ.right + ACTIV_GAP, row1)
+    row1_top = max(device.activ.top for device in (m1, m1c, m8, m9))
+
+    # reset strips, each with its gate contact on top
+    well_bottom = max(row1_top + WELL, shift_top + WELL_GAP)
+    y = well_bottom + WELL
+    for strip in (m5, m7, m6):
+        strip.place(0.0, y)
+        y = strip.channel.top + GATE_POLY + POLY_GAP + (strip.activ.bottom - strip.poly.bottom)
+
+    # tail, cascode and discriminator load
+    row4 = m6.channel.top + GATE_POLY + POLY_GAP + POLY_GAP
+    m11.place(m5.activ.right - m11.activ.width(), row4)
+    m4.place(m11.activ.left - 0.45 - m4.activ.width(), row4)
+    mt.place(m4.activ.left - ACTIV_GAP - mt.activ.width(), row4)
+    vdd_tie = max(max(device.activ.top for device in (m11, m4)) + POLY_GAP, mt.channel.top + GATE_POLY + POLY_GAP + 0.1) + PSD_TIE
+    well_top = vdd_tie + TAP + TIE_WELL
+
+    left = min(m3.activ.left - WELL, m1.activ.left - 0.3)
+    right = max(m5.activ.right, m10.activ.right) + WELL
+
+    # wells and implants
+    draw.rect("nwell", left, well_bottom, right, well_top)
+    draw.rect("psd", m5.activ.left - 0.18, m5.channel.bottom - PSD_GATE, m5.activ.right + 0.18, vdd_tie - PSD_TIE)
+    draw.rect("nwell", m3.activ.left - WELL, shift_well, m3.activ.right + WELL, shift_top)
+
+    # ties
+    vss_tie = draw.tie(left + 0.05, tie_bottom, right - WELL, p_type=True)
+    shift_tie_box = draw.tie(m3.activ.left, shift_tie, m3.activ.right, p_type=False)
+    vdd_tie_box = draw.tie(m5.activ.left, vdd_tie, m5.activ.right, p_type=False)
+    draw.hull("metal1", m3.pad("n1"), shift_tie_box)
+    pad = m11.pad("VDD")
+    draw.rect("metal1", pad.left, pad.bottom, pad.right, vdd_tie_box.top)
+    for device in (m0, m2, m10):
+        pad = device.pad("VSS")
+        draw.rect("metal1", pad.left, vss_tie.top, pad.right, pad.bottom)
+    for pad in (m6.pad("VDD"), mt.pad("VDD")):
+        draw.rect("metal1", pad.left, pad.top, pad.right, vdd_tie_box.bottom)
+
+    # gate contacts
+    gates = {
+        "M0": m0.gate("n", m0.poly.left + 1.25),
+        "M2": m2.gate("n", m2.poly.left + 1.1),
+        "M10": m10.gate("n", m10.poly.center().x),
+        "M3": m3.gate("e", m3.channel.center().y),
+        "M1": m1.gate("n", m1.poly.center().x),
+        "M1c": m1c.gate("s", m1c.poly.center().x),
+        "M8": m8.gate("n", m8.poly.left + 1.0),
+        "M9": m9.gate("n", m9.poly.center().x),
+        "M5": m5.gate("n", m5.poly.left + 3.6),
+        "M7": m7.gate("n", m7.poly.right - 0.4),
+        "M6": m6.gate("n", mt.poly.left + 1.5),
+        "Mt": mt.gate("n", mt.poly.left + 1.5),
+        "M4": m4.gate("s", m4.poly.left + 0.25),
+        "M11": m11.gate("s", m11.poly.left + 0.3),
+    }
+
+    # bias lines, each across the whole cell at its own height
+    bias = {}
+    for name in ("M3", "M1c", "M8", "M5", "M6", "Mt"):
+        point = gates[name]
+        draw.stack(point.x, point.y)
+        bias[devices[name]["nets"]["g"]] = point.y
+
+    # gates whose own height is taken climb a short strap
+    climbs = {
+        "M10": (gates["M3"].y + gates["M1c"].y) / 2,
+        "M9": gates["M9"].y + 0.58,
+        "M4": gates["M4"].y + 0.46,
+    }
+    for name, y in climbs.items():
+        point = gates[name]
+        draw.via1(point.x, point.y)
+        draw.strap(point.x, point.y, y)
+        draw.via2(point.x, y)
+        bias[devices[name]["nets"]["g"]] = y
+    for net, y in bias.items():
+        draw.line(y, left, right)
+        draw.label("metal3", net, left + 0.3, y)
+
+    # n1
+    pad = m1.pad("n1")
+    draw.rect("metal1", pad.left, shift_tie_box.bottom, pad.right, pad.bottom)
+
+    # n0 and n8
+    pad = m1.pad("n0")
+    draw.hull("metal1", pad, db.DBox(m1c.pad("n0").left, pad.bottom, m1c.pad("n0").right, pad.top))
+    draw.hull("metal1", m8.pad("n8"), m9.pad("n8"))
+
+    # n2
+    drain = m3.pad("n2")
+    pad = m0.pad("n2")
+    draw.rect("metal1", pad.left, pad.top, pad.right, drain.bottom + 0.1)
+    point = gates["M2"]
+    draw.rect("metal1", point.x - 0.15, point.y, point.x + 0.15, drain.bottom + 0.1)
+    point = gates["M0"]
+    draw.rect("metal1", pad.left, point.y - 0.15, point.x + 0.15, point.y + 0.15)
+
+    # n5
+    draw.hull("metal1", m5.pad("n5"), m6.pad("n5"))
+    pad = m7.pad("n5")
+    draw.rect("metal1", pad.left, pad.bottom, m5.pad("n5").right, pad.top)
+
+    # IN
+    point, pad = gates["M1"], m5.pad("IN")
+    draw.rect("metal1", pad.left, point.y, pad.right, pad.bottom)
+    draw.label("metal1", "IN", pad.center().x, (point.y + pad.bottom) / 2)
+
+    # n4
+    sink, joint = m2.at("n4"), mt.pad("n4")
+    draw.rect("metal1", min(joint.left, sink.x - 0.105), joint.bottom, max(m4.pad("n4").right, sink.x + 0.105), joint.top)
+    draw.via1(sink.x, sink.y, landing=True)
+    draw.via1(sink.x, m4.at("n4").y)
+    draw.strap(sink.x, sink.y, m4.at("n4").y)
+
+    # OUTA on metal3 between the M7 and M6 strips, every load dropping a strap onto it
+    steer = gates["M7"]
+    draw.stack(steer.x, steer.y)
+    ends = [steer.x]
+    for point in (gates["M11"], m4.at("OUTA")):
+        draw.via1(point.x, point.y, landing=True)
+        draw.strap(point.x, steer.y, point.y)
+        draw.via2(point.x, steer.y)
+        ends.append(point.x)
+    cascode = m9.at("OUTA")
+    draw.via1(cascode.x, cascode.y, landing=True)
+    draw.strap(cascode.x, cascode.y, steer.y)
+    draw.via2(cascode.x, steer.y)
+    ends.append(cascode.x)
+
+    # Cf: an IN finger on the riser and an OUTA finger hanging from the OUTA line beside it
+    inner = m5.pad("IN").center().x
+    outer = inner + WIRE + feedback["spacing_um"]
+    bottom = gates["M1"].y + 0.45
+    draw.square("via1", inner, bottom + END, CUT)
+    draw.square("metal1", inner, bottom + END, 0.3)
+    draw.rect("metal2", inner - WIRE / 2, bottom, inner + WIRE / 2, bottom + feedback["length_um"])
+    draw.rect("metal2", outer - WIRE / 2, bottom, outer + WIRE / 2, steer.y + END)
+    draw.via2(outer, steer.y)
+    ends.append(outer)
+    draw.line(steer.y, min(ends) - END, max(ends) + END)
+    draw.label("metal3", "OUTA", (steer.x + cascode.x) / 2, steer.y)
+
+    # OUTD
+    load, sink = m11.pad("OUTD"), m10.at("OUTD")
+    draw.rect("metal1", min(load.left, sink.x - 0.105), load.bottom, max(load.right, sink.x + 0.105), load.top)
+    draw.via1(sink.x, sink.y, landing=True)
+    draw.via1(sink.x, load.center().y, across=True)
+    draw.strap(sink.x, sink.y, load.center().y)
+    draw.label("metal2", "OUTD", sink.x, (sink.y + load.center().y) / 2)
+
+    # supplies
+    vss_y, vdd_y = vss_tie.center().y, vdd_tie_box.center().y
+    draw.line(vss_y, left, right, RAIL)
+    draw.line(vdd_y, left, right, RAIL)
+    draw.label("metal3", "VSS", left + 0.3, vss_y)
+    draw.label("metal3", "VDD", left + 0.3, vdd_y)
+
+    # M7 drain goes down the left edge to keep metal2 off the IN riser
+    pad = m7.pad("VSS")
+    edge = left + 0.2
+    draw.rect("metal1", edge - 0.105, pad.bottom, pad.right, pad.top)
+    draw.via1(edge, pad.center().y)
+    draw.stack(edge, vss_y)
+    draw.strap(edge, vss_y, pad.center().y)
+    point = m8.at("VSS")
+    draw.via1(point.x, point.y, landing=True)
+    draw.stack(point.x, vss_y)
+    draw.strap(point.x, vss_y, point.y)
+    pad = m1c.pad("VDD")
+    draw.via1(pad.center().x, pad.top - 0.17, landing=True)
+    draw.stack(pad.center().x, vdd_y)
+    draw.strap(pad.center().x, pad.top - 0.17, vdd_y)
+    for tie, y, taken in ((vss_tie, vss_y, (edge, point.x)), (vdd_tie_box, vdd_y, (pad.center().x, gates["Mt"].x))):
+        x = tie.left + 0.3
+        while x < tie.right - 0.3:
+            if all(abs(x - other) > 0.8 for other in taken):
+                draw.stack(x, y)
+            x += 2.5
+
+    # PULSE crosses on metal5 and touches nothing
+    pulse_y = (shift_well + shift_top) / 2
+    draw.line(pulse_y, left, right, layer="metal5")
+    draw.label("metal5", "PULSE", left + 0.3, pulse_y)
+
+    origin = draw.top.dbbox().p1
+    draw.top.transform(db.DCplxTrans(-origin.x, -origin.y))
+    return draw
 
 
 def main():
-    devices = read_devices()
-    drawing = Drawing()
-    rows = [Row(facing, slots) for facing, slots in ROWS]
-
-    # nets that need a track: those with more than one terminal anywhere
-    count = {}
-    for slot in (slot for _, slots in ROWS for slot in slots):
-        if slot.startswith(("ntap", "ptap")):
-            count[slot.split()[1]] = count.get(slot.split()[1], 0) + 1
-        elif slot in devices:
-            for terminal in "sdg":
-                count[devices[slot][terminal]] = count.get(devices[slot][terminal], 0) + 1
-
-    def nets(row):
-        found = []
-        for slot in row.slots:
-            if slot.startswith(("ntap", "ptap")):
-                found.append(slot.split()[1])
-            elif slot in devices:
-                found += [devices[slot][terminal] for terminal in "sdg"]
-        shared = [net for net in dict.fromkeys(found) if count[net] > 1]
-        return sorted(shared, key=lambda net: net != "IN")
-
-    # vertical plan
-    heights = []
-    for row in rows:
-        tallest = 1.0
-        for slot in row.slots:
-            if slot in devices:
-                tallest = max(tallest, devices[slot]["w"])
-        heights.append(tallest)
-    tracks = {}
-    line0 = -heights[0] - 0.6
-    level = line0 - CHANNEL_MARGIN
-    for net in nets(rows[0]):
-        tracks[(0, net)] = level
-        level -= TRACK_PITCH
-    lower = nets(rows[1])
-    for net in reversed(lower):
-        tracks[(1, net)] = level
-        level -= TRACK_PITCH
-    line1 = level + TRACK_PITCH - CHANNEL_MARGIN
-    line2 = line1 - heights[1] - 0.8 - ROW_GAP - heights[2] - 0.8
-    level = line2 - CHANNEL_MARGIN
-    for net in nets(rows[2]):
-        tracks[(2, net)] = level
-        level -= TRACK_PITCH
-    lines = [line0, line1, line2]
-
-    # bridges join the tracks of one net in several channels
-    levels = {}
-    for (index, net), level in tracks.items():
-        levels.setdefault(net, []).append(level)
-    bridged = [net for net, found in levels.items() if len(found) > 1]
-    bridge = {net: 0.5 + n * TRACK_PITCH for n, net in enumerate(bridged)}
-    start = 0.5 + len(bridged) * TRACK_PITCH + 0.5
-
-    right = max(draw_row(drawing, devices, row, line, start) for row, line in zip(rows, lines))
-
-    # wells
-    for row, line in zip(rows, lines):
-        for left, end, top in row.wells:
-            drawing.box(NWELL, left, line - row.sign * 0.45, end, line + row.sign * (top + 0.31))
-
-    # straps, tracks and port labels
-    labelled = set()
-    spans = {}
-    for index, row in enumerate(rows):
-        for net, column, level in row.terminals:
-            if (index, net) in tracks:
-                target = tracks[(index, net)]
-                drawing.box(METAL2, column - STRAP / 2, level, column + STRAP / 2, target)
-                drawing.via2(column, target)
-                spans.setdefault((index, net), []).append(column)
-            elif net in PORTS:
-                stub = level - row.sign * 1.0
-                drawing.box(METAL2, column - STRAP / 2, level, column + STRAP / 2, stub)
-                drawing.label(METAL2, column, (level + stub) / 2, net)
-                labelled.add(net)
-            else:
-                fail(f"net {net} has a single terminal")
-    for (index, net), level in tracks.items():
-        columns = spans[(index, net)] + ([bridge[net]] if net in bridge else [])
-        drawing.box(METAL3, min(columns) - STRAP / 2, level - STRAP / 2, max(columns) + STRAP / 2, level + STRAP / 2)
-        if net in PORTS and net not in labelled:
-            drawing.label(METAL3, min(columns), level, net)
-            labelled.add(net)
-    for net in bridged:
-        drawing.box(METAL2, bridge[net] - STRAP / 2, min(levels[net]), bridge[net] + STRAP / 2, max(levels[net]))
-        for level in levels[net]:
-            drawing.via2(bridge[net], level)
-
-    # the test-pulse line crosses the cell on Metal5
-    drawing.box(METAL5, 0, -0.8, right, -0.2)
-    drawing.label(METAL5, 0.5, -0.5, "PULSE", 0.4)
-    labelled.add("PULSE")
-    if missing := [port for port in PORTS if port not in labelled]:
-        fail(f"no metal carries the ports {', '.join(missing)}")
-
-    drawing.layout.write(out)
-    box = drawing.top.dbbox()
-    print(f"pixel_fe: {box.width():.2f} um by {box.height():.2f} um, {box.width() * box.height():.1f} um2")
+    paths = {key: Path(globals().get(key) or "") for key in ("sizes", "netlist", "out")}
+    for key in ("sizes", "netlist"):
+        if not paths[key].is_file():
+            raise FileNotFoundError(f"cannot read the {key} file '{paths[key]}' (pass it with -rd {key}=PATH)")
+    devices = merged(read_sizes(paths["sizes"]), read_netlist(paths["netlist"]))
+    draw = build(devices, read_feedback(paths["sizes"]))
+    paths["out"].parent.mkdir(parents=True, exist_ok=True)
+    draw.layout.write(str(paths["out"]))
+    box = draw.top.dbbox()
+    print(f"pixel_fe: {box.width():.2f} x {box.height():.2f} um, {box.area():.1f} um2, written to {paths['out']}")
 
 
 main()

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 
@@ -35,7 +36,8 @@ def test_missing_sizes_fail(netlist, tmp_path):
 
 
 def test_sizes_that_differ_from_the_netlist_fail(netlist, tmp_path):
-    text = (ROOT / "design/pixel_fe/sizes.toml").read_text().replace("w = 0.3\nl = 0.3", "w = 0.4\nl = 0.3", 1)
+    text = re.sub(r"(\[device\.M1\]\ntype = \"nmos\"\nw = )[\d.]+", r"\g<1>0.45", (ROOT / "design/pixel_fe/sizes.toml").read_text())
+    assert "w = 0.45" in text
     (tmp_path / "sizes.toml").write_text(text)
     done = draw(tmp_path / "sizes.toml", netlist, tmp_path / "fe.gds")
     assert done.returncode != 0 and "differs" in done.stderr

@@ -59,8 +59,32 @@ def test_main_writes_netlist_and_parameters(root, tmp_path):
     out, params = tmp_path / "fe.spice", tmp_path / "sizes.spice"
     assert netlist.main(["--sizes", str(root / "design/pixel_fe/sizes.toml"), "--template", str(root / "design/pixel_fe/pixel_fe.spice.in"),
                          "--out", str(out), "--params", str(params)]) == 0
-    assert ".param m1_w=0.3u m1_l=0.3u" in params.read_text()
+    assert ".param m1_w=0.6u m1_l=0.3u" in params.read_text()
+    assert ".param cf_design=0.12f" in params.read_text()
     assert out.read_text().startswith("* pixel front-end")
+    assert "Cf OUTA IN" not in out.read_text()
+
+
+def test_prelayout_adds_feedback_and_wiring(root):
+    table = sizes(root)
+    text = netlist.prelayout(netlist.render(template(root), table), table)
+    assert f"Cf OUTA IN {table['feedback']['cf_ff']:g}f\n" in text
+    assert f"Cwire_in IN VSS {table['wiring']['in_ff']:g}f\n" in text
+    assert text.rstrip().endswith(".ends pixel_fe")
+
+
+def test_missing_feedback_table_fails(root, tmp_path):
+    text = (root / "design/pixel_fe/sizes.toml").read_text().replace("[feedback]", "[feedback_unused]")
+    (tmp_path / "sizes.toml").write_text(text)
+    with pytest.raises(netlist.SizeError, match="feedback"):
+        netlist.read_sizes(tmp_path / "sizes.toml")
+
+
+def test_feedback_of_zero_fails(root, tmp_path):
+    text = (root / "design/pixel_fe/sizes.toml").read_text().replace("cf_ff = 0.12", "cf_ff = 0.0")
+    (tmp_path / "sizes.toml").write_text(text)
+    with pytest.raises(netlist.SizeError, match="cf_ff"):
+        netlist.read_sizes(tmp_path / "sizes.toml")
 
 
 def test_main_fails_on_missing_sizes(tmp_path):

@@ -1,18 +1,21 @@
-* one front-end with its bias stub, sensor and injection capacitor
-.param vdd=1.2 ileak=0.2p
-.include ../../build/netlist/pixel_fe.spice
+* one front-end with its bias stub, sensor, injection capacitor and discriminator load
+.param vdd=1.2 ileak=0.2p hit_window=5u
+.include ../../build/netlist/pixel_fe_prelayout.spice
 .include bias_stub.spice
 
 Vsupply vdd 0 {vdd}
 Vcell vdd_cell 0 {vdd}
-Xbias ibias ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd 0 bias_stub
-Xdut in pulse outa outd ibias ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd_cell 0 pixel_fe
+Xbias ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd 0 bias_stub
+Xdut in pulse outa outd ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd_cell 0 pixel_fe
 
 * sensor: 2 fF and its leakage, which flows out of IN
 Csensor in 0 2f
 Ileak in 0 {ileak}
 Cinj pulse in 240a
 
+* OUTD drives one sg13g2_inv_1 and its wire
+Cload outd 0 3f
+
 * the default gmin of 1e-12 S would carry a picoampere at 1 V
 .option gmin=1e-15
-.nodeset v(in)=0.9 v(outa)=0.9 v(xdut.n2)=0.15 v(xdut.n4)=1.04
+.nodeset v(in)=0.67 v(outa)=0.7 v(xdut.n2)=0.15 v(xdut.n4)=1.05

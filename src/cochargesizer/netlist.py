@@ -36,6 +36,14 @@ def read_sizes(path):
                 raise SizeError(f"{name}: {key} must be a number of um")
             if value < least - 1e-9:
                 raise SizeError(f"{name}: {key} = {value} um is below the kit's {least} um")
+    for group, keys in (("feedback", ("cf_ff", "length_um", "spacing_um", "width_um")), ("wiring", ("in_ff", "outa_ff"))):
+        entry = table.get(group)
+        if not isinstance(entry, dict):
+            raise SizeError(f"{path}: no [{group}] table")
+        for key in keys:
+            value = entry.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+                raise SizeError(f"{group}.{key} must be a positive number")
     return table
 
 
@@ -54,11 +62,25 @@ def render(template, table):
     return FIELD.sub(lambda match: f"{devices[match[1]][match[2]]:g}", template)
 
 
+def prelayout(text, table):
+    """The schematic netlist with Cf and the estimated wiring, for the project's own runs before extraction."""
+    feedback, wiring = table["feedback"], table["wiring"]
+    extra = ["* drawn in the layout only: feedback capacitance and wiring estimate",
+             f"Cf OUTA IN {feedback['cf_ff']:g}f",
+             f"Cwire_in IN VSS {wiring['in_ff']:g}f",
+             f"Cwire_outa OUTA VSS {wiring['outa_ff']:g}f"]
+    head, end, tail = text.rpartition(".ends")
+    if not end:
+        raise SizeError("the template has no .ends")
+    return head + "\n".join(extra) + "\n" + end + tail
+
+
 def parameters(table):
     """The sizes as .param lines, for the bench's copies of the pixel's devices."""
     lines = ["* device sizes as parameters, rendered from sizes.toml by cochargesizer.netlist"]
     for name, device in table["device"].items():
         lines.append(f".param {name.lower()}_w={device['w']:g}u {name.lower()}_l={device['l']:g}u")
+    lines.append(f".param cf_design={table['feedback']['cf_ff']:g}f")
     return "\n".join(lines) + "\n"
 
 
@@ -68,14 +90,16 @@ def main(argv=None):
     parser.add_argument("--template", default="design/pixel_fe/pixel_fe.spice.in")
     parser.add_argument("--out", default="build/netlist/pixel_fe.spice")
     parser.add_argument("--params", default="build/netlist/pixel_fe_sizes.spice")
+    parser.add_argument("--prelayout", default="build/netlist/pixel_fe_prelayout.spice")
     args = parser.parse_args(argv)
     try:
         table = read_sizes(args.sizes)
         text = render(Path(args.template).read_text(), table)
+        outputs = ((args.out, text), (args.prelayout, prelayout(text, table)), (args.params, parameters(table)))
     except (SizeError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for path, content in ((args.out, text), (args.params, parameters(table))):
+    for path, content in outputs:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(content)
     return 0
