@@ -14,7 +14,8 @@ def typical():
 def built():
     root = ROOT
     assert netlist.main(["--sizes", str(root / "design/pixel_fe/sizes.toml"), "--template", str(root / "design/pixel_fe/pixel_fe.spice.in"),
-                         "--out", str(root / "build/netlist/pixel_fe.spice"), "--params", str(root / "build/netlist/pixel_fe_sizes.spice")]) == 0
+                         "--out", str(root / "build/netlist/pixel_fe.spice"), "--params", str(root / "build/netlist/pixel_fe_sizes.spice"),
+                         "--prelayout", str(root / "build/netlist/pixel_fe_prelayout.spice")]) == 0
 
 
 def test_quiescent_at_rest_passes_its_window(root, tmp_path, typical):
@@ -42,8 +43,11 @@ def test_deck_without_title_fails(tmp_path, typical):
 def test_input_capacitance_against_hand_sum(root, tmp_path, typical):
     code, text = kit.run_deck(root / "benches/pixel_fe/quiescent.spice", tmp_path, typical)
     cin = figures.parse(text, ["cin_ff"])["cin_ff"]
-    # sensor and injection capacitor alone, 2.24 fF; M1 and M5 add a few tenths of a femtofarad
-    assert 2.24 < cin < 2.24 + 0.9
+    table = netlist.read_sizes(root / "design/pixel_fe/sizes.toml")
+    drawn = 2.0 + 0.24 + table["wiring"]["in_ff"] + table["feedback"]["cf_ff"]
+
+    # M1 and M5 add up to about a femtofarad, and Cf a little more through the gain left at 1 MHz
+    assert drawn < cin < drawn + 1.0
 
 
 def test_equilibrium_crossing_against_operating_point(root, tmp_path, typical):
@@ -59,3 +63,23 @@ def test_equilibrium_without_crossing_fails(root, tmp_path, typical):
     assert code != 0
     with pytest.raises(figures.FigureError):
         figures.parse(text)
+
+
+@pytest.mark.parametrize("deck", ["response", "hit_delay"])
+def test_delay_without_a_hit_fails(root, tmp_path, typical, deck):
+    # 20 e- stays far below the threshold, so OUTD never falls and no delay may be printed
+    extra = [".param charge_e=20"] if deck == "response" else [".param enc_e=-1000"]
+    code, text = kit.run_deck(root / f"benches/pixel_fe/{deck}.spice", tmp_path, typical, extra)
+    assert code != 0
+    assert "did not fall" in text
+    with pytest.raises(figures.FigureError):
+        figures.parse(text, ["delay_ns"])
+
+
+def test_loop_without_a_band_centre_fails(root, tmp_path, typical):
+    # OUTA held at its baseline by a source has no AC response, so its imaginary part never crosses zero
+    code, text = kit.run_deck(root / "benches/pixel_fe/loop.spice", tmp_path, typical, ["Vhold outa 0 0.69"])
+    assert code != 0
+    assert "no band centre" in text
+    with pytest.raises(figures.FigureError):
+        figures.parse(text, ["midband_ratio", "peaking_db"])

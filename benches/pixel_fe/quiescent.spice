@@ -1,7 +1,10 @@
-* pixel_fe quiescent: supply current, input capacitance and headroom at rest
+* pixel_fe quiescent: supply current, input capacitance, headroom and trip level at rest
 .include testbench.spice
 Vpulse pulse 0 0
 Iprobe 0 in dc 0 ac 1
+Vtrip trip 0 0.7
+Rtrip trip outa 1e18
+Btemp celsius 0 v=temper
 
 .control
 op
@@ -12,10 +15,16 @@ if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd
   quit 1
 end
 set rest = $curplot
+let half_v = vdd_v / 2
+set half = "$&half_v"
+set top = "$&vdd_v"
+let kelvin = v(celsius) + 273.15
+set kelvin = "$&kelvin"
 
 let current_na = -i(vcell) * 1e9
 let vin_v = v(in)
 let outa_base_v = v(outa)
+let vcasb_v = v(vcasb)
 let vds_m0_v = v(xdut.n2)
 let vsd_m3_v = v(xdut.n1) - v(xdut.n2)
 let vsd_m6_v = vdd_v - v(xdut.n5)
@@ -25,12 +34,23 @@ let vsd_m4_v = v(xdut.n4) - v(outa)
 let vsd_m5_v = v(xdut.n5) - v(in)
 let vdg_m1_v = v(xdut.n0) - v(in)
 let vgd_m5_v = v(vcasb) - v(in)
-print current_na vin_v outa_base_v vds_m0_v vsd_m3_v vsd_m6_v vds_m8_v vsd_mt_v vsd_m4_v vsd_m5_v vdg_m1_v vgd_m5_v
+print current_na vin_v outa_base_v vcasb_v vds_m0_v vsd_m3_v vsd_m6_v vds_m8_v vsd_mt_v vsd_m4_v vsd_m5_v vdg_m1_v vgd_m5_v
 
 * input capacitance from the admittance of IN at 1 MHz, where the reset loop is far too slow to act
 ac lin 1 1meg 1meg
 let cin_ff = 1e15 / (2 * pi * 1e6 * mag(v(in)))
 print cin_ff
+
+* trip level: OUTA forced through 1 kohm, which opens the loop, and swept until OUTD falls through VDD/2
+alter rtrip = 1k
+dc vtrip 0.3 $top 1m
+meas dc trip_v when v(outd)=$half fall=1
+let vdd_minus_trip_v = $top - trip_v
+* Mt and M4 in weak inversion saturate at about 4 UT each
+let vsat_mt_m4_v = 8 * 1.380649e-23 * $kelvin / 1.602177e-19
+let trip_margin_v = vdd_minus_trip_v - vsat_mt_m4_v
+print vdd_minus_trip_v vsat_mt_m4_v trip_margin_v
+alter rtrip = 1e18
 
 * standby of the discriminator: the supply current that goes with IDB
 alter @i.xbias.ir10[dc] = 0
