@@ -169,9 +169,9 @@ class Device:
     def at(self, net):
         return self.pad(net).center()
 
-    def gate(self, side, at):
-        """Poly contact on side n, s, e or w of the channel, centred at 'at' along it. Returns its metal1 pad."""
-        channel, near, far = self.channel, 0.15, 0.31
+    def gate(self, side, at, reach=0.0):
+        """Poly contact on side n, s, e or w of the channel, centred at 'at' along it, moved out by reach. Returns its metal1 pad."""
+        channel, near, far = self.channel, 0.15 + reach, 0.31 + reach
         if side == "n":
             cont = db.DBox(at - 0.08, channel.top + near, at + 0.08, channel.top + far)
             metal = db.DBox(at - 0.15, cont.bottom, at + 0.15, cont.bottom + 0.3)
@@ -186,6 +186,11 @@ class Device:
             metal = db.DBox(cont.right - 0.3, at - 0.15, cont.right, at + 0.15)
         self.drawing.box("cont", cont)
         self.drawing.box("poly", cont.enlarged(0.07, 0.07))
+        if reach:
+            self.drawing.box("poly", db.DBox(self.poly.left, cont.center().y, self.poly.right, channel.bottom) if side == "s" else
+                             db.DBox(self.poly.left, channel.top, self.poly.right, cont.center().y) if side == "n" else
+                             db.DBox(cont.center().x, self.poly.bottom, channel.left, self.poly.top) if side == "w" else
+                             db.DBox(channel.right, self.poly.bottom, cont.center().x, self.poly.top))
         self.drawing.box("metal1", metal)
         return metal.center()
 
@@ -198,6 +203,7 @@ ARRANGEMENT = {
     "M5": {"left": "IN"},
     "M7": {"left": "VSS"},
     "M11": {"left": "VDD"},
+    "M12": {"left": "nk"},
 }
 
 
@@ -208,6 +214,7 @@ def build(devices, feedback):
     m1, m1c, m8, m9 = (part[name] for name in ("M1", "M1c", "M8", "M9"))
     m5, m7, m6 = (part[name] for name in ("M5", "M7", "M6"))
     mt, m4, m11 = (part[name] for name in ("Mt", "M4", "M11"))
+    m12 = part["M12"]
 
     # the follower gate sits under the steering drain, so IN is one short riser
     in_x = m5.pad("IN").center().x
@@ -229,6 +236,7 @@ def build(devices, feedback):
     # input row: follower, its cascode, folded-cascode sink
     row1 = max(shift_top + WELL, shift_tie + TAP + POLY_GAP + GATE_METAL)
     m1.place(in_x - m1.poly.center().x, row1)
+    m12.place(m1.activ.left - ACTIV_GAP - m12.activ.width(), row1 + (m1.activ.height() - m12.activ.height()) / 2)
     m1c.place(m1.activ.right + ACTIV_GAP, row1)
     m8.place(m1c.activ.right + 0.27, row1)
     m9.place(m8.activ.right + ACTIV_GAP, row1)
@@ -249,7 +257,7 @@ def build(devices, feedback):
     vdd_tie = max(max(device.activ.top for device in (m11, m4)) + POLY_GAP, mt.channel.top + GATE_POLY + POLY_GAP + 0.1) + PSD_TIE
     well_top = vdd_tie + TAP + TIE_WELL
 
-    left = min(m3.activ.left - WELL, m1.activ.left - 0.3)
+    left = min(m3.activ.left - WELL, m12.activ.left - 0.5)
     right = max(m5.activ.right, m10.activ.right) + WELL
 
     # wells and implants
@@ -286,6 +294,7 @@ def build(devices, feedback):
         "Mt": mt.gate("n", mt.poly.left + 1.5),
         "M4": m4.gate("s", m4.poly.left + 0.25),
         "M11": m11.gate("s", m11.poly.left + 0.3),
+        "M12": m12.gate("s", m12.poly.center().x, reach=0.25),
     }
 
     # bias lines, each across the whole cell at its own height
@@ -338,6 +347,14 @@ def build(devices, feedback):
     point, pad = gates["M1"], m5.pad("IN")
     draw.rect("metal1", pad.left, point.y, pad.right, pad.bottom)
     draw.label("metal1", "IN", pad.center().x, (point.y + pad.bottom) / 2)
+
+    # M12's drain joins the follower's gate pad on a metal1 bridge above the input row; its source stays open
+    drain = m12.pad("IN")
+    bridge = db.DBox(drain.left, point.y - 0.1, point.x, point.y + 0.15)
+    draw.box("metal1", bridge)
+    draw.rect("metal1", drain.left, drain.top - 0.05, drain.right, bridge.top)
+    source = m12.pad("nk")
+    draw.rect("metal1", source.left - 0.06, source.bottom, source.right, source.top + 0.2)
 
     # n4
     sink, joint = m2.at("n4"), mt.pad("n4")
@@ -396,6 +413,9 @@ def build(devices, feedback):
     draw.via1(edge, pad.center().y)
     draw.stack(edge, vss_y)
     draw.strap(edge, vss_y, pad.center().y)
+    point12 = gates["M12"]
+    draw.via1(point12.x, point12.y, landing=True)
+    draw.rect("metal2", edge - WIRE / 2, point12.y - WIRE / 2, point12.x, point12.y + WIRE / 2)
     point = m8.at("VSS")
     draw.via1(point.x, point.y, landing=True)
     draw.stack(point.x, vss_y)

@@ -1,3 +1,4 @@
+import re
 import tomllib
 
 import pytest
@@ -60,7 +61,7 @@ def test_main_writes_netlist_and_parameters(root, tmp_path):
     assert netlist.main(["--sizes", str(root / "design/pixel_fe/sizes.toml"), "--template", str(root / "design/pixel_fe/pixel_fe.spice.in"),
                          "--out", str(out), "--params", str(params)]) == 0
     assert ".param m1_w=0.6u m1_l=0.3u" in params.read_text()
-    assert ".param cf_design=0.12f" in params.read_text()
+    assert f".param cf_design={sizes(root)['feedback']['cf_ff']:g}f" in params.read_text()
     assert out.read_text().startswith("* pixel front-end")
     assert "Cf OUTA IN" not in out.read_text()
 
@@ -81,7 +82,8 @@ def test_missing_feedback_table_fails(root, tmp_path):
 
 
 def test_feedback_of_zero_fails(root, tmp_path):
-    text = (root / "design/pixel_fe/sizes.toml").read_text().replace("cf_ff = 0.12", "cf_ff = 0.0")
+    text, count = re.subn(r"(?m)^cf_ff = .*$", "cf_ff = 0.0", (root / "design/pixel_fe/sizes.toml").read_text())
+    assert count == 1
     (tmp_path / "sizes.toml").write_text(text)
     with pytest.raises(netlist.SizeError, match="cf_ff"):
         netlist.read_sizes(tmp_path / "sizes.toml")
