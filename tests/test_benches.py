@@ -46,8 +46,9 @@ def test_input_capacitance_against_hand_sum(root, tmp_path, typical):
     table = netlist.read_sizes(root / "design/pixel_fe/sizes.toml")
     drawn = 2.0 + 0.24 + table["wiring"]["in_ff"] + table["feedback"]["cf_ff"]
 
-    # M1 and M5 add up to about a femtofarad, and Cf a little more through the gain left at 1 MHz
-    assert drawn < cin < drawn + 1.0
+    # M1, M5 and M12 add about 0.4 fF by the kit's operating-point capacitances at tt, and Cf adds the rest
+    # through the gain left at 1 MHz; a hand sum off by a factor of 2 falls outside
+    assert drawn + 0.4 < cin < drawn + 1.4
 
 
 def test_equilibrium_crossing_against_operating_point(root, tmp_path, typical):
@@ -83,3 +84,21 @@ def test_loop_without_a_band_centre_fails(root, tmp_path, typical):
     assert "no band centre" in text
     with pytest.raises(figures.FigureError):
         figures.parse(text, ["midband_ratio", "peaking_db"])
+
+
+def test_spurious_current_counts_a_known_source(root, tmp_path, typical):
+    # 0.1 pA sourced into IN by an extra current source must read as 0.1 pA more than without it
+    code, text = kit.run_deck(root / "benches/pixel_fe/spurious.spice", tmp_path / "bare", typical)
+    assert code == 0
+    bare = figures.parse(text, ["spurious_pa"])["spurious_pa"]
+    code, text = kit.run_deck(root / "benches/pixel_fe/spurious.spice", tmp_path / "fed", typical, ["Iextra 0 in 0.1p"])
+    assert code == 0
+    assert figures.parse(text, ["spurious_pa"])["spurious_pa"] - bare == pytest.approx(0.1, abs=0.002)
+
+
+def test_spurious_current_of_a_latched_loop_fails(root, cases, tmp_path, typical):
+    extra = (cases / "latched_in.spice").read_text().splitlines()
+    code, text = kit.run_deck(root / "benches/pixel_fe/spurious.spice", tmp_path, typical, extra)
+    assert code != 0
+    with pytest.raises(figures.FigureError):
+        figures.parse(text, ["spurious_pa"])
