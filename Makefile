@@ -8,7 +8,7 @@ NETLIST := build/netlist/pixel_fe.spice
 GDS := build/gds/pixel_fe.gds
 SIZES := design/pixel_fe/sizes.toml
 
-.PHONY: all netlist gds signoff check clean
+.PHONY: all netlist gds signoff check study clean
 
 all: netlist gds
 
@@ -26,6 +26,9 @@ $(GDS): $(SIZES) $(NETLIST) layout/pixel_fe.py
 
 signoff: netlist gds
 	signoff run signoff/pixel_fe.toml
+
+study:
+	$(PYTHON) study/n2_stage.py
 
 check:
 	$(PYTHON) -m pytest -q tests

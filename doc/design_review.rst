@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture reported seventeen findings. This table records, for each one, how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
+The design review of the architecture reported seventeen findings, and its review of the gain change four more. The first table records findings 1 to 17, the second findings 18 to 21, each with how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The design review of the architecture reported seventeen findings. This table re
    * - 4
      - After 600 e- the loop overshoots and recovers only through the leakage.
      - high
-     - Left to the recovery bench.
-     - recovery bench, to be built with the threshold and response benches
+     - Left to the recovery bench. The loop bench shows at most 0.11 dB of peaking at every corner and leakage end.
+     - ``lp_peaking`` and ``lp_peaking_ends`` goals; the recovery bench, to be built with the batch runner
    * - 5
      - The S-curve fitter accepts a step-like curve and reports a small ENC.
      - high
@@ -56,7 +56,7 @@ The design review of the architecture reported seventeen findings. This table re
      - An nMOS steering pair with a pMOS mirror into IN latched with IN at the supply.
      - high
      - The steering pair is pMOS and sources into IN directly.
-     - equilibrium goals ``eq_crossings``, ``eq_falling``, ``eq_vin``, ``eq_top_sink`` at every corner
+     - equilibrium goals ``eq_crossings``, ``eq_falling``, ``eq_vin``, ``eq_top_sink`` at every corner, and ``eq_crossings_ends``, ``eq_top_sink_ends`` at 0.05 and 0.5 pA
    * - 10
      - ``.op`` of the picoampere loop lands in a latched state.
      - high
@@ -70,8 +70,8 @@ The design review of the architecture reported seventeen findings. This table re
    * - 12
      - M1 and M5 tunnel 0.75 pA into IN at ff_hot when V(IN) sits 0.4 V below VCASB.
      - high
-     - M1c cascode, and V(IN) referred to a reference below VCASB.
-     - goals ``q_vdg_m1``, ``q_vgd_m5`` (at most 0.25 V), ``eq_top_sink``
+     - M1c cascode, V(IN) from a ground-referred reference, and M12, which sinks the junction current of M5's drain at the hot corners.
+     - goals ``q_vdg_m1``, ``q_vgd_m5`` (at most 0.25 V, missed at ff_hot and pending), ``eq_top_sink``, ``sp_spurious``
    * - 13
      - The reset loop's shot noise below the loop corner is missed by short trials.
      - high
@@ -90,10 +90,89 @@ The design review of the architecture reported seventeen findings. This table re
    * - 16
      - The dispersion estimate left out M6.
      - medium
-     - M5, M6 and M7 have 2.1 um2 each and M11 has 2 um2. The estimate itself is left to the hand model.
-     - hand-model test against the 40-sample Monte Carlo
+     - M6 is counted. At the new gain the estimate is 6.2 mV at OUTA, 4.6 e- at tt, 6.0 e- at ff_hot and 13.8 e- at the budget's 0.45 mV/e ("Pixel front-end", section "Dispersion estimate"), so M7 (0.6 um2) and M11 (0.9 um2) were made smaller than the old floors to keep OUTA light.
+     - hand-model test against the 40-sample Monte Carlo, with the batch runner
    * - 17
      - C_in of 3.2 fF needs a small M1, a narrow device at IN and a short IN wire.
      - medium
-     - M1 is 0.3 um by 0.3 um, M5 is 0.15 um wide, and the layout keeps the IN wire short.
-     - goal ``q_cin`` (at most 3.2 fF), measured by the quiescent bench on the netlist it runs on
+     - M5 is 0.15 um wide and the IN riser is short. M1 is 0.6 um by 0.3 um, and Cf and M12 add to C_in, which is 4.0 fF on the extracted netlist.
+     - goal ``q_cin`` (at most 3.2 fF), missed and pending, left to the compact layout
+
+Findings of the gain change
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 18
+     - The trip sits at VDD − VSG11(IDB) whatever k is, and the first-cut M11 tripped inside the headroom of Mt and M4 at ff_hot.
+     - high
+     - M11 is 0.15 um by 6 um, VCASB a copy of it at 10 times IDB, and V(IN) comes from a ground-referred reference. The hand model gives the levels at ss_cold, tt and ff_hot. The trip headroom is 3 mV at ff_hot and 262 mV at ss_cold.
+     - ``tests/test_handmodel.py`` (levels against the quiescent bench at three corners); goals ``q_trip_margin`` and ``q_trip_margin_ends``
+   * - 19
+     - ΔV_th spreads between 0.5 pA cold and 0.05 pA hot, which leaves a narrow window for Cf.
+     - high
+     - k = 10 and Cf = 0.11 fF, drawn, with the extracted value 2.1 % above. The thresholds lie in 116 to 246 e- at every corner and leakage end except ff_hot with 0.05 pA (285 e-, pending).
+     - ``cochargesizer.coupling`` with goal ``cf_error``; goals ``nt_threshold``, ``nt_threshold_ends``, ``hw_fires_100``, ``hw_fires_250`` and their leakage ends
+   * - 20
+     - OUTD falls only through M10, so the discriminator's delay adds to the rise and near the trip the reset steals signal.
+     - medium
+     - 3 fF on OUTD in every transient deck and in the port table. One hit window of 5 us, set from the delay at the threshold plus 25 e- (at most 4.51 us, ff_hot). The reset term of the threshold belongs to the hand model's threshold with the batch runner.
+     - goal ``hd_delay``; response bench (stretch row); the hand-model threshold test, with the batch runner
+   * - 21
+     - A per-trial offset that holds the whole ``.noise`` integral below 1/T_trial counts white noise twice.
+     - medium
+     - Left to the noise sizing, whose description in ``signoff/pending`` carries the rule.
+     - the test of the S-curve sigma with and without the offset, with the noise sizing
+
+Change of structure
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Change
+     - Case that drove it
+     - Covered by
+   * - M0 diode-connected and mirrored by M2, IBIAS removed from the ports
+     - The first cut had two integrating nodes, n2 and OUTA, and no defined gain. The study in "Pixel front-end", section "One dominant pole", compared this with a Miller-compensated n2, which rings without its capacitor (28 dB of peaking at ss_cold).
+     - goals ``lp_peaking`` and ``lp_midband``; ``study/n2_stage.py``
+   * - Cf drawn as two Metal2 wires from ``sizes.toml``
+     - The smallest kit MIM capacitor is about 2 fF, and the LVS schematic may hold no ideal element.
+     - goal ``cf_error``; ``tests/test_coupling.py``
+   * - M12 added at IN
+     - At ff_hot with 0.05 pA the extracted front-end latched with OUTA at VSS, because the drain junction of M5 sourced about 0.1 pA into IN.
+     - goals ``sp_spurious``, ``sp_spurious_ends`` and every ``*_ends`` goal at ff_hot with 0.05 pA
+
+Cases of the second review
+--------------------------
+
+The second review of the plan listed three cases. Each is entered here in brief.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Case
+     - Answer
+     - Covered by
+   * - 1
+     - A hot pixel with 0.05 pA of leakage can latch, because spurious current into IN is limited only against the corner's own leakage.
+     - Held on the extracted netlist: at ff_hot with 0.05 pA the loop latched. M12 now sinks the junction current of M5's drain, and the spurious current sourced into IN is measured against 0.025 pA at every corner and leakage end. The threshold there is still 285 e-, pending.
+     - goals ``sp_spurious`` and ``sp_spurious_ends``; every ``*_ends`` goal; ``test_spurious_current_counts_a_known_source``
+   * - 2
+     - The reset loop cancels a DC offset applied before ``.op``, so the low-frequency noise term never reaches the S-curve.
+     - Not built yet. The rule (the offset enters as a charge step at IN after ``.op``) stands in the pending row of the noise sizing.
+     - the scurve bench and its offset test, with the noise sizing
+   * - 3
+     - OUTD has no defined load, so the delay and threshold do not hold for a real pixel.
+     - OUTD drives at most 3 fF, in the port table of "Pixel front-end" and in every transient deck.
+     - ``Cload`` in ``benches/pixel_fe/testbench.spice``; goal ``hd_delay``

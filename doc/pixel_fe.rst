@@ -1,7 +1,9 @@
-Pixel front-end, first cut
-==========================
+Pixel front-end
+===============
 
-The front-end follows the reference topology of the architecture. Every device is a kit ``sg13_lv_nmos`` or ``sg13_lv_pmos`` of one finger, and the sizes below were chosen by hand from the budget table. ``design/pixel_fe/sizes.toml`` holds them, and both the netlist and the layout are rendered from it.
+The front-end is a charge amplifier with a drawn feedback capacitance. The sensor electrode IN drives the gate of the follower M1, whose drain is cascoded by M1c. The pMOS level shifter M3 feeds the diode-connected M0, and M2 mirrors M0 into the folded cascode (Mt, M4, M9, M8), so the only high-impedance node of the signal path is OUTA. Cf (0.11 fF) between OUTA and IN sets the gain to about q/Cf. The steering pair M5 and M7 splits the 10 pA of the tail M6 between IN and VSS, so the loop holds V(IN) at its reference and returns IN after a hit. M11 and M10 form the current discriminator, whose output OUTD falls when OUTA has risen by the threshold voltage. M12 compensates junction leakage at IN at the hot corners (see "Leakage at IN").
+
+Every device is a kit ``sg13_lv_nmos`` or ``sg13_lv_pmos`` of one finger. ``design/pixel_fe/sizes.toml`` holds the sizes, the geometry of Cf and the wiring estimate of the pre-layout netlist, and both netlists and the layout are rendered from it.
 
 .. list-table::
    :header-rows: 1
@@ -10,72 +12,306 @@ The front-end follows the reference topology of the architecture. Every device i
      - Type
      - W (um)
      - L (um)
-     - Reason
+     - Role
    * - M1
      - nMOS
+     - 0.6
      - 0.3
-     - 0.3
-     - input follower, kept small for C_in
+     - input follower
    * - M1c
      - nMOS
      - 1.0
      - 0.3
-     - drain cascode, low VGS so that VCASD stays below VDD
+     - drain cascode of M1, gate on VCASD
    * - M3
      - pMOS
      - 8.0
      - 0.3
-     - level shifter, wide to keep VSG3 low at ss_cold
+     - level shifter in its own well, gate on VSHIFT
    * - M0
      - nMOS
-     - 0.5
+     - 0.6
      - 4.0
-     - input branch sink
+     - diode load of the input branch
    * - M2
      - nMOS
-     - 0.3
+     - 2.1
      - 4.0
-     - common-source stage, narrow to raise V(n2) at ff_hot
+     - common-source stage, 3.5 times M0
    * - Mt
      - pMOS
      - 0.5
      - 4.0
-     - folding source
+     - folding source, gate on IBIASP
    * - M4
      - pMOS
      - 0.5
      - 1.0
-     - folded cascode
-   * - M8, M9
+     - folded cascode, gate on VCASP
+   * - M9, M8
      - nMOS
      - 0.3
-     - 8.0, 1.0
-     - cascoded sink of IBIASN
-   * - M5, M6, M7
+     - 1.0, 8.0
+     - cascoded sink of IBIASN into OUTA
+   * - M6
      - pMOS
      - 0.15
      - 14.0
-     - reset network, 2.1 um2 each with little off current at ff_hot
+     - reset tail, 10 pA
+   * - M5
+     - pMOS
+     - 0.15
+     - 14.0
+     - steering device into IN, gate on VCASB
+   * - M7
+     - pMOS
+     - 0.15
+     - 4.0
+     - steering device to VSS, gate on OUTA
    * - M11
      - pMOS
-     - 4.0
-     - 0.5
-     - discriminator input, wide so that VCASB stays high at ss_cold
+     - 0.15
+     - 6.0
+     - discriminator input, gate on OUTA
    * - M10
      - nMOS
      - 0.3
-     - 4.0
+     - 8.0
      - discriminator sink of IDB
+   * - M12
+     - nMOS
+     - 0.3
+     - 0.13
+     - leakage compensation, drain on IN, gate on VSS, source open
+
+Ports
+-----
+
+IBIAS of the first cut is gone, because M0 is now a diode. OUTD drives one minimum inverter and its wire, which every transient bench models as 3 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - IN
+     - inout
+     - sensor electrode
+   * - PULSE
+     - input
+     - test pulse line, crossing on Metal5
+   * - OUTA
+     - output
+     - amplifier output, analog test point
+   * - OUTD
+     - output
+     - hit, active low, at most 3 fF of load
+   * - IBIASN, IDB
+     - input
+     - nMOS gate lines of IBIASN (1 nA) and IDB (1.4 nA)
+   * - IBIASP, IRESET
+     - input
+     - pMOS gate lines of IBIASP (19 nA) and IRESET (10 pA)
+   * - VSHIFT, VCASD, VCASP, VCASN, VCASB
+     - input
+     - replica levels of the periphery
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal
 
 Bias stub
 ---------
 
-``benches/pixel_fe/bias_stub.spice`` stands in for the periphery. Ideal currents (IBIAS 10 nA, IBIASN 1 nA, IDB 2 nA, IRESET 10 pA) feed diode-connected copies of M0, M8, M10, Mt and M6, whose gates are the current lines. VCASB is a diode-connected copy of M11 carrying k times IDB with k = 1. The input reference is a second copy of M11 at 32 times the current, which sits a few UT below VCASB and falls with temperature less than a diode would. VCASD is a copy of M1c above that reference, and VSHIFT comes from copies of M1c, M1 and M3 whose follower gate is held at the reference, so V(IN) settles at the reference. VCASP and VCASN come from long diodes. The stub's copies take their sizes from the same file through ``build/netlist/pixel_fe_sizes.spice``.
+``benches/pixel_fe/bias_stub.spice`` stands in for the periphery. Ideal currents feed diode-connected copies of M8, M10, Mt and M6, whose gates are the current lines. VCASB is a diode-connected copy of M11 carrying k·IDB with k = 10. V(IN) is referred to an ideal 0.71 V reference to VSS. VCASD is a copy of M1c above that reference, and VSHIFT comes from copies of M1c, M1 and M3 whose follower gate is held at the reference. Because the input branch is a diode into a mirror, the branch current sits below the stub's replica current and V(IN) settles 45 to 65 mV below the reference. VCASP comes from a 0.15 um by 2 um diode at IBIASP, and VCASN from a 40 um long diode over an 8 um diode at IBIASN, long enough for M8 to keep 100 mV at ff_hot.
 
-Measured figures
-----------------
+Feedback capacitance
+--------------------
 
-The figures below were printed by ``signoff sim signoff/pixel_fe.toml quiescent equilibrium gain`` on the extracted netlist of the committed sizes, and their worst cases are the ones that ``signoff run`` reported in the CI run of the CI budget. The figures are taken at the corner's own VDD. The current row itself is judged at VDD = 1.2 V, where the worst case is 23.30 nA at ff_hot.
+Cf is drawn as two parallel Metal2 wires, 0.2 um wide, 1.12 um long and 0.45 um apart. The IN wire hangs from the input riser and the OUTA wire drops from the OUTA line on Metal3. The LVS schematic holds no Cf. The pre-layout netlist ``build/netlist/pixel_fe_prelayout.spice`` adds Cf and the wiring estimate of ``sizes.toml`` (0.5 fF on IN, 4.5 fF on OUTA) for the project's own runs before extraction.
+
+``cochargesizer.coupling`` sums the capacitors between IN and OUTA in the extracted netlist and compares them with ``sizes.toml`` and with a hand estimate from the wire geometry, C = L·40.98 aF/(s − 0.033 um), the sidewall coupling of Metal2 in the kit's Magic extraction rules. In the sign-off run of this change the extracted Cf is 0.1123 fF, 2.1 % above the 0.110 fF of ``sizes.toml`` and 2.0 % above the hand estimate of 0.1101 fF. Magic extractions of 2 um wire pairs at four spacings, whose figures ``tests/test_coupling.py`` keeps, agree with the formula within 3 %.
+
+One dominant pole
+-----------------
+
+The first cut had two integrating nodes, n2 and OUTA. Two ways of giving the amplifier one dominant pole were compared on the loop, response and threshold benches: n2 made low-impedance by a diode-connected M0 that M2 mirrors (diode), and the first cut's current-source M0 with a Miller capacitor Cc from OUTA to n2 of 0, 2 and 5 fF (miller). The diode variant also ran with the steering pair's well on n5. The figures below are pre-layout, with the committed sizes, and were written by ``python3 study/n2_stage.py`` (run of 2026-12-22). The band centre is where the response from PULSE to OUTA is real, and its ratio is taken to Cinj/Cf.
+
+.. include:: ../study/n2_stage.rst
+
+Without Cc the miller stage rings. At tt its response peaks at 65.6 times its input at 182 kHz, 30 times Cinj/Cf, and is nowhere real between 100 Hz and 10 MHz, so it has no band centre, and its threshold falls to 80 e-. With 2 fF it is 16 % faster than the diode, but it still peaks by 0.5 dB at ss_cold, it needs a drawn 2 fF capacitor on OUTA, 18 times Cf, and n2 is then set by the ratio of two current sources. With 5 fF it is slower than the diode and its ff_hot threshold reaches 242 e-. The diode was chosen. Its peaking stays below 0.05 dB at the three corners, it needs no drawn capacitor beyond Cf, and V(n2) is M2's VGS at the folded current, 46 mV at ff_hot and 215 mV at ss_cold. The steering pair's well stays at VDD. With the well on n5 (column diode_well_n5) the well loads n5 and the peaking rises to 0.41 dB at ss_cold and 0.44 dB at ff_hot.
+
+Levels
+------
+
+M11 trips when its current equals IDB, so the trip sits at VDD − VSG11(IDB). VCASB is a copy of M11 at k·IDB and the OUTA baseline sits n·UT·ln((IRESET − ileak)/ileak) below VCASB. ``cochargesizer.handmodel`` computes these levels from weak-inversion fits of the kit's devices (``src/cochargesizer/data/weak_inversion.toml``, written by ``python3 -m cochargesizer.handmodel --characterise``), and ``tests/test_handmodel.py`` holds them against the quiescent bench at ss_cold, tt and ff_hot within 30 mV (20 mV for V(IN)). The table gives the hand model's figure beside the quiescent bench on the extracted netlist of the sign-off run of this change, at each corner's own leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - ss_cold, model
+     - ss_cold, bench
+     - tt, model
+     - tt, bench
+     - ff_hot, model
+     - ff_hot, bench
+   * - VCASB (V)
+     - 0.572
+     - 0.567
+     - 0.778
+     - 0.773
+     - 0.996
+     - 0.990
+   * - OUTA baseline (V)
+     - 0.471
+     - 0.470
+     - 0.696
+     - 0.696
+     - 0.936
+     - 0.934
+   * - V(IN) (V)
+     - 0.666
+     - 0.658
+     - 0.671
+     - 0.663
+     - 0.662
+     - 0.647
+   * - VGD of M5 (V)
+     - −0.094
+     - −0.091
+     - 0.108
+     - 0.110
+     - 0.334
+     - 0.343
+   * - VDD − V_trip (V)
+     - 0.430
+     - 0.428
+     - 0.330
+     - 0.328
+     - 0.236
+     - 0.233
+   * - 8·UT, saturation of Mt and M4 (V)
+     - 0.168
+     - 0.168
+     - 0.207
+     - 0.207
+     - 0.230
+     - 0.230
+   * - supply current (nA)
+     - 23.2
+     - 22.4
+     - 23.9
+     - 23.4
+     - 24.5
+     - 23.9
+
+The bench finds V_trip by a DC sweep of OUTA with the loop opened, where OUTD crosses VDD/2. The trip headroom, VDD − V_trip less the 8·UT that Mt and M4 need in saturation, is 262 mV at ss_cold, 121 mV at tt and 3 mV at ff_hot. Three of the four conditions of the plan's "Levels" hold at every corner. The fourth, VGD of M5 at most 0.25 V, misses at ff_hot, where VCASB follows VDD to 0.99 V while the ground-referred reference holds V(IN) at 0.65 V. The input branch carries 2.4 to 3.1 nA, because M0 runs at a lower VDS than M2 and M2's drain dependence takes the rest of the mirror ratio.
+
+Threshold and hit window
+------------------------
+
+A hit is OUTD below VDD/2 within the hit window after the injection. The window is 5 us, the most that the plan allows. The hit_delay bench finds the threshold within the window and then the delay for 25 e- more (the ENC budget). Its longest delay is 4508 ns at ff_hot in the sign-off run of this change, 0.49 us inside the window. The threshold, hit window and response benches read the window from the one parameter ``hit_window`` of ``benches/pixel_fe/testbench.spice``.
+
+The threshold bench bisects the injected charge between 20 and 620 e- in ten transients within one ngspice run, changing the pulse with ``alter``. Its figures on the extracted netlist of the sign-off run of this change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.05 pA
+     - 0.2 pA
+     - 0.5 pA
+     - fires 100 e-
+     - fires 250 e-
+   * - tt
+     - 211.3
+     - 180.3
+     - 156.2
+     - no
+     - yes
+   * - ss_cold
+     - 158.0
+     -
+     - 116.4
+     - no
+     - yes
+   * - sf_cold
+     - 170.3
+     -
+     - 124.0
+     - no
+     - yes
+   * - ff_hot
+     - 284.6
+     -
+     - 214.2
+     - no
+     - no at 0.05 pA
+   * - fs_hot
+     - 245.9
+     -
+     - 183.8
+     - no
+     - yes
+
+The corners of the specification run tt at 0.2 pA, the cold corners at 0.05 pA and the hot corners at 0.5 pA, and each corner runs again at the other end of the range. Every threshold lies inside 100 to 250 e- except at ff_hot with 0.05 pA, where the gain for 200 e- has fallen to 1.03 mV/e against 1.36 at tt and the reset steals more of the signal during the slow rise. The gain bench gives 1.36 mV/e at tt, 1.46 at ss_cold, 1.42 at sf_cold, 1.03 at ff_hot and 1.24 at fs_hot, against q/Cf = 1.46 mV/e. The response to 600 e- takes 2.50 to 2.71 us to OUTD at VDD/2, against the 1 us stretch row.
+
+Reset loop
+----------
+
+The loop bench drives PULSE with an AC source and reads OUTA with the loop closed. Its peaking above the band centre stays below 0.11 dB at every corner and leakage end. Its band centre over Cinj/Cf is 1.06 to 1.12 at 0.05 pA, 1.27 at tt with 0.2 pA and 1.63 to 1.70 at 0.5 pA. M5 carries the leakage, so the reset corner rises with it, to about 20 kHz at 0.5 pA, where it meets the amplifier's own band (2.5 us to OUTD for 600 e-). The node n5 has its pole below that corner, so the reset path lags there and cancels part of Cf, which raises the response at the band centre. The transient gain stays below q/Cf at every corner, because the reset already acts during the rise. The goal of 15 % is missed at 0.5 pA and stays pending. Meeting it needs an amplifier band well above 20 kHz.
+
+Leakage at IN
+-------------
+
+The loop can only source current into IN, so any current that other devices source into IN must stay below the sensor's leakage. At ff_hot with 0.05 pA, the first layout of this change latched with OUTA at VSS and V(IN) at 0.81 V. With V(IN) forced to 0.70 V and OUTA at VSS, the pre-layout netlist sourced 102 fA into IN with M5 off, and the kit's model put 89 fA of it in the gate-edge junction current of M5's drain. That drain is a p+ diffusion in the VDD well, 0.62 V below the well and 0.29 V below M5's gate. In pre-layout runs, shortening M5 to 4 or 2 um left the latch, and moving M5's well to n5 removed it but left the threshold at 307 e- at ff_hot with 0.5 pA.
+
+M12 sinks that current. It is an off nMOS with its drain on IN and its gate on VSS, so its own drain's gate-edge junction current flows out of IN and rises with temperature as M5's does. Its source is left open. With the source also on IN, Magic gave the source the area of IN's Metal1 (0.82 um2 against 0.10 um2 drawn), which put 1.3 fF more on C_in in the extracted netlist. The spurious bench holds IN at its operating point, pulls OUTA to VSS so that M7 takes the whole of IRESET, and prints the current that the front-end sources into IN, the sensor's leakage excluded. With M12 it is a net sink at every corner, from 3 fA at sf_cold and 5 fA at ss_cold to 25 fA at tt, 46 fA at fs_hot and 67 fA at ff_hot, against the budget of at most 0.025 pA sourced. The loop holds at every corner and leakage end, the equilibrium bench finds one crossing in every run, and the threshold at fs_hot with 0.05 pA is 246 e-, against 325 e- without M12 and with Cf at 0.12 fF. M12 costs about 0.3 fF of C_in and 14 um2 of area. Its compensation rests on the kit's junction model at 60 °C and should be checked against measured leakage.
+
+Dispersion estimate
+-------------------
+
+The threshold offset at OUTA comes from the steering pair, M11 against its VCASB replica, M10 against its IDB replica and M6 against its IRESET replica. With the kit's mismatch coefficients (2.2 mV·um for pMOS, 3.9 mV·um for nMOS) and the committed areas:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Areas (um2)
+     - Sigma at OUTA (mV)
+   * - M5, M7
+     - 2.1, 0.6
+     - 3.22
+   * - M11, replica
+     - 0.9, 0.9
+     - 3.28
+   * - M10, replica
+     - 2.4, 2.4
+     - 3.56
+   * - M6, replica
+     - 2.1, 2.1
+     - 2.15
+   * - sum in quadrature
+     -
+     - 6.2
+
+The mobility terms add less than 0.2 mV. Divided by the gain for 200 e- of the sign-off run of this change, the estimate is 4.6 e- at tt and 6.0 e- at ff_hot, the gain floor among the corners, and 13.8 e- at the budget's 0.45 mV/e. The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from 0.45 mV/e. At the new gain M7 and M11 were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small. The 40-sample rows will measure the dispersion with the batch runner.
+
+Capacitance on OUTA
+-------------------
+
+OUTA carries 4.74 fF of extracted wiring, mostly to VDD, IRESET and VCASB beside the OUTA line on Metal3. At rest M11 sits in its linear region with OUTD at VDD, and its gate takes 8.5 fF (the kit's operating-point ``cgg`` at tt, pre-layout). M7's gate adds 0.9 fF and Cf 0.11 fF. OUTA therefore carries about 14 fF against the 10 fF budget, and the compact layout is to shorten the line.
+
+Layout
+------
+
+The layout is 20.29 um by 11.71 um, 237.7 um2, and passes DRC and LVS in the sign-off run of this change. The devices lie in four rows: the nMOS sinks with M10 at the bottom, the level shifter in its own well, the input row with M12, M1, M1c, M8 and M9, and the pMOS strips of M5, M7 and M6 with Mt, M4 and M11 above them in the VDD well. Bias lines and supplies run on Metal3 across the cell, and PULSE crosses on Metal5.
+
+Extracted figures
+-----------------
+
+The figures below are the quiescent bench's on the extracted netlist in the sign-off run of this change, at each corner's own VDD and leakage.
 
 .. list-table::
    :header-rows: 1
@@ -86,122 +322,92 @@ The figures below were printed by ``signoff sim signoff/pixel_fe.toml quiescent 
      - ff_hot
      - sf_cold
      - fs_hot
-   * - supply current at the corner's VDD (nA)
-     - 22.86
-     - 22.67
-     - 23.35
-     - 22.77
-     - 23.09
+   * - supply current (nA)
+     - 23.41
+     - 22.45
+     - 23.86
+     - 22.64
+     - 23.80
    * - C_in at 1 MHz (fF)
-     - 3.47
-     - 3.49
-     - 3.47
-     - 3.47
-     - 3.48
+     - 3.98
+     - 3.99
+     - 3.99
+     - 3.97
+     - 4.00
    * - V(IN) (V)
-     - 0.922
-     - 0.710
-     - 1.115
-     - 0.897
-     - 0.929
+     - 0.663
+     - 0.658
+     - 0.647
+     - 0.661
+     - 0.659
    * - OUTA baseline (V)
-     - 0.918
-     - 0.668
-     - 1.145
-     - 0.859
-     - 0.961
+     - 0.696
+     - 0.470
+     - 0.934
+     - 0.698
+     - 0.697
    * - discriminator standby (nA)
-     - 2.91
-     - 2.79
-     - 2.76
-     - 2.90
-     - 2.78
-   * - V(n2), VDS of M0 (mV)
-     - 161
-     - 268
-     - 71
-     - 239
-     - 101
+     - 1.89
+     - 1.84
+     - 1.79
+     - 1.90
+     - 1.80
+   * - V(n2) (mV)
+     - 119
+     - 215
+     - 46
+     - 194
+     - 66
    * - VSD of M3 (mV)
-     - 477
-     - 64
-     - 835
-     - 294
-     - 604
-   * - VSD of M6 (mV)
-     - 80
-     - 82
-     - 91
-     - 114
-     - 52
-   * - VDS of M8 (mV)
-     - 145
-     - 216
-     - 92
-     - 201
-     - 104
-   * - VSD of Mt (mV)
-     - 159
+     - 341
      - 132
-     - 149
-     - 131
-     - 169
+     - 490
+     - 181
+     - 452
+   * - VSD of M6 (mV)
+     - 302
+     - 279
+     - 306
+     - 279
+     - 308
+   * - VDS of M8 (mV)
+     - 153
+     - 217
+     - 103
+     - 206
+     - 114
+   * - VSD of Mt (mV)
+     - 146
+     - 133
+     - 130
+     - 109
+     - 164
    * - VSD of M4 (mV)
-     - 123
-     - 280
-     - 26
-     - 210
-     - 69
-   * - V(n5) - V(IN), VSD of M5 (mV)
-     - 199
-     - 288
-     - 114
-     - 189
-     - 220
+     - 358
+     - 477
+     - 256
+     - 393
+     - 339
+   * - VSD of M5 (mV)
+     - 236
+     - 144
+     - 368
+     - 261
+     - 233
    * - VDG of M1 (mV)
-     - 2
-     - -3
-     - 12
-     - -3
-     - 8
+     - 78
+     - 73
+     - 110
+     - 75
+     - 87
    * - VGD of M5 (mV)
-     - 114
-     - 86
+     - 110
+     - −91
+     - 343
      - 135
-     - 92
-     - 128
-   * - equilibrium crossings in 0.3 to 1.0 V
-     - 1
-     - 1
-     - 0
-     - 1
-     - 1
-   * - V(IN) at the crossing (V)
-     - 0.922
-     - 0.712
-     - none
-     - 0.898
-     - 0.930
-   * - net current at 1.0 V over the leakage
-     - -1.02
-     - -2.18
-     - +9.13
-     - -1.09
-     - -0.99
-   * - gain for 200 e- (mV/e)
-     - 1.33
-     - 2.01
-     - 0.58
-     - 1.65
-     - 0.99
-
-Every operating point passed its window check (OUTA, V(IN) and OUTD), and the equilibrium crossing lies within 2 mV of V(IN) of ``.op`` wherever there is one.
+     - 93
 
 Known weaknesses
 ----------------
 
-The amplifier has no defined closed-loop gain for a hit. For 200 e- OUTA rises to within 60 mV of VDD at every corner (peak 1.185 V at tt), so the gain figure measures the swing to the rail rather than a small-signal gain, and the noiseless threshold will lie far below 100 e-. The open-loop gain from IN to OUTA must be bounded before the threshold bench is written.
-
-The operating point spans too wide a range. VCASB follows VDD minus the VSG of a wide M11, which puts V(IN) at 1.115 V at ff_hot, above the equilibrium sweep, and leaves M4 with 26 mV there, while ss_cold leaves M3 with 64 mV. The headroom goals that miss, and the reasons, are listed in ``signoff/pending``.
-
-The layout routes every shared net on its own Metal3 track in channels between three device rows and lays the 14 um devices flat, so it is 1338 um2 against the 600 um2 row. The IN strap, track and vias add about 0.7 fF to C_in.
+C_in is 4.0 fF against the 3.2 fF goal, so ENC will be higher than the budget assumed. At ff_hot with 0.05 pA the threshold is 285 e- and 250 e- does not fire. The band-centre gain at 0.5 pA is 1.6 to 1.7 times Cinj/Cf. The trip headroom at ff_hot is 3 mV. OUTA carries about 14 fF. The response to 600 e- takes 2.5 to 2.7 us. Every miss stands in ``signoff/pending`` with its figure.

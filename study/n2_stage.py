@@ -1,4 +1,5 @@
-"""Study of the n2 node: the diode-loaded input branch against a current-source load with Miller compensation.
+"""Study of the n2 node: the diode-loaded input branch against a current-source load with Miller compensation,
+and the diode variant with the steering pair's well on n5.
 
 Renders each variant's pre-layout netlist from the committed sizes, runs the loop, response and threshold
 benches at tt, ss_cold and ff_hot, and writes the table of the front-end notes' section "One dominant pole".
@@ -38,7 +39,17 @@ def miller(cc_ff):
     return change
 
 
-VARIANTS = {"diode": lambda text, table: text, "miller_0f": miller(0), "miller_2f": miller(2), "miller_5f": miller(5)}
+def pair_well_on_n5(text, table):
+    """The diode variant with the steering pair's well on n5 instead of VDD."""
+    for device in ("XM5 IN VCASB n5", "XM7 VSS OUTA n5"):
+        if f"{device} VDD " not in text:
+            raise SystemExit(f"the template no longer holds {device} in the VDD well")
+        text = text.replace(f"{device} VDD ", f"{device} n5 ")
+    return text
+
+
+VARIANTS = {"diode": lambda text, table: text, "diode_well_n5": pair_well_on_n5,
+            "miller_0f": miller(0), "miller_2f": miller(2), "miller_5f": miller(5)}
 
 
 def prepare(name, folder, table, template):

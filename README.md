@@ -1,6 +1,6 @@
 # CochargeSizer
 
-CochargeSizer sizes nano-amp in-pixel analog blocks on IHP SG13G2. It renders one file of device sizes into a transistor netlist and a KLayout layout, simulates its own testbenches in batch ngspice over the corners of a locked specification, and hands the result to the sign-off. Its first block is `pixel_fe`, a MOSS-style pixel front-end of 30 nA: source follower, pMOS level shifter, common-source stage with folded cascode, a 10 pA reset loop and a current discriminator.
+CochargeSizer sizes nano-amp in-pixel analog blocks on IHP SG13G2. It renders one file of device sizes into a transistor netlist and a KLayout layout, simulates its own testbenches in batch ngspice over the corners of a locked specification, and hands the result to the sign-off. Its first block is `pixel_fe`, a MOSS-style pixel front-end of 30 nA: source follower, pMOS level shifter into a diode-loaded mirror, common-source stage with folded cascode, a drawn feedback capacitance of 0.11 fF, a 10 pA reset loop and a current discriminator.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ The machine provides ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `
 | `bash .ci/run` | the main job: makes a virtual environment, runs the tests, builds the netlist and the layout from source and runs `signoff run signoff/pixel_fe.toml` |
 | `python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make check PYTHON=.venv/bin/python` | the tests alone |
 
-`make netlist` writes `build/netlist/pixel_fe.spice` from `design/pixel_fe/sizes.toml`, and `make gds` draws `build/gds/pixel_fe.gds` from the same file. `make signoff` runs the sign-off on both.
+`make netlist` writes `build/netlist/pixel_fe.spice` (the LVS schematic) and `build/netlist/pixel_fe_prelayout.spice` (the same with Cf and the wiring estimate) from `design/pixel_fe/sizes.toml`, and `make gds` draws `build/gds/pixel_fe.gds` from the same file. `make signoff` runs the sign-off on both. `make study` reruns the study of the n2 node and rewrites its table in `study/n2_stage.rst`.
 
 ## Sign-off
 
@@ -21,10 +21,11 @@ The project needs the machine's `signoff` command, which runs the kit's DRC and 
 
 | Path | Contents |
 |---|---|
-| `src/cochargesizer/` | kit access, netlist rendering, figure parsing |
+| `src/cochargesizer/` | kit access, netlist rendering, figure parsing, the Cf check on the extracted netlist (`coupling`), the hand model of the levels (`handmodel`) |
 | `design/pixel_fe/` | `sizes.toml` and the netlist template |
 | `layout/` | the KLayout Python generator |
-| `benches/pixel_fe/` | ngspice testbenches and the bias stub |
+| `benches/pixel_fe/` | ngspice testbenches (quiescent, equilibrium, gain, hit window, loop, threshold, hit delay, response, spurious current) and the bias stub |
+| `study/` | the study of the n2 node and its generated table |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests and their inputs in `tests/cases/` |
 | `doc/` | design notes, the review table and the CI budget |
