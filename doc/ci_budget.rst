@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1``.
+CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (run of 2026-12-22 on the commit that adds the spurious bench and M12).
 
 .. list-table::
    :header-rows: 1
@@ -9,14 +9,73 @@ CI must end within 60 minutes on a machine with 2 cores. The table gives the wal
    * - Stage
      - Wall time
    * - virtual environment and pip install
-     - 7 s
-   * - pytest (29 tests, ngspice and KLayout runs included)
-     - 9 s
+     - 6 s
+   * - pytest (140 tests, ngspice and KLayout runs included)
+     - 23 s
    * - netlist and layout
-     - 2 s
-   * - ``signoff run signoff/pixel_fe.toml``: DRC, LVS, extraction and the quiescent, equilibrium and gain benches at five corners
-     - 17 s
+     - 3 s
+   * - ``signoff run signoff/pixel_fe.toml``: DRC, LVS, extraction, the Cf check and nine benches
+     - 93 s
    * - whole run
-     - 35 s
+     - 125 s
 
-The quiescent bench runs two operating points and one AC point per corner, the equilibrium bench one operating point and a DC sweep of 351 points, and the gain bench one transient of 6 us. Every bench takes under a second per corner on the extracted netlist.
+Bench cost
+----------
+
+Each deck was rerun alone with one ngspice thread from its sign-off run folder, on the extracted netlist. The benches with rows at both leakage ends run 15 times per sign-off, the others 5 times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Work per corner
+     - tt
+     - ff_hot
+     - Runs per sign-off
+   * - quiescent
+     - two operating points, one AC point, a DC sweep of OUTA
+     - 0.9 s
+     - 0.6 s
+     - 15
+   * - equilibrium
+     - one operating point, a DC sweep of 351 points
+     - 0.5 s
+     - 0.5 s
+     - 15
+   * - gain
+     - one transient of 6 us
+     - 1.1 s
+     - 1.0 s
+     - 5
+   * - hit_window
+     - two transients of 6 us
+     - 1.1 s
+     - 1.0 s
+     - 15
+   * - loop
+     - one AC sweep, 100 Hz to 10 MHz
+     - 0.4 s
+     - 0.3 s
+     - 15
+   * - nominal_threshold
+     - ten transients of 6 us
+     - 4.1 s
+     - 4.0 s
+     - 15
+   * - hit_delay
+     - eleven transients of 6 us
+     - 4.5 s
+     - 4.3 s
+     - 5
+   * - response
+     - one transient of 6 us
+     - 1.3 s
+     - 1.5 s
+     - 5
+   * - spurious
+     - two operating points
+     - 0.3 s
+     - 0.5 s
+     - 15
+
+One sign-off thus spends about 140 s of ngspice time, which the sign-off spreads over both cores. The 40-sample mismatch rows of the threshold bench will add about 40 × 5 × 4 s, some 13 minutes of ngspice time, when the batch runner comes.
