@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from . import kit
@@ -125,12 +124,7 @@ def hand_estimate(feedback):
 
 
 def read_feedback(sizes_path):
-    try:
-        table = tomllib.loads(Path(sizes_path).read_text())
-    except FileNotFoundError:
-        raise CouplingError(f"{sizes_path}: no such file") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CouplingError(f"{sizes_path}: {error}") from None
+    table = kit.read_toml(sizes_path, CouplingError)
     feedback = table.get("feedback")
     if not isinstance(feedback, dict):
         raise CouplingError(f"{sizes_path}: no [feedback] table")

@@ -5,7 +5,6 @@ import math
 import re
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -167,12 +166,7 @@ def characterise(out_path=TABLE, limits=LIMITS, folder=None):
 # table
 
 def read_table(path=TABLE):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise HandModelError(f"{path}: no such file, made by `{COMMAND}`") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise HandModelError(f"{path}: {error}") from None
+    table = kit.read_toml(path, HandModelError, f", made by `{COMMAND}`")
     corners = table.get("corner")
     if not isinstance(table.get("offset_v"), (int, float)) or not isinstance(corners, dict) or not corners:
         raise HandModelError(f"{path}: no offset_v or no [corner.NAME] tables")

@@ -66,6 +66,16 @@ def prepare_folder(folder, kit=KIT):
     return dict(os.environ, PDK=kit, PDK_ROOT=str(root(kit).parent))
 
 
+def read_toml(path, error=KitError, hint=""):
+    """A TOML file as a table; a missing or unreadable file raises error, a missing one with the hint."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such file{hint}") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as failure:
+        raise error(f"{path}: {failure}") from None
+
+
 def corners(limits_path):
     """The corners of a locked limits file."""
     try:
