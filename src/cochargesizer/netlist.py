@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from . import kit
@@ -18,12 +17,7 @@ class SizeError(Exception):
 
 
 def read_sizes(path):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no such file") from None
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizeError(f"{path}: {error}") from None
+    table = kit.read_toml(path, SizeError)
     devices = table.get("device")
     if not isinstance(devices, dict) or not devices:
         raise SizeError(f"{path}: no [device.NAME] tables")

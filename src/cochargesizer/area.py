@@ -1,0 +1,85 @@
+"""Cell area of the front-end from sizes.toml, following the rows that layout/pixel_fe.py draws."""
+
+import argparse
+import sys
+
+from . import netlist
+
+# activ beyond the channel on both sides, with a contact row on each diffusion
+PADS_UM = 0.68
+NARROW_PADS_UM = 0.74
+LEAST_ACTIV_UM = 0.3
+
+# gaps along a row, and what the rows leave around them, from the drawn layout at the committed sizes
+ROW_GAP_UM = 0.21
+SINK_GAP_UM = 0.27
+LOAD_GAP_UM = 0.45
+MARGIN_WIDTH_UM = 1.83
+MARGIN_HEIGHT_UM = 6.23
+
+ROWS = {
+    "sinks": ("M0", "M2", "M10"),
+    "input": ("M12", "M1", "M1c", "M8", "M9"),
+    "strips": ("M5", "M7", "M6"),
+    "loads": ("Mt", "M4", "M11"),
+}
+
+
+class AreaError(Exception):
+    pass
+
+
+def run_length(size):
+    """Activ length of an unturned device along its row."""
+    return size["l"] + (NARROW_PADS_UM if size["w"] < LEAST_ACTIV_UM else PADS_UM)
+
+
+def run_height(size):
+    return max(size["w"], LEAST_ACTIV_UM)
+
+
+def estimate(table):
+    """(width, height, area) in um and um2 for sizes as netlist.read_sizes returns them."""
+    devices = table["device"]
+    missing = sorted(({name for row in ROWS.values() for name in row} | {"M3"}) - set(devices))
+    if missing:
+        raise AreaError(f"sizes.toml has no size for {', '.join(missing)}")
+
+    def row_length(names, gaps):
+        return sum(run_length(devices[name]) for name in names) + sum(gaps)
+
+    lengths = {
+        "sinks": row_length(ROWS["sinks"], (ROW_GAP_UM, ROW_GAP_UM)),
+        "input": row_length(ROWS["input"], (ROW_GAP_UM, ROW_GAP_UM, SINK_GAP_UM, ROW_GAP_UM)),
+        "strips": max(run_length(devices[name]) for name in ROWS["strips"]),
+        "loads": row_length(ROWS["loads"], (ROW_GAP_UM, LOAD_GAP_UM)),
+        "shifter": devices["M3"]["w"],
+    }
+    width = MARGIN_WIDTH_UM + max(lengths.values())
+
+    # the level shifter lies turned, so its length counts in height
+    height = (MARGIN_HEIGHT_UM + run_length(devices["M3"])
+              + max(run_height(devices[name]) for name in ROWS["sinks"])
+              + max(run_height(devices[name]) for name in ROWS["input"])
+              + sum(run_height(devices[name]) for name in ROWS["strips"])
+              + max(run_height(devices[name]) for name in ROWS["loads"]))
+    return width, height, width * height
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cochargesizer-area")
+    parser.add_argument("--sizes", default="design/pixel_fe/sizes.toml")
+    args = parser.parse_args(argv)
+    try:
+        width, height, area = estimate(netlist.read_sizes(args.sizes))
+    except (netlist.SizeError, AreaError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"width_um = {width:.3f}")
+    print(f"height_um = {height:.3f}")
+    print(f"area_um2 = {area:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
