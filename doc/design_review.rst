@@ -90,12 +90,12 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 16
      - The dispersion estimate left out M6.
      - medium
-     - M6 is counted. At the new gain the estimate is 6.2 mV at OUTA, 4.6 e- at tt, 6.0 e- at ff_hot and 13.8 e- at the budget's 0.45 mV/e ("Pixel front-end", section "Dispersion estimate"), so M7 (0.6 um2) and M11 (0.9 um2) were made smaller than the old floors to keep OUTA light.
+     - M6 is counted. At the new gain the estimate is 6.2 mV at OUTA, 4.5 e- at tt, 5.8 e- at ff_hot and 13.8 e- at the budget's 0.45 mV/e ("Pixel front-end", section "Dispersion estimate"), so M7 (0.6 um2) and M11 (0.9 um2) were made smaller than the old floors to keep OUTA light.
      - hand-model test against the 40-sample Monte Carlo, with the batch runner
    * - 17
      - C_in of 3.2 fF needs a small M1, a narrow device at IN and a short IN wire.
      - medium
-     - M5 is 0.15 um wide and the IN riser is short. M1 is 0.6 um by 0.3 um, and Cf and M12 add to C_in, which is 4.0 fF on the extracted netlist.
+     - M1 is 0.3 um by 0.3 um, M5 is 0.15 um wide and the IN riser is short. Cf and M12 add to C_in, which is 3.6 fF on the extracted netlist.
      - goal ``q_cin`` (at most 3.2 fF), missed and pending, left to the compact layout
 
 Findings of the gain change
@@ -118,12 +118,12 @@ Findings of the gain change
    * - 19
      - ΔV_th spreads between 0.5 pA cold and 0.05 pA hot, which leaves a narrow window for Cf.
      - high
-     - k = 10 and Cf = 0.11 fF, drawn, with the extracted value 2.1 % above. The thresholds lie in 116 to 246 e- at every corner and leakage end except ff_hot with 0.05 pA (285 e-, pending).
+     - k = 10 and Cf = 0.11 fF, drawn, with the extracted value 3.0 % above. The thresholds lie in 113 to 231 e- at every corner and leakage end except ff_hot with 0.05 pA (265 e-, pending).
      - ``cochargesizer.coupling`` with goal ``cf_error``; goals ``nt_threshold``, ``nt_threshold_ends``, ``hw_fires_100``, ``hw_fires_250`` and their leakage ends
    * - 20
      - OUTD falls only through M10, so the discriminator's delay adds to the rise and near the trip the reset steals signal.
      - medium
-     - 3 fF on OUTD in every transient deck and in the port table. One hit window of 5 us, set from the delay at the threshold plus 25 e- (at most 4.51 us, ff_hot). The reset term of the threshold belongs to the hand model's threshold with the batch runner.
+     - 3 fF on OUTD in every transient deck and in the port table. One hit window of 5 us, set from the delay at the threshold plus 25 e- (at most 4.45 us, ff_hot). The reset term of the threshold belongs to the hand model's threshold with the batch runner.
      - goal ``hd_delay``; response bench (stretch row); the hand-model threshold test, with the batch runner
    * - 21
      - A per-trial offset that holds the whole ``.noise`` integral below 1/T_trial counts white noise twice.
@@ -166,7 +166,7 @@ The second review of the plan listed three cases. Each is entered here in brief.
      - Covered by
    * - 1
      - A hot pixel with 0.05 pA of leakage can latch, because spurious current into IN is limited only against the corner's own leakage.
-     - Held on the extracted netlist: at ff_hot with 0.05 pA the loop latched. M12 now sinks the junction current of M5's drain, and the spurious current sourced into IN is measured against 0.025 pA at every corner and leakage end. The threshold there is still 285 e-, pending.
+     - Held on the extracted netlist: at ff_hot with 0.05 pA the loop latched. M12 now sinks the junction current of M5's drain, and the spurious current sourced into IN is measured against 0.025 pA at every corner and leakage end. The threshold there is still 265 e-, pending.
      - goals ``sp_spurious`` and ``sp_spurious_ends``; every ``*_ends`` goal; ``test_spurious_current_counts_a_known_source``
    * - 2
      - The reset loop cancels a DC offset applied before ``.op``, so the low-frequency noise term never reaches the S-curve.

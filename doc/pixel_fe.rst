@@ -15,9 +15,9 @@ Every device is a kit ``sg13_lv_nmos`` or ``sg13_lv_pmos`` of one finger. ``desi
      - Role
    * - M1
      - nMOS
-     - 0.6
      - 0.3
-     - input follower
+     - 0.3
+     - input follower, small for C_in
    * - M1c
      - nMOS
      - 1.0
@@ -130,7 +130,7 @@ Feedback capacitance
 
 Cf is drawn as two parallel Metal2 wires, 0.2 um wide, 1.12 um long and 0.45 um apart. The IN wire hangs from the input riser and the OUTA wire drops from the OUTA line on Metal3. The LVS schematic holds no Cf. The pre-layout netlist ``build/netlist/pixel_fe_prelayout.spice`` adds Cf and the wiring estimate of ``sizes.toml`` (0.5 fF on IN, 4.5 fF on OUTA) for the project's own runs before extraction.
 
-``cochargesizer.coupling`` sums the capacitors between IN and OUTA in the extracted netlist and compares them with ``sizes.toml`` and with a hand estimate from the wire geometry, C = L·40.98 aF/(s − 0.033 um), the sidewall coupling of Metal2 in the kit's Magic extraction rules. In the sign-off run of this change the extracted Cf is 0.1123 fF, 2.1 % above the 0.110 fF of ``sizes.toml`` and 2.0 % above the hand estimate of 0.1101 fF. Magic extractions of 2 um wire pairs at four spacings, whose figures ``tests/test_coupling.py`` keeps, agree with the formula within 3 %.
+``cochargesizer.coupling`` sums the capacitors between IN and OUTA in the extracted netlist and compares them with ``sizes.toml`` and with a hand estimate from the wire geometry, C = L·40.98 aF/(s − 0.033 um), the sidewall coupling of Metal2 in the kit's Magic extraction rules. In the sign-off run of this change the extracted Cf is 0.1133 fF, 3.0 % above the 0.110 fF of ``sizes.toml`` and 2.9 % above the hand estimate of 0.1101 fF. The rest of the difference is fringe coupling between the IN riser and the OUTA line. Magic extractions of 2 um wire pairs at four spacings, whose figures ``tests/test_coupling.py`` keeps, agree with the formula within 3 %.
 
 One dominant pole
 -----------------
@@ -139,7 +139,7 @@ The first cut had two integrating nodes, n2 and OUTA. Two ways of giving the amp
 
 .. include:: ../study/n2_stage.rst
 
-Without Cc the miller stage rings. At tt its response peaks at 65.6 times its input at 182 kHz, 30 times Cinj/Cf, and is nowhere real between 100 Hz and 10 MHz, so it has no band centre, and its threshold falls to 80 e-. With 2 fF it is 16 % faster than the diode, but it still peaks by 0.5 dB at ss_cold, it needs a drawn 2 fF capacitor on OUTA, 18 times Cf, and n2 is then set by the ratio of two current sources. With 5 fF it is slower than the diode and its ff_hot threshold reaches 242 e-. The diode was chosen. Its peaking stays below 0.05 dB at the three corners, it needs no drawn capacitor beyond Cf, and V(n2) is M2's VGS at the folded current, 46 mV at ff_hot and 215 mV at ss_cold. The steering pair's well stays at VDD. With the well on n5 (column diode_well_n5) the well loads n5 and the peaking rises to 0.41 dB at ss_cold and 0.44 dB at ff_hot.
+Without Cc the miller stage rings. At tt its response peaks at 67.6 times its input at 191 kHz, 31 times Cinj/Cf, and is nowhere real between 100 Hz and 10 MHz, so it has no band centre, and its threshold falls to 81 e-. With 2 fF it is 15 % faster than the diode, but it still peaks by 0.83 dB at ss_cold, it needs a drawn 2 fF capacitor on OUTA, 18 times Cf, and n2 is then set by the ratio of two current sources. With 5 fF it is slower than the diode and its ff_hot threshold reaches 222 e-. The diode was chosen. Its peaking stays at 0.04 dB or less at the three corners, it needs no drawn capacitor beyond Cf, and V(n2) is M2's VGS at the folded current, 46 mV at ff_hot and 215 mV at ss_cold. The steering pair's well stays at VDD. With the well on n5 (column diode_well_n5) the well loads n5 and the peaking rises to 0.42 dB at ss_cold and 0.45 dB at ff_hot.
 
 Levels
 ------
@@ -172,18 +172,18 @@ M11 trips when its current equals IDB, so the trip sits at VDD − VSG11(IDB). V
      - 0.934
    * - V(IN) (V)
      - 0.666
-     - 0.658
+     - 0.659
      - 0.671
-     - 0.663
+     - 0.664
      - 0.662
-     - 0.647
+     - 0.648
    * - VGD of M5 (V)
      - −0.094
-     - −0.091
+     - −0.092
      - 0.108
-     - 0.110
+     - 0.109
      - 0.334
-     - 0.343
+     - 0.342
    * - VDD − V_trip (V)
      - 0.430
      - 0.428
@@ -211,7 +211,7 @@ The bench finds V_trip by a DC sweep of OUTA with the loop opened, where OUTD cr
 Threshold and hit window
 ------------------------
 
-A hit is OUTD below VDD/2 within the hit window after the injection. The window is 5 us, the most that the plan allows. The hit_delay bench finds the threshold within the window and then the delay for 25 e- more (the ENC budget). Its longest delay is 4508 ns at ff_hot in the sign-off run of this change, 0.49 us inside the window. The threshold, hit window and response benches read the window from the one parameter ``hit_window`` of ``benches/pixel_fe/testbench.spice``.
+A hit is OUTD below VDD/2 within the hit window after the injection. The window is 5 us, the most that the plan allows. The hit_delay bench finds the threshold within the window and then the delay for 25 e- more (the ENC budget). Its longest delay is 4454 ns at ff_hot in the sign-off run of this change, 0.55 us inside the window. The threshold, hit window and response benches read the window from the one parameter ``hit_window`` of ``benches/pixel_fe/testbench.spice``.
 
 The threshold bench bisects the injected charge between 20 and 620 e- in ten transients within one ngspice run, changing the pulse with ``alter``. Its figures on the extracted netlist of the sign-off run of this change:
 
@@ -225,49 +225,49 @@ The threshold bench bisects the injected charge between 20 and 620 e- in ten tra
      - fires 100 e-
      - fires 250 e-
    * - tt
-     - 211.3
-     - 180.3
-     - 156.2
+     - 200.8
+     - 171.5
+     - 149.2
      - no
      - yes
    * - ss_cold
-     - 158.0
+     - 153.3
      -
-     - 116.4
+     - 113.5
      - no
      - yes
    * - sf_cold
-     - 170.3
+     - 163.3
      -
-     - 124.0
+     - 119.3
      - no
      - yes
    * - ff_hot
-     - 284.6
+     - 264.6
      -
-     - 214.2
+     - 200.2
      - no
      - no at 0.05 pA
    * - fs_hot
-     - 245.9
+     - 231.2
      -
-     - 183.8
+     - 173.8
      - no
      - yes
 
-The corners of the specification run tt at 0.2 pA, the cold corners at 0.05 pA and the hot corners at 0.5 pA, and each corner runs again at the other end of the range. Every threshold lies inside 100 to 250 e- except at ff_hot with 0.05 pA, where the gain for 200 e- has fallen to 1.03 mV/e against 1.36 at tt and the reset steals more of the signal during the slow rise. The gain bench gives 1.36 mV/e at tt, 1.46 at ss_cold, 1.42 at sf_cold, 1.03 at ff_hot and 1.24 at fs_hot, against q/Cf = 1.46 mV/e. The response to 600 e- takes 2.50 to 2.71 us to OUTD at VDD/2, against the 1 us stretch row.
+The corners of the specification run tt at 0.2 pA, the cold corners at 0.05 pA and the hot corners at 0.5 pA, and each corner runs again at the other end of the range. Every threshold lies inside 100 to 250 e- except at ff_hot with 0.05 pA, where the gain for 200 e- has fallen to 1.08 mV/e against 1.37 at tt and the reset steals more of the signal during the slow rise. The gain bench gives 1.37 mV/e at tt, 1.46 at ss_cold, 1.42 at sf_cold, 1.08 at ff_hot and 1.27 at fs_hot, against q/Cf = 1.46 mV/e. The response to 600 e- takes 2.46 to 2.63 us to OUTD at VDD/2, against the 1 us stretch row.
 
 Reset loop
 ----------
 
-The loop bench drives PULSE with an AC source and reads OUTA with the loop closed. Its peaking above the band centre stays below 0.11 dB at every corner and leakage end. Its band centre over Cinj/Cf is 1.06 to 1.12 at 0.05 pA, 1.27 at tt with 0.2 pA and 1.63 to 1.70 at 0.5 pA. M5 carries the leakage, so the reset corner rises with it, to about 20 kHz at 0.5 pA, where it meets the amplifier's own band (2.5 us to OUTD for 600 e-). The node n5 has its pole below that corner, so the reset path lags there and cancels part of Cf, which raises the response at the band centre. The transient gain stays below q/Cf at every corner, because the reset already acts during the rise. The goal of 15 % is missed at 0.5 pA and stays pending. Meeting it needs an amplifier band well above 20 kHz.
+The loop bench drives PULSE with an AC source and reads OUTA with the loop closed. Its peaking above the band centre stays below 0.13 dB at every corner and leakage end. Its band centre over Cinj/Cf is 1.05 to 1.11 at 0.05 pA, 1.24 at tt with 0.2 pA and 1.57 to 1.64 at 0.5 pA. M5 carries the leakage, so the reset corner rises with it, to about 20 kHz at 0.5 pA, where it meets the amplifier's own band (2.5 to 2.6 us to OUTD for 600 e-). The node n5 has its pole below that corner, so the reset path lags there and cancels part of Cf, which raises the response at the band centre. The transient gain stays below q/Cf at every corner, because the reset already acts during the rise. The goal of 15 % is missed at 0.5 pA and stays pending. Meeting it needs an amplifier band well above 20 kHz.
 
 Leakage at IN
 -------------
 
 The loop can only source current into IN, so any current that other devices source into IN must stay below the sensor's leakage. At ff_hot with 0.05 pA, the first layout of this change latched with OUTA at VSS and V(IN) at 0.81 V. With V(IN) forced to 0.70 V and OUTA at VSS, the pre-layout netlist sourced 102 fA into IN with M5 off, and the kit's model put 89 fA of it in the gate-edge junction current of M5's drain. That drain is a p+ diffusion in the VDD well, 0.62 V below the well and 0.29 V below M5's gate. In pre-layout runs, shortening M5 to 4 or 2 um left the latch, and moving M5's well to n5 removed it but left the threshold at 307 e- at ff_hot with 0.5 pA.
 
-M12 sinks that current. It is an off nMOS with its drain on IN and its gate on VSS, so its own drain's gate-edge junction current flows out of IN and rises with temperature as M5's does. Its source is left open. With the source also on IN, Magic gave the source the area of IN's Metal1 (0.82 um2 against 0.10 um2 drawn), which put 1.3 fF more on C_in in the extracted netlist. The spurious bench holds IN at its operating point, pulls OUTA to VSS so that M7 takes the whole of IRESET, and prints the current that the front-end sources into IN, the sensor's leakage excluded. With M12 it is a net sink at every corner, from 3 fA at sf_cold and 5 fA at ss_cold to 25 fA at tt, 46 fA at fs_hot and 67 fA at ff_hot, against the budget of at most 0.025 pA sourced. The loop holds at every corner and leakage end, the equilibrium bench finds one crossing in every run, and the threshold at fs_hot with 0.05 pA is 246 e-, against 325 e- without M12 and with Cf at 0.12 fF. M12 costs about 0.3 fF of C_in and 14 um2 of area. Its compensation rests on the kit's junction model at 60 °C and should be checked against measured leakage.
+M12 sinks that current. It is an off nMOS with its drain on IN and its gate on VSS, so its own drain's gate-edge junction current flows out of IN and rises with temperature as M5's does. Its source is left open. With the source also on IN, Magic gave the source the area of IN's Metal1 (0.82 um2 against 0.10 um2 drawn), which put 1.3 fF more on C_in in the extracted netlist. The spurious bench holds IN at its operating point, pulls OUTA to VSS so that M7 takes the whole of IRESET, and prints the current that the front-end sources into IN, the sensor's leakage excluded. With M12 it is a net sink at every corner, from 3 fA at sf_cold and 5 fA at ss_cold to 25 fA at tt, 47 fA at fs_hot and 69 fA at ff_hot, against the budget of at most 0.025 pA sourced. The loop holds at every corner and leakage end, the equilibrium bench finds one crossing in every run, and the threshold at fs_hot with 0.05 pA is 231 e-, against 325 e- without M12 (with Cf at 0.12 fF and M1 0.6 um wide). M12 costs about 0.3 fF of C_in and 14 um2 of area. Its compensation rests on the kit's junction model at 60 °C and should be checked against measured leakage.
 
 Dispersion estimate
 -------------------
@@ -296,17 +296,61 @@ The threshold offset at OUTA comes from the steering pair, M11 against its VCASB
      -
      - 6.2
 
-The mobility terms add less than 0.2 mV. Divided by the gain for 200 e- of the sign-off run of this change, the estimate is 4.6 e- at tt and 6.0 e- at ff_hot, the gain floor among the corners, and 13.8 e- at the budget's 0.45 mV/e. The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from 0.45 mV/e. At the new gain M7 and M11 were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small. The 40-sample rows will measure the dispersion with the batch runner.
+The mobility terms add less than 0.2 mV. Divided by the gain for 200 e- of the sign-off run of this change, the estimate is 4.5 e- at tt and 5.8 e- at ff_hot, the gain floor among the corners, and 13.8 e- at the budget's 0.45 mV/e. The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from 0.45 mV/e. At the new gain M7 and M11 were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small. The 40-sample rows will measure the dispersion with the batch runner.
 
 Capacitance on OUTA
 -------------------
 
-OUTA carries 4.74 fF of extracted wiring, mostly to VDD, IRESET and VCASB beside the OUTA line on Metal3. At rest M11 sits in its linear region with OUTD at VDD, and its gate takes 8.5 fF (the kit's operating-point ``cgg`` at tt, pre-layout). M7's gate adds 0.9 fF and Cf 0.11 fF. OUTA therefore carries about 14 fF against the 10 fF budget, and the compact layout is to shorten the line.
+OUTA carries 4.79 fF of extracted wiring, mostly to VDD, IRESET and VCASB beside the OUTA line on Metal3. At rest M11 sits in its linear region with OUTD at VDD, and its gate takes 8.5 fF (the kit's operating-point ``cgg`` at tt, pre-layout). M7's gate adds 0.9 fF and Cf 0.11 fF. OUTA therefore carries about 14 fF against the 10 fF budget, and the compact layout is to shorten the line.
+
+Input capacitance
+-----------------
+
+The quiescent bench measures C_in at 1 MHz with the loop closed. On the extracted netlist of the sign-off run of this change it is 3.61 to 3.63 fF against the 3.2 fF goal. The sensor and Cinj give 2.24 fF of it, the IN wiring 0.59 fF beside Cf (mostly to VSS and to n1), Cf 0.11 fF, and the rest comes from M1, M5's drain and M12. Pre-layout runs of the quiescent bench at tt put 0.43 fF on M1 at 0.3 um by 0.3 um and 0.28 fF on M12. The attempts so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - C_in (fF)
+     - Outcome
+   * - M1 0.6 um wide (earlier sign-off run of this change)
+     - 3.99, extracted
+     - replaced
+   * - M1 0.3 um wide, as the plan's budget assumed
+     - 3.63, extracted
+     - committed
+   * - M1 0.15 um wide
+     - 3.44, pre-layout at tt
+     - not taken until the noise bench weighs M1's flicker noise
+   * - M12 removed
+     - 0.28 lower, pre-layout at tt
+     - not taken, because the loop latches at ff_hot with 0.05 pA
 
 Layout
 ------
 
 The layout is 20.29 um by 11.71 um, 237.7 um2, and passes DRC and LVS in the sign-off run of this change. The devices lie in four rows: the nMOS sinks with M10 at the bottom, the level shifter in its own well, the input row with M12, M1, M1c, M8 and M9, and the pMOS strips of M5, M7 and M6 with Mt, M4 and M11 above them in the VDD well. Bias lines and supplies run on Metal3 across the cell, and PULSE crosses on Metal5.
+
+``cochargesizer.area`` estimates the cell from ``sizes.toml`` for the optimiser's area constraint. It adds up the rows that the generator draws: the longest of the sink row, the input row, the reset strips, the load row and the turned level shifter sets the width, and the widest device of each row sets its height. Its two margins were taken from the drawn cell at the committed sizes. ``tests/test_area.py`` draws the cell at three size sets and holds the estimate within 15 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size set
+     - Drawn (um2)
+     - Estimate (um2)
+   * - committed
+     - 237.7
+     - 237.6
+   * - every length doubled
+     - 437.6
+     - 435.8
+   * - every width halved, not below 0.15 um
+     - 213.1
+     - 202.7
+
+The estimate misses the halved set by 4.9 %, because rows of narrow devices keep the fixed gate-contact and tie spacing that the margin takes from the committed cell.
 
 Extracted figures
 -----------------
@@ -329,17 +373,17 @@ The figures below are the quiescent bench's on the extracted netlist in the sign
      - 22.64
      - 23.80
    * - C_in at 1 MHz (fF)
-     - 3.98
-     - 3.99
-     - 3.99
-     - 3.97
-     - 4.00
+     - 3.62
+     - 3.63
+     - 3.63
+     - 3.61
+     - 3.63
    * - V(IN) (V)
-     - 0.663
-     - 0.658
-     - 0.647
-     - 0.661
+     - 0.664
      - 0.659
+     - 0.648
+     - 0.661
+     - 0.660
    * - OUTA baseline (V)
      - 0.696
      - 0.470
@@ -359,11 +403,11 @@ The figures below are the quiescent bench's on the extracted netlist in the sign
      - 194
      - 66
    * - VSD of M3 (mV)
-     - 341
-     - 132
-     - 490
-     - 181
-     - 452
+     - 324
+     - 109
+     - 481
+     - 163
+     - 438
    * - VSD of M6 (mV)
      - 302
      - 279
@@ -389,25 +433,25 @@ The figures below are the quiescent bench's on the extracted netlist in the sign
      - 393
      - 339
    * - VSD of M5 (mV)
-     - 236
-     - 144
-     - 368
-     - 261
-     - 233
+     - 235
+     - 143
+     - 367
+     - 260
+     - 232
    * - VDG of M1 (mV)
-     - 78
+     - 77
      - 73
-     - 110
-     - 75
-     - 87
+     - 109
+     - 74
+     - 86
    * - VGD of M5 (mV)
-     - 110
-     - −91
-     - 343
-     - 135
-     - 93
+     - 109
+     - −92
+     - 342
+     - 134
+     - 92
 
 Known weaknesses
 ----------------
 
-C_in is 4.0 fF against the 3.2 fF goal, so ENC will be higher than the budget assumed. At ff_hot with 0.05 pA the threshold is 285 e- and 250 e- does not fire. The band-centre gain at 0.5 pA is 1.6 to 1.7 times Cinj/Cf. The trip headroom at ff_hot is 3 mV. OUTA carries about 14 fF. The response to 600 e- takes 2.5 to 2.7 us. Every miss stands in ``signoff/pending`` with its figure.
+C_in is 3.6 fF against the 3.2 fF goal, so ENC will be higher than the budget assumed. At ff_hot with 0.05 pA the threshold is 265 e- and 250 e- does not fire. The band-centre gain at 0.5 pA is 1.6 times Cinj/Cf. The trip headroom at ff_hot is 3 mV. OUTA carries about 14 fF. The response to 600 e- takes 2.5 to 2.6 us. Every miss stands in ``signoff/pending`` with its figure.

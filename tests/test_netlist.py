@@ -60,7 +60,8 @@ def test_main_writes_netlist_and_parameters(root, tmp_path):
     out, params = tmp_path / "fe.spice", tmp_path / "sizes.spice"
     assert netlist.main(["--sizes", str(root / "design/pixel_fe/sizes.toml"), "--template", str(root / "design/pixel_fe/pixel_fe.spice.in"),
                          "--out", str(out), "--params", str(params)]) == 0
-    assert ".param m1_w=0.6u m1_l=0.3u" in params.read_text()
+    m1 = sizes(root)["device"]["M1"]
+    assert f".param m1_w={m1['w']:g}u m1_l={m1['l']:g}u" in params.read_text()
     assert f".param cf_design={sizes(root)['feedback']['cf_ff']:g}f" in params.read_text()
     assert out.read_text().startswith("* pixel front-end")
     assert "Cf OUTA IN" not in out.read_text()

@@ -21,7 +21,7 @@ The project needs the machine's `signoff` command, which runs the kit's DRC and 
 
 | Path | Contents |
 |---|---|
-| `src/cochargesizer/` | kit access, netlist rendering, figure parsing, the Cf check on the extracted netlist (`coupling`), the hand model of the levels (`handmodel`) |
+| `src/cochargesizer/` | kit access, netlist rendering, figure parsing, the Cf check on the extracted netlist (`coupling`), the hand model of the levels (`handmodel`), the area estimate (`area`) |
 | `design/pixel_fe/` | `sizes.toml` and the netlist template |
 | `layout/` | the KLayout Python generator |
 | `benches/pixel_fe/` | ngspice testbenches (quiescent, equilibrium, gain, hit window, loop, threshold, hit delay, response, spurious current) and the bias stub |
