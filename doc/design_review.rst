@@ -30,8 +30,8 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 4
      - After 600 e- the loop overshoots and recovers only through the leakage.
      - high
-     - Left to the recovery bench. The loop bench shows at most 0.11 dB of peaking at every corner and leakage end.
-     - ``lp_peaking`` and ``lp_peaking_ends`` goals; the recovery bench, to be built with the batch runner
+     - Held. The recovery bench shows OUTA 41 to 345 mV from its baseline 50 us after 600 e-, and 200 e- fires after 100 us but not after 50 us. The loop bench shows at most 0.13 dB of peaking. The misses are pending.
+     - goals ``rc_settle``, ``rc_fires_50`` and their leakage ends; ``lp_peaking`` and ``lp_peaking_ends``
    * - 5
      - The S-curve fitter accepts a step-like curve and reports a small ENC.
      - high
@@ -80,8 +80,8 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 14
      - A plain ``reset`` draws the mismatch again.
      - high
-     - Left to the runner.
-     - runner test that a sample repeats and two samples differ
+     - The threshold deck changes the charge with ``alter`` and never calls ``reset``. ``cochargesizer.runner`` writes ``.option seed`` and the kit's mismatch section into every mismatch sample.
+     - ``test_a_sample_repeats_and_two_samples_differ`` in ``tests/test_runner.py``
    * - 15
      - A 150 to 190 e- window at every corner is empty.
      - high
@@ -90,8 +90,8 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 16
      - The dispersion estimate left out M6.
      - medium
-     - M6 is counted. At the new gain the estimate is 6.2 mV at OUTA, 4.5 e- at tt, 5.8 e- at ff_hot and 13.8 e- at the budget's 0.45 mV/e ("Pixel front-end", section "Dispersion estimate"), so M7 (0.6 um2) and M11 (0.9 um2) were made smaller than the old floors to keep OUTA light.
-     - hand-model test against the 40-sample Monte Carlo, with the batch runner
+     - M6 is counted. At the new gain the estimate is 6.2 mV at OUTA, 6.1 e- at tt and 7.9 e- at ff_hot ("Pixel front-end", section "Dispersion estimate"), so M7 (0.6 um2) and M11 (0.9 um2) were made smaller than the old floors to keep OUTA light. The 40-sample rows measure 7.9 to 12.6 e-, so the estimate is 0.6 to 0.7 of the measurement.
+     - the ``dispersion`` row in the sign-off; the hand-model test against it, with the hand model's threshold
    * - 17
      - C_in of 3.2 fF needs a small M1, a narrow device at IN and a short IN wire.
      - medium

@@ -262,6 +262,11 @@ Reset loop
 
 The loop bench drives PULSE with an AC source and reads OUTA with the loop closed. Its peaking above the band centre stays below 0.13 dB at every corner and leakage end. Its band centre over Cinj/Cf is 1.05 to 1.11 at 0.05 pA, 1.24 at tt with 0.2 pA and 1.57 to 1.64 at 0.5 pA. M5 carries the leakage, so the reset corner rises with it, to about 20 kHz at 0.5 pA, where it meets the amplifier's own band (2.5 to 2.6 us to OUTD for 600 e-). The node n5 has its pole below that corner, so the reset path lags there and cancels part of Cf, which raises the response at the band centre. The transient gain stays below q/Cf at every corner, because the reset already acts during the rise. The goal of 15 % is missed at 0.5 pA and stays pending. Meeting it needs an amplifier band well above 20 kHz.
 
+Recovery after a hit
+--------------------
+
+The recovery bench injects 600 e-, then 200 e- after 50, 100 or 200 us, and prints OUTA's largest undershoot, its distance from the baseline 50 us after the first hit, and whether each second pulse fires. 600 e- clips OUTA near VDD, so the charge lands on C_in and the reset returns it at up to IRESET. On the extracted netlist of the sign-off run of this change OUTA is still 41 mV (tt) to 345 mV (ss_cold) from its baseline after 50 us, and the second pulse fires at no corner after 50 us, at every corner but ff_hot after 100 us. The OUTA line runs beside the IRESET line with 1.2 fF between them. In the one-pixel stub the IRESET line is held only by a diode at 10 pA, so the hit lifts it and cuts the reset current. With that coupling removed from the extracted netlist, or with 1 pF on the IRESET line, OUTA at ss_cold is back at its baseline about 20 us after the hit instead of about 60 us. The OUTA routing and the line capacitance of a real column are to be taken up with the compact layout.
+
 Leakage at IN
 -------------
 
@@ -296,7 +301,33 @@ The threshold offset at OUTA comes from the steering pair, M11 against its VCASB
      -
      - 6.2
 
-The mobility terms add less than 0.2 mV. Divided by the gain for 200 e- of the sign-off run of this change, the estimate is 4.5 e- at tt and 5.8 e- at ff_hot, the gain floor among the corners, and 13.8 e- at the budget's 0.45 mV/e. The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from 0.45 mV/e. At the new gain M7 and M11 were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small. The 40-sample rows will measure the dispersion with the batch runner.
+The mobility terms add less than 0.2 mV. A baseline shift of 6 mV (k = 11 instead of 10) moved the noiseless threshold by 5.9 e- at tt and 8.2 e- at ff_hot in pre-layout runs, so a millivolt at OUTA costs 0.98 e- at tt and 1.27 e- at ff_hot, more than the inverse of the gain, because a later trip leaves the reset more time to remove signal. With these slopes the estimate is 6.1 e- at tt and 7.9 e- at ff_hot. The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from 0.45 mV/e. At the new gain M7 and M11 were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small.
+
+The threshold bench runs 40 mismatch samples at every corner in the sign-off. The sign-off run of this change measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean threshold (e-)
+     - Sigma (e-)
+   * - tt
+     - 171.0
+     - 9.0
+   * - ss_cold
+     - 152.6
+     - 7.9
+   * - ff_hot
+     - 200.0
+     - 12.6
+   * - sf_cold
+     - 162.6
+     - 8.2
+   * - fs_hot
+     - 173.6
+     - 10.4
+
+Both rows are met (100 to 250 e- for the mean, at most 30 e- for the sigma). The estimate above is 0.6 to 0.7 times the measured sigma. It leaves out the error of IDB and IRESET through the discriminator's delay and the reset's steal, which the hand model's threshold is to carry.
 
 Capacitance on OUTA
 -------------------

@@ -102,3 +102,31 @@ def test_spurious_current_of_a_latched_loop_fails(root, cases, tmp_path, typical
     assert code != 0
     with pytest.raises(figures.FigureError):
         figures.parse(text, ["spurious_pa"])
+
+
+@pytest.mark.parametrize("second_e, fires", [(200, 1.0), (0, 0.0)])
+def test_recovery_counts_a_second_hit_only_when_there_is_one(root, tmp_path, typical, second_e, fires):
+    code, text = kit.run_deck(root / "benches/pixel_fe/recovery.spice", tmp_path, typical, [f".param second_e={second_e}"])
+    assert code == 0, text[-2000:]
+    values = figures.parse(text, ["fires_50", "fires_100", "fires_200", "undershoot_mv", "settle_50us_mv"])
+    assert values["fires_200"] == fires
+    assert values["settle_50us_mv"] >= 0
+
+
+def test_recovery_of_a_latched_loop_fails(root, cases, tmp_path, typical):
+    extra = (cases / "latched_in.spice").read_text().splitlines()
+    code, text = kit.run_deck(root / "benches/pixel_fe/recovery.spice", tmp_path, typical, extra)
+    assert code != 0
+    with pytest.raises(figures.FigureError):
+        figures.parse(text, ["fires_50"])
+
+
+def test_threshold_follows_the_baseline(root, tmp_path, typical):
+    # k = 11 lowers VCASB and the OUTA baseline by 6 mV at tt (quiescent bench), and the threshold rises by
+    # about 1 e- per mV there, so the charge must rise by some 6 e-; a swapped sense or a factor of 2 falls outside
+    found = {}
+    for k in (10, 11):
+        code, text = kit.run_deck(root / "benches/pixel_fe/threshold.spice", tmp_path / str(k), typical, [f".param k_db={k}"])
+        assert code == 0, text[-2000:]
+        found[k] = figures.parse(text, ["threshold_e"])["threshold_e"]
+    assert found[11] - found[10] == pytest.approx(5.9, abs=1.5)

@@ -108,7 +108,7 @@ def absolute_includes(text, folder):
     return re.sub(r"(?im)^(\.include\s+['\"]?)([^'\"\s]+)", whole, text)
 
 
-def write_deck(deck, folder, corner, extra=(), kit=KIT):
+def write_deck(deck, folder, corner, extra=(), kit=KIT, mismatch=False):
     """A copy of a deck for one corner in its own folder: models and temperature first, the corner's parameters after the deck's defaults."""
     deck = Path(deck)
     try:
@@ -122,7 +122,7 @@ def write_deck(deck, folder, corner, extra=(), kit=KIT):
     body = lines[1:control] + params + list(extra) + lines[control:]
     path = Path(folder) / deck.name
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join([lines[0], *header(corner, kit=kit), *body]) + "\n")
+    path.write_text("\n".join([lines[0], *header(corner, mismatch, kit), *body]) + "\n")
     return path
 
 

@@ -1,0 +1,69 @@
+"""Batch ngspice runs: one folder and one thread a run, corners from the locked limits, a pool of a given size."""
+
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import figures, kit
+
+LIMITS = "signoff/pixel_fe.limits.toml"
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    """One deck at one corner. A seed makes it a mismatch sample, drawn from the kit's mismatch models."""
+
+    deck: Path
+    corner: kit.Corner
+    folder: Path
+    wanted: tuple = ()
+    seed: int | None = None
+    extra: tuple = ()
+
+
+def corners(limits=LIMITS):
+    return {corner.name: corner for corner in kit.corners(limits)}
+
+
+def run(job, minutes=10):
+    """The figures of one run. A crash, an error line, a missing figure or a time-out raises with the run folder."""
+    folder = Path(job.folder)
+    environment = kit.prepare_folder(folder)
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("\nset num_threads=1\n")
+    extra = list(job.extra)
+    if job.seed is not None:
+        extra.append(f".option seed={job.seed}")
+    path = kit.write_deck(job.deck, folder, job.corner, extra, mismatch=job.seed is not None)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{folder}: ngspice ran past {minutes} minutes") from None
+    except OSError as error:
+        raise RunError(f"{folder}: {error}") from None
+    text = done.stdout + done.stderr
+    (folder / (path.stem + ".log")).write_text(text)
+    if done.returncode != 0:
+        errors = [line.strip() for line in text.splitlines() if line.lower().lstrip().startswith("error")]
+        raise RunError(f"{folder}: ngspice exited with {done.returncode}" + (f": {errors[0][:120]}" if errors else ""))
+    try:
+        return figures.parse(text, job.wanted)
+    except figures.FigureError as error:
+        raise RunError(f"{folder}: {error}") from None
+
+
+def run_all(jobs, workers=2, minutes=10):
+    """The figures of every job, in order, from a pool of the given number of workers."""
+    if not isinstance(workers, int) or isinstance(workers, bool) or workers < 1:
+        raise RunError(f"the pool needs a whole number of workers, not {workers!r}")
+    folders = [Path(job.folder).resolve() for job in jobs]
+    if len(set(folders)) != len(folders):
+        raise RunError("two jobs share a run folder")
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda job: run(job, minutes), jobs))

@@ -21,10 +21,10 @@ The project needs the machine's `signoff` command, which runs the kit's DRC and 
 
 | Path | Contents |
 |---|---|
-| `src/cochargesizer/` | kit access, netlist rendering, figure parsing, the Cf check on the extracted netlist (`coupling`), the hand model of the levels (`handmodel`), the area estimate (`area`) |
+| `src/cochargesizer/` | kit access, netlist rendering, figure parsing, the Cf check on the extracted netlist (`coupling`), the hand model of the levels (`handmodel`), the area estimate (`area`), the batch ngspice runner (`runner`) |
 | `design/pixel_fe/` | `sizes.toml` and the netlist template |
 | `layout/` | the KLayout Python generator |
-| `benches/pixel_fe/` | ngspice testbenches (quiescent, equilibrium, gain, hit window, loop, threshold, hit delay, response, spurious current) and the bias stub |
+| `benches/pixel_fe/` | ngspice testbenches (quiescent, equilibrium, gain, hit window, loop, threshold, hit delay, response, recovery, spurious current) and the bias stub |
 | `study/` | the study of the n2 node and its generated table |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests and their inputs in `tests/cases/` |
