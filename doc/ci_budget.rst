@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (run of 2026-12-22 on the commit that narrows M1 to 0.3 um).
+CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (run of 2026-12-22 on the commit that adds the batch runner, the recovery bench and the 40-sample threshold rows).
 
 .. list-table::
    :header-rows: 1
@@ -9,20 +9,20 @@ CI must end within 60 minutes on a machine with 2 cores. The table gives the wal
    * - Stage
      - Wall time
    * - virtual environment and pip install
-     - 7 s
-   * - pytest (152 tests, ngspice and KLayout runs included)
-     - 30 s
+     - 6 s
+   * - pytest (169 tests, ngspice and KLayout runs included)
+     - 41 s
    * - netlist and layout
-     - 3 s
-   * - ``signoff run signoff/pixel_fe.toml``: DRC, LVS, extraction, the Cf check and nine benches
-     - 93 s
+     - 2 s
+   * - ``signoff run signoff/pixel_fe.toml``: DRC, LVS, extraction, the Cf check, ten benches and 200 mismatch samples of the threshold bench
+     - 562 s
    * - whole run
-     - 133 s
+     - 611 s
 
 Bench cost
 ----------
 
-Each deck was rerun alone with one ngspice thread from its folder of a sign-off run of the same commit, on the extracted netlist. The benches with rows at both leakage ends run 15 times per sign-off, the others 5 times.
+Each deck was rerun alone with one ngspice thread from its folder of a sign-off run of the same commit, on the extracted netlist. The benches with rows at both leakage ends run 15 times per sign-off, the others 5 times. The recovery bench was timed on the sign-off run of the CI run above.
 
 .. list-table::
    :header-rows: 1
@@ -72,10 +72,15 @@ Each deck was rerun alone with one ngspice thread from its folder of a sign-off 
      - 1.2 s
      - 1.3 s
      - 5
+   * - recovery
+     - three transients of 56 to 206 us
+     - 2.9 s
+     - 2.4 s
+     - 15
    * - spurious
      - two operating points
      - 0.6 s
      - 0.3 s
      - 15
 
-One sign-off thus spends about 150 s of ngspice time, which the sign-off spreads over both cores. The 40-sample mismatch rows of the threshold bench will add about 40 × 5 × 4 s, some 13 minutes of ngspice time, when the batch runner comes.
+The threshold bench also runs 40 mismatch samples at each of the five corners, 200 runs of about 4 s. One sign-off thus spends about 190 s of ngspice time on the nominal runs and about 830 s on the samples, which the sign-off spreads over both cores.
