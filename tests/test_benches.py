@@ -11,11 +11,8 @@ def typical():
 
 
 @pytest.fixture(scope="module", autouse=True)
-def built():
-    root = ROOT
-    assert netlist.main(["--sizes", str(root / "design/pixel_fe/sizes.toml"), "--template", str(root / "design/pixel_fe/pixel_fe.spice.in"),
-                         "--out", str(root / "build/netlist/pixel_fe.spice"), "--params", str(root / "build/netlist/pixel_fe_sizes.spice"),
-                         "--prelayout", str(root / "build/netlist/pixel_fe_prelayout.spice")]) == 0
+def built(built_netlists):
+    return built_netlists
 
 
 def test_quiescent_at_rest_passes_its_window(root, tmp_path, typical):
@@ -96,14 +93,6 @@ def test_spurious_current_counts_a_known_source(root, tmp_path, typical):
     assert figures.parse(text, ["spurious_pa"])["spurious_pa"] - bare == pytest.approx(0.1, abs=0.002)
 
 
-def test_spurious_current_of_a_latched_loop_fails(root, cases, tmp_path, typical):
-    extra = (cases / "latched_in.spice").read_text().splitlines()
-    code, text = kit.run_deck(root / "benches/pixel_fe/spurious.spice", tmp_path, typical, extra)
-    assert code != 0
-    with pytest.raises(figures.FigureError):
-        figures.parse(text, ["spurious_pa"])
-
-
 @pytest.mark.parametrize("second_e, fires", [(200, 1.0), (0, 0.0)])
 def test_recovery_counts_a_second_hit_only_when_there_is_one(root, tmp_path, typical, second_e, fires):
     code, text = kit.run_deck(root / "benches/pixel_fe/recovery.spice", tmp_path, typical, [f".param second_e={second_e}"])
@@ -113,12 +102,13 @@ def test_recovery_counts_a_second_hit_only_when_there_is_one(root, tmp_path, typ
     assert values["settle_50us_mv"] >= 0
 
 
-def test_recovery_of_a_latched_loop_fails(root, cases, tmp_path, typical):
+@pytest.mark.parametrize("deck, figure", [("spurious", "spurious_pa"), ("recovery", "fires_50")])
+def test_latched_loop_fails_every_bench(root, cases, tmp_path, typical, deck, figure):
     extra = (cases / "latched_in.spice").read_text().splitlines()
-    code, text = kit.run_deck(root / "benches/pixel_fe/recovery.spice", tmp_path, typical, extra)
+    code, text = kit.run_deck(root / f"benches/pixel_fe/{deck}.spice", tmp_path, typical, extra)
     assert code != 0
     with pytest.raises(figures.FigureError):
-        figures.parse(text, ["fires_50"])
+        figures.parse(text, [figure])
 
 
 def test_threshold_follows_the_baseline(root, tmp_path, typical):

@@ -25,11 +25,8 @@ def stub_bias():
 
 
 @pytest.fixture(scope="module", autouse=True)
-def built():
-    folder = ROOT / "build/netlist"
-    assert netlist.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml"), "--template", str(ROOT / "design/pixel_fe/pixel_fe.spice.in"),
-                         "--out", str(folder / "pixel_fe.spice"), "--params", str(folder / "pixel_fe_sizes.spice"),
-                         "--prelayout", str(folder / "pixel_fe_prelayout.spice")]) == 0
+def built(built_netlists):
+    return built_netlists
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,7 @@ import pytest
 
 from conftest import ROOT
 
-from cochargesizer import netlist, runner
+from cochargesizer import runner
 from cochargesizer.runner import Job, RunError
 
 QUIESCENT = ROOT / "benches/pixel_fe/quiescent.spice"
@@ -10,11 +10,8 @@ WANTED = ("vin_v", "current_na", "standby_na")
 
 
 @pytest.fixture(scope="module", autouse=True)
-def built():
-    folder = ROOT / "build/netlist"
-    assert netlist.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml"), "--template", str(ROOT / "design/pixel_fe/pixel_fe.spice.in"),
-                         "--out", str(folder / "pixel_fe.spice"), "--params", str(folder / "pixel_fe_sizes.spice"),
-                         "--prelayout", str(folder / "pixel_fe_prelayout.spice")]) == 0
+def built(built_netlists):
+    return built_netlists
 
 
 @pytest.fixture(scope="module")
