@@ -327,7 +327,7 @@ The threshold bench runs 40 mismatch samples at every corner in the sign-off. Th
      - 173.6
      - 10.4
 
-Both rows are met (100 to 250 e- for the mean, at most 30 e- for the sigma). The estimate above is 0.6 to 0.7 times the measured sigma. It leaves out the error of IDB and IRESET through the discriminator's delay and the reset's steal, which the hand model's threshold is to carry.
+Both rows are met (100 to 250 e- for the mean, at most 30 e- for the sigma). ``cochargesizer.runner`` runs the same decks outside the sign-off, one folder and one ngspice thread a run, and a seed makes a run a mismatch sample of the kit's mismatch models. Given the extracted netlist of the CI run of 2026-12-22 at tt, it printed a gain of 1.368325 mV/e, a threshold of 171.4648 e- and a current of 23.40895 nA, the sign-off's figures to every printed digit. The estimate above is 0.6 to 0.7 times the measured sigma. It leaves out the error of IDB and IRESET through the discriminator's delay and the reset's steal, which the hand model's threshold is to carry.
 
 Capacitance on OUTA
 -------------------
