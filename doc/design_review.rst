@@ -45,8 +45,8 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 7
      - With an nMOS M11 the standby scales with the leakage.
      - medium
-     - Resolved by the fix of finding 3.
-     - the current row at ff_hot and fs_hot; goal ``q_standby``
+     - Resolved by the fix of finding 3. The standby is IDB through M10 and does not move with the leakage: 1.89 nA at tt with 0.05 and with 0.5 pA.
+     - ``test_standby_does_not_follow_the_leakage`` and ``test_standby_against_bench`` in ``tests/test_handmodel.py`` (ff_hot a listed miss of the hand model, 2.48 nA against 1.79 nA); goal ``q_standby``
    * - 8
      - An optimiser constrained against the bare limits at tt picks points that fail at other corners.
      - medium

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from conftest import ROOT
@@ -38,7 +40,7 @@ def bench(tmp_path_factory):
         if name not in found:
             code, text = kit.run_deck(ROOT / "benches/pixel_fe/quiescent.spice", tmp_path_factory.mktemp(name), corners[name])
             assert code == 0, text[-2000:]
-            found[name] = figures.parse(text, [*TOLERANCE_V, "current_na"])
+            found[name] = figures.parse(text, [*TOLERANCE_V, "current_na", "standby_na"])
         return found[name]
 
     return quiescent
@@ -61,6 +63,31 @@ def test_level_against_bench(bench, model, corner, figure):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_supply_current_against_bench(bench, model, corner):
     assert model(corner)["current_na"] == pytest.approx(bench(corner)["current_na"], rel=CURRENT_TOLERANCE)
+
+
+# finding 7: the standby is IDB through M10, whatever the leakage
+
+STANDBY_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the fitted drain rise of M10 at 1.32 V "
+                                                     "gives 2.48 nA against 1.79 nA on the bench at ff_hot")
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "tt", pytest.param("ff_hot", marks=STANDBY_MISS)])
+def test_standby_against_bench(bench, model, corner):
+    assert model(corner)["standby_na"] == pytest.approx(bench(corner)["standby_na"], rel=CURRENT_TOLERANCE)
+
+
+def test_standby_does_not_follow_the_leakage(tmp_path):
+    table, bias = sizes(), stub_bias()
+    low, high = (handmodel.levels(table, "tt", replace(bias, ileak=ileak))["standby_na"] for ileak in (0.05e-12, 0.5e-12))
+    assert low == pytest.approx(high, rel=1e-9)
+    typical = {corner.name: corner for corner in kit.corners(ROOT / "signoff/pixel_fe.limits.toml")}["tt"]
+    found = []
+    for ileak in ("0.05p", "0.5p"):
+        code, text = kit.run_deck(ROOT / "benches/pixel_fe/quiescent.spice", tmp_path / ileak, replace(typical, params=(("ileak", ileak),)))
+        assert code == 0, text[-2000:]
+        found.append(figures.parse(text, ["standby_na"])["standby_na"])
+    assert found[0] == pytest.approx(found[1], rel=0.01)
+    assert low == pytest.approx(found[0], rel=CURRENT_TOLERANCE)
 
 
 def test_trip_margin_is_headroom_less_saturation():

@@ -243,10 +243,12 @@ def levels(sizes, corner, bias=Bias(), table=TABLE):
     outa = vcasb + m5.law_gate(ileak) - m7.law_gate(bias.ireset - ileak)
 
     # supply current
-    total = branch + bias.ibiasp + m10.current(vgs10, vdd) + bias.ireset
+    # M10 holds OUTD low only through its own drain, so the standby is IDB times M10's drain rise at VDD
+    standby = m10.current(vgs10, vdd)
+    total = branch + bias.ibiasp + standby + bias.ireset
     return {"vdd_v": vdd, "vtrip_v": vdd - vsg11, "vdd_minus_trip_v": vsg11, "vcasb_v": vcasb,
             "outa_base_v": outa, "vin_v": vin, "vgd_m5_v": vcasb - vin, "vsat_mt_m4_v": 8 * ut,
-            "trip_margin_v": vsg11 - 8 * ut, "branch_na": branch * 1e9, "current_na": total * 1e9}
+            "trip_margin_v": vsg11 - 8 * ut, "branch_na": branch * 1e9, "standby_na": standby * 1e9, "current_na": total * 1e9}
 
 
 def main(argv=None):
