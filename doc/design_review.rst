@@ -90,8 +90,8 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 16
      - The dispersion estimate left out M6.
      - medium
-     - M6 is counted. At the new gain the estimate is 6.2 mV at OUTA, 6.1 e- at tt and 7.9 e- at ff_hot ("Pixel front-end", section "Dispersion estimate"), so M7 (0.6 um2) and M11 (0.9 um2) were made smaller than the old floors to keep OUTA light. The 40-sample rows measure 7.9 to 12.6 e-, so the estimate is 0.6 to 0.7 of the measurement.
-     - the ``dispersion`` row in the sign-off; the hand-model test against it, with the hand model's threshold
+     - M6 is counted, with M10 and IRESET against their copies. The hand model gives 8.5 e- at tt against 9.0 e- of the 40 samples, and 8.5 against 12.6 e- at ff_hot ("Pixel front-end", section "Hand model"). M7 (0.6 um2) and M11 (0.9 um2) were made smaller than the old floors to keep OUTA light.
+     - the ``dispersion`` row in the sign-off; ``test_dispersion_follows_the_mismatch_coefficients`` in ``tests/test_handmodel.py``
    * - 17
      - C_in of 3.2 fF needs a small M1, a narrow device at IN and a short IN wire.
      - medium

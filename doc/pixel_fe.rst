@@ -274,34 +274,54 @@ The loop can only source current into IN, so any current that other devices sour
 
 M12 sinks that current. It is an off nMOS with its drain on IN and its gate on VSS, so its own drain's gate-edge junction current flows out of IN and rises with temperature as M5's does. Its source is left open. With the source also on IN, Magic gave the source the area of IN's Metal1 (0.82 um2 against 0.10 um2 drawn), which put 1.3 fF more on C_in in the extracted netlist. The spurious bench holds IN at its operating point, pulls OUTA to VSS so that M7 takes the whole of IRESET, and prints the current that the front-end sources into IN, the sensor's leakage excluded. With M12 it is a net sink at every corner, from 3 fA at sf_cold and 5 fA at ss_cold to 25 fA at tt, 47 fA at fs_hot and 69 fA at ff_hot, against the budget of at most 0.025 pA sourced. The loop holds at every corner and leakage end, the equilibrium bench finds one crossing in every run, and the threshold at fs_hot with 0.05 pA is 231 e-, against 325 e- without M12 (with Cf at 0.12 fF and M1 0.6 um wide). M12 costs about 0.3 fF of C_in and 14 um2 of area. Its compensation rests on the kit's junction model at 60 °C and should be checked against measured leakage.
 
-Dispersion estimate
--------------------
+Hand model
+----------
 
-The threshold offset at OUTA comes from the steering pair, M11 against its VCASB replica, M10 against its IDB replica and M6 against its IRESET replica. With the kit's mismatch coefficients (2.2 mV·um for pMOS, 3.9 mV·um for nMOS) and the committed areas:
+Beyond the levels, ``cochargesizer.handmodel`` computes C_in, C_OUTA and C_n5 from their parts, the noiseless threshold, its dispersion over mismatch and the ENC. The threshold comes from a behavioural model of a hit, bisected over the charge as the threshold bench does. OUTA follows the charge left at IN with the amplifier's time constant C_OUTA·(C_in + Cf)/(Gm·Cf), where Gm is M3's transconductance through the follower and the mirror. The steering pair moves the tail current into IN only as fast as n5 follows OUTA, and OUTD falls once M11 carries less than M10. The dispersion is the sum in quadrature of the threshold's slopes to three errors: the trip's offset from the baseline (the steering pair, M11 against the VCASB copy), M10's current against the IDB copy, and IRESET against its copy, each from the kit's Pelgrom coefficients (2.2 mV·um for pMOS, 3.9 mV·um for nMOS) and its width error of 4 nm. The ENC takes the shot noise of the input branch, the mirror and the folding source at the input, and of the leakage, with CR-RC shaping at the amplifier's time constant. Flicker noise and the reset loop's low-frequency term are not in it yet.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pair
-     - Areas (um2)
-     - Sigma at OUTA (mV)
-   * - M5, M7
-     - 2.1, 0.6
-     - 3.22
-   * - M11, replica
-     - 0.9, 0.9
-     - 3.28
-   * - M10, replica
-     - 2.4, 2.4
-     - 3.56
-   * - M6, replica
-     - 2.1, 2.1
-     - 2.15
-   * - sum in quadrature
-     -
-     - 6.2
+   * - Figure
+     - ss_cold
+     - tt
+     - ff_hot
+   * - threshold, hand model (e-)
+     - 170
+     - 173
+     - 159
+   * - threshold, bench, pre-layout (e-)
+     - 152
+     - 169
+     - 197
+   * - threshold, bench, extracted (e-)
+     - 153
+     - 171
+     - 200
+   * - ΔV_th, trip less baseline, hand model (mV)
+     - 179
+     - 174
+     - 148
+   * - threshold times gain, benches, extracted (mV)
+     - 224
+     - 235
+     - 216
+   * - dispersion, hand model (e-)
+     - 8.4
+     - 8.5
+     - 8.5
+   * - dispersion, 40 samples, extracted (e-)
+     - 7.9
+     - 9.0
+     - 12.6
+   * - ENC, hand model (e-)
+     - 11.2
+     - 12.4
+     - 13.8
 
-The mobility terms add less than 0.2 mV. A baseline shift of 6 mV (k = 11 instead of 10) moved the noiseless threshold by 5.9 e- at tt and 8.2 e- at ff_hot in pre-layout runs, so a millivolt at OUTA costs 0.98 e- at tt and 1.27 e- at ff_hot, more than the inverse of the gain, because a later trip leaves the reset more time to remove signal. With these slopes the estimate is 6.1 e- at tt and 7.9 e- at ff_hot. The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from 0.45 mV/e. At the new gain M7 and M11 were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small.
+The hand-model figures are those that ``python3 -m cochargesizer.handmodel`` prints for the committed sizes, and the bench figures are the sign-off run's of this change (extracted) and the pre-layout runs of ``tests/test_handmodel.py``. The threshold lands within 3 % of the bench at tt and 12 % at ss_cold, inside the plan's 15 % at tt. At ff_hot the model is 19 % low, a listed miss of the tests, because the trip there lies only 3 mV below the point where Mt and M4 leave saturation, so the amplifier slows before OUTA reaches it. The product of threshold and gain exceeds ΔV_th by 45 to 68 mV, the overdrive that OUTD needs to fall within the window while the reset removes signal. The dispersion lands within 8 % of the 40 samples at tt and ss_cold, inside the plan's 25 %, and is 33 % low at ff_hot for the same reason as the threshold. Its largest part at tt is M10 against its IDB copy (7.1 e-), ahead of the trip offset (4.3 e-) and IRESET (1.9 e-), so a larger M10 is the cheapest way to a smaller dispersion. The hand model's gain, q/Cf = 1.46 mV/e, is 1.06 times the gain bench at tt. ``--seed-out`` writes seed sizes with Cf chosen in its window for 170 e- at tt; with the committed sizes it keeps 0.11 fF, the low edge, because the model's threshold stays above 170 e- there.
+
+The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from a gain of 0.45 mV/e. At the new gain M7 (0.6 um2) and M11 (0.9 um2) were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small.
 
 The threshold bench runs 40 mismatch samples at every corner in the sign-off. The sign-off run of this change measured:
 
@@ -327,7 +347,7 @@ The threshold bench runs 40 mismatch samples at every corner in the sign-off. Th
      - 173.6
      - 10.4
 
-Both rows are met (100 to 250 e- for the mean, at most 30 e- for the sigma). ``cochargesizer.runner`` runs the same decks outside the sign-off, one folder and one ngspice thread a run, and a seed makes a run a mismatch sample of the kit's mismatch models. Given the extracted netlist of the CI run of 2026-12-22 at tt, it printed a gain of 1.368325 mV/e, a threshold of 171.4648 e- and a current of 23.40895 nA, the sign-off's figures to every printed digit. The estimate above is 0.6 to 0.7 times the measured sigma. It leaves out the error of IDB and IRESET through the discriminator's delay and the reset's steal, which the hand model's threshold is to carry.
+Both rows are met (100 to 250 e- for the mean, at most 30 e- for the sigma). ``cochargesizer.runner`` runs the same decks outside the sign-off, one folder and one ngspice thread a run, and a seed makes a run a mismatch sample of the kit's mismatch models. Given the extracted netlist of the CI run of 2026-12-22 at tt, it printed a gain of 1.368325 mV/e, a threshold of 171.4648 e- and a current of 23.40895 nA, the sign-off's figures to every printed digit.
 
 Capacitance on OUTA
 -------------------

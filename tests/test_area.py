@@ -24,15 +24,7 @@ def resized(change):
 
 
 def write_sizes(table, path):
-    lines = []
-    for name, size in table["device"].items():
-        lines += [f"[device.{name}]", f'type = "{size["type"]}"', f"w = {size['w']:g}", f"l = {size['l']:g}", ""]
-    for group in ("feedback", "wiring"):
-        lines.append(f"[{group}]")
-        lines += [f"{key} = {value!r}" if isinstance(value, str) else f"{key} = {value:g}" for key, value in table[group].items()]
-        lines.append("")
-    path.write_text("\n".join(lines).replace("'", '"'))
-    return path
+    return netlist.write_sizes(table, path, "size set of the area test")
 
 
 SIZE_SETS = {

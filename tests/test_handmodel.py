@@ -1,3 +1,4 @@
+import math
 from dataclasses import replace
 
 import pytest
@@ -195,3 +196,94 @@ def test_stub_without_a_current_fails(cases):
 def test_garbled_stub_value_fails(cases):
     with pytest.raises(handmodel.HandModelError, match="not a number"):
         handmodel.stub_bias(cases / "handmodel_stub_garbled.spice")
+
+
+# the response to a hit, against the threshold and gain benches
+
+THRESHOLD_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the behavioural threshold leaves out the "
+                                                       "loss of gain near the trip at ff_hot, 159 e- against 197 e-")
+
+
+@pytest.fixture(scope="module")
+def bench_threshold(tmp_path_factory):
+    corners = {corner.name: corner for corner in kit.corners(ROOT / "signoff/pixel_fe.limits.toml")}
+    found = {}
+
+    def run(name):
+        if name not in found:
+            code, text = kit.run_deck(ROOT / "benches/pixel_fe/threshold.spice", tmp_path_factory.mktemp(f"threshold_{name}"), corners[name])
+            assert code == 0, text[-2000:]
+            found[name] = figures.parse(text, ["threshold_e"])["threshold_e"]
+        return found[name]
+
+    return run
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", pytest.param("ff_hot", marks=THRESHOLD_MISS)])
+def test_threshold_against_bench(bench_threshold, corner):
+    # the plan holds the hand model's threshold within 15 % of the bench at tt
+    assert handmodel.threshold(sizes(), corner, stub_bias())["threshold_e"] == pytest.approx(bench_threshold(corner), rel=0.15)
+
+
+def test_gain_against_bench_at_tt(tmp_path):
+    typical = {corner.name: corner for corner in kit.corners(ROOT / "signoff/pixel_fe.limits.toml")}["tt"]
+    code, text = kit.run_deck(ROOT / "benches/pixel_fe/gain.spice", tmp_path, typical)
+    assert code == 0, text[-2000:]
+    bench = figures.parse(text, ["gain_mv_per_e"])["gain_mv_per_e"]
+    model = handmodel.threshold(sizes(), "tt", stub_bias(), steps=1)["gain_mv_per_e"]
+    assert bench / 1.5 < model < bench * 1.5
+
+
+def test_threshold_rises_with_the_trip_offset_and_falls_with_the_sink():
+    table, bias = sizes(), stub_bias()
+    base = handmodel.threshold(table, "tt", bias, steps=14)["threshold_e"]
+    assert handmodel.threshold(table, "tt", bias, steps=14, offset_v=5e-3)["threshold_e"] > base
+    assert handmodel.threshold(table, "tt", bias, steps=14, offset_v=-5e-3)["threshold_e"] < base
+    assert handmodel.threshold(table, "tt", bias, steps=14, sink_scale=1.1)["threshold_e"] < base
+    assert handmodel.threshold(table, "tt", bias, steps=14, sink_scale=0.9)["threshold_e"] > base
+
+
+def test_threshold_falls_with_the_leakage():
+    table, bias = sizes(), stub_bias()
+    low, high = (handmodel.threshold(table, "tt", replace(bias, ileak=ileak))["threshold_e"] for ileak in (0.05e-12, 0.5e-12))
+    assert low > high
+
+
+def test_dispersion_follows_the_mismatch_coefficients(monkeypatch):
+    table, bias = sizes(), stub_bias()
+    base = handmodel.dispersion(table, "tt", bias)["dispersion_e"]
+    monkeypatch.setitem(handmodel.AVT_MV_UM, "nmos", 2 * handmodel.AVT_MV_UM["nmos"])
+    monkeypatch.setitem(handmodel.AVT_MV_UM, "pmos", 2 * handmodel.AVT_MV_UM["pmos"])
+    monkeypatch.setattr(handmodel, "WIDTH_SIGMA_UM", 2 * handmodel.WIDTH_SIGMA_UM)
+    assert handmodel.dispersion(table, "tt", bias)["dispersion_e"] == pytest.approx(2 * base, rel=0.02)
+
+
+def test_parallel_noise_follows_the_leakage():
+    table, bias = sizes(), stub_bias()
+    low, high = (handmodel.enc(table, "tt", replace(bias, ileak=ileak)) for ileak in (0.05e-12, 0.5e-12))
+    assert high["enc_parallel_e"] > low["enc_parallel_e"]
+    assert high["enc_parallel_e"] / low["enc_parallel_e"] == pytest.approx(math.sqrt(10), rel=0.3)
+
+
+def test_seed_puts_cf_in_its_window(tmp_path):
+    out = tmp_path / "seed.toml"
+    assert handmodel.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml"), "--seed-out", str(out)]) == 0
+    seed = netlist.read_sizes(out)
+    assert handmodel.CF_RANGE_FF[0] <= seed["feedback"]["cf_ff"] <= handmodel.CF_RANGE_FF[1]
+    assert seed["device"] == sizes()["device"]
+
+
+def test_capacitances_without_a_device_fail():
+    table = sizes()
+    del table["device"]["M12"]
+    with pytest.raises(handmodel.HandModelError, match="M12"):
+        handmodel.capacitances(table)
+
+
+def test_capacitances_sum_their_parts():
+    table = sizes()
+    found = handmodel.capacitances(table)
+    m1 = table["device"]["M1"]
+    assert found["c_in_ff"] == pytest.approx(2.0 + 0.24 + table["wiring"]["in_ff"] + table["feedback"]["cf_ff"]
+                                             + handmodel.COX_FF_PER_UM2 * m1["w"] * m1["l"] / 3
+                                             + handmodel.EDGE_FF_PER_UM * (table["device"]["M5"]["w"] + table["device"]["M12"]["w"]))

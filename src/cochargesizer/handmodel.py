@@ -1,6 +1,7 @@
 """Hand model of the front-end's quiescent levels, from weak-inversion fits of the kit's devices."""
 
 import argparse
+import copy
 import math
 import re
 import sys
@@ -8,7 +9,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures, kit, netlist
+from . import coupling, figures, kit, netlist
 
 DATA = Path(__file__).parent / "data"
 DECK = DATA / "weak_inversion.spice"
@@ -251,6 +252,190 @@ def levels(sizes, corner, bias=Bias(), table=TABLE):
             "trip_margin_v": vsg11 - 8 * ut, "branch_na": branch * 1e9, "standby_na": standby * 1e9, "current_na": total * 1e9}
 
 
+# response to a hit
+
+# the operating-point oxide capacitance of the kit's lv devices (cox of a 0.15 um by 14 um pMOS over its area)
+COX_FF_PER_UM2 = 16.4
+# drain junction and overlap per um of width, a hand figure that puts M12 near its 0.28 fF at IN
+EDGE_FF_PER_UM = 0.9
+SENSOR_FF, INJECTION_FF, OUTD_LOAD_FF = 2.0, 0.24, 3.0
+
+
+def capacitances(sizes):
+    """C_in, C_OUTA, C_OUTD and C_n5 in fF from their parts. Gates in weak inversion count a quarter of
+    their oxide, M11 at rest half of it, and the follower's gate a third, because its source follows it."""
+    needed = ("M1", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12")
+    if missing := [name for name in needed if name not in sizes.get("device", {})]:
+        raise HandModelError(f"sizes have no device {', '.join(missing)}")
+
+    def gate(name, share):
+        size = sizes["device"][name]
+        return share * COX_FF_PER_UM2 * size["w"] * size["l"]
+
+    def edge(*names):
+        return EDGE_FF_PER_UM * sum(sizes["device"][name]["w"] for name in names)
+
+    cf = sizes["feedback"]["cf_ff"]
+    c_in = SENSOR_FF + INJECTION_FF + sizes["wiring"]["in_ff"] + cf + gate("M1", 1 / 3) + edge("M5", "M12")
+    c_outa = sizes["wiring"]["outa_ff"] + cf + gate("M11", 0.5) + gate("M7", 0.25) + edge("M4", "M9")
+    c_outd = OUTD_LOAD_FF + edge("M11", "M10")
+    c_n5 = gate("M5", 0.25) + gate("M7", 0.25) + edge("M5", "M6", "M7")
+    return {"c_in_ff": c_in, "c_outa_ff": c_outa, "c_outd_ff": c_outd, "c_n5_ff": c_n5, "cf_ff": cf}
+
+
+def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-9, steps=10,
+              offset_v=0.0, sink_scale=1.0, reset_scale=1.0):
+    """Noiseless threshold in electrons from a behavioural model of the hit, bisected as the threshold bench does.
+
+    OUTA follows the charge left at IN with the amplifier's time constant. The steering pair moves the
+    tail current into IN only as fast as n5 can follow OUTA, and OUTD falls once M11 carries less than M10.
+    offset_v moves the trip away from the baseline, and the scales change M10's current and IRESET, for the
+    mismatch estimate.
+    """
+    found = levels(sizes, corner, bias, table)
+    entry = read_table(table)["corner"][corner]
+    ut = thermal_voltage(entry["temp_c"])
+    ileak = entry["ileak_a"] if bias.ileak is None else bias.ileak
+
+    def part(name, current):
+        return device(sizes, entry, name, current, ut, read_table(table)["offset_v"])
+
+    caps = {key: value * 1e-15 for key, value in capacitances(sizes).items()}
+    branch = found["branch_na"] * 1e-9
+    m1, m3 = part("M1", branch), part("M3", branch)
+    mirror = sizes["device"]["M2"]["w"] / sizes["device"]["M2"]["l"] / (sizes["device"]["M0"]["w"] / sizes["device"]["M0"]["l"])
+    gm = mirror * branch / (m1.fit["n"] * m3.fit["n"] * ut)
+    tau = caps["c_outa_ff"] * (caps["c_in_ff"] + caps["cf_ff"]) / (gm * caps["cf_ff"])
+    n_pair = part("M5", ileak).fit["n"]
+    m11, m10 = part("M11", bias.idb), part("M10", bias.idb)
+    vgs10 = m10.gate(bias.idb)
+    ireset = bias.ireset * reset_scale
+    dv_th = found["vtrip_v"] - found["outa_base_v"] + offset_v + n_pair * ut * math.log((ireset - ileak) / (bias.ireset - ileak))
+    vdd = found["vdd_v"]
+
+    def fires(electrons):
+        charge, outa, n5, outd, time = electrons * CHARGE, 0.0, 0.0, vdd, 0.0
+        while time < window_s:
+            into_in = ileak * math.exp(n5 / (n_pair * ut))
+            to_vss = (ireset - ileak) * math.exp((n5 - outa) / (n_pair * ut))
+            sink = m10.current(vgs10, max(outd, 1e-6))
+            load = sink * math.exp(min((dv_th - outa) / (m11.fit["n"] * ut), 50.0))
+            sink *= sink_scale
+            n5 += (ireset - into_in - to_vss) / caps["c_n5_ff"] * step_s
+            charge -= (into_in - ileak) * step_s
+            outa += (charge / caps["cf_ff"] - outa) / tau * step_s
+            outd = min(max(outd + (min(load, 1e-6) - sink) / caps["c_outd_ff"] * step_s, 0.0), vdd)
+            if outd < vdd / 2:
+                return True
+            time += step_s
+        return False
+
+    low, high = 20.0, 620.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if fires(middle):
+            high = middle
+        else:
+            low = middle
+    return {"threshold_e": (low + high) / 2, "dv_th_v": dv_th, "tau_us": tau * 1e6, "gain_mv_per_e": CHARGE / caps["cf_ff"] * 1e3,
+            "c_in_ff": caps["c_in_ff"] * 1e15, "c_outa_ff": caps["c_outa_ff"] * 1e15}
+
+
+# Pelgrom coefficients of the kit's mismatch models (mV*um for the threshold, um for the width)
+AVT_MV_UM = {"nmos": 3.9, "pmos": 2.2}
+WIDTH_SIGMA_UM = 0.004
+
+
+def dispersion(sizes, corner, bias=Bias(), table=TABLE):
+    """Sigma of the noiseless threshold in electrons over mismatch, from the behavioural threshold's slopes.
+
+    Each pixel device that sets the threshold is paired with its copy in the periphery: the steering pair
+    (M5, M7) and M11 against the VCASB copy move the trip from the baseline, M10 against the IDB copy
+    scales M10's current, and M6 against the IRESET copy scales IRESET.
+    """
+    entry = read_table(table)["corner"][corner]
+    ut = thermal_voltage(entry["temp_c"])
+    devices = sizes["device"]
+
+    def sigma_vt(name):
+        size = devices[name]
+        return AVT_MV_UM[size["type"]] * 1e-3 / math.sqrt(size["w"] * size["l"])
+
+    def sigma_width(name):
+        return WIDTH_SIGMA_UM / devices[name]["w"]
+
+    n = 1.3
+    offset = math.sqrt(sigma_vt("M5") ** 2 + sigma_vt("M7") ** 2 + 2 * sigma_vt("M11") ** 2
+                       + (n * ut) ** 2 * (sigma_width("M5") ** 2 + sigma_width("M7") ** 2 + 2 * sigma_width("M11") ** 2))
+    sink = math.hypot(math.sqrt(2) * sigma_vt("M10") / (n * ut), math.sqrt(2) * sigma_width("M10"))
+    reset = math.hypot(math.sqrt(2) * sigma_vt("M6") / (n * ut), math.sqrt(2) * sigma_width("M6"))
+
+    def at(**change):
+        return threshold(sizes, corner, bias, table, steps=16, **change)["threshold_e"]
+
+    base = at()
+    slopes = {"offset": (at(offset_v=5e-3) - base) / 5e-3, "sink": (at(sink_scale=1.1) - base) / 0.1,
+              "reset": (at(reset_scale=1.1) - base) / 0.1}
+    parts = {"offset": slopes["offset"] * offset, "sink": slopes["sink"] * sink, "reset": slopes["reset"] * reset}
+    return {"dispersion_e": math.sqrt(sum(part ** 2 for part in parts.values())), "offset_mv": offset * 1e3,
+            **{f"{name}_e": abs(part) for name, part in parts.items()}}
+
+
+# noise
+
+def enc(sizes, corner, bias=Bias(), table=TABLE):
+    """Equivalent noise charge in electrons from the shot noise of the weak-inversion devices and of the leakage.
+
+    The shaping is taken as CR-RC with the amplifier's time constant as peaking time, so that
+    ENC^2 = (e^2/8)*(C^2*S_v/tau + S_i*tau)/q^2. Flicker noise and the reset loop's term are not in it yet.
+    """
+    found = levels(sizes, corner, bias, table)
+    response = threshold(sizes, corner, bias, table, steps=1)
+    entry = read_table(table)["corner"][corner]
+    ut = thermal_voltage(entry["temp_c"])
+    ileak = entry["ileak_a"] if bias.ileak is None else bias.ileak
+    offset = read_table(table)["offset_v"]
+    branch = found["branch_na"] * 1e-9
+    m1, m3 = (device(sizes, entry, name, branch, ut, offset) for name in ("M1", "M3"))
+    mirror = sizes["device"]["M2"]["w"] / sizes["device"]["M2"]["l"] / (sizes["device"]["M0"]["w"] / sizes["device"]["M0"]["l"])
+
+    # M3 and M0 carry the branch current into the mirror; M2 and Mt add theirs after it
+    transconductance = branch / (m3.fit["n"] * ut) / m1.fit["n"]
+    folded = bias.ibiasp - bias.ibiasn
+    s_v = (2 * CHARGE * 2 * branch + 2 * CHARGE * (folded + bias.ibiasp) / mirror ** 2) / transconductance ** 2
+    s_i = 2 * CHARGE * ileak
+    tau = response["tau_us"] * 1e-6
+    c_total = (response["c_in_ff"] + sizes["feedback"]["cf_ff"]) * 1e-15
+    series = math.e ** 2 / 8 * c_total ** 2 * s_v / tau / CHARGE ** 2
+    parallel = math.e ** 2 / 8 * s_i * tau / CHARGE ** 2
+    return {"enc_e": math.sqrt(series + parallel), "enc_series_e": math.sqrt(series), "enc_parallel_e": math.sqrt(parallel)}
+
+
+# seed sizes
+
+CF_RANGE_FF = (0.11, 0.145)
+THRESHOLD_AIM_E = 170.0
+
+
+def seed(sizes, bias=Bias(), table=TABLE, corner="tt"):
+    """The sizes with Cf chosen in its window so that the behavioural threshold at tt is nearest 170 e-."""
+    chosen = copy.deepcopy(sizes)
+    low, high = CF_RANGE_FF
+    for _ in range(12):
+        middle = (low + high) / 2
+        chosen["feedback"]["cf_ff"] = middle
+        if threshold(chosen, corner, bias, table)["threshold_e"] < THRESHOLD_AIM_E:
+            low = middle
+        else:
+            high = middle
+    chosen["feedback"]["cf_ff"] = round((low + high) / 2, 4)
+
+    # the finger length that gives that Cf by the extraction rule of the coupling check
+    per_um = coupling.hand_estimate(dict(chosen["feedback"], length_um=1.0))
+    chosen["feedback"]["length_um"] = round(chosen["feedback"]["cf_ff"] / per_um, 2)
+    return chosen
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cochargesizer-handmodel")
     parser.add_argument("--characterise", action="store_true", help=f"rerun {DECK.name} at every corner and rewrite the table")
@@ -258,6 +443,7 @@ def main(argv=None):
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--stub", default=STUB, help="the bias stub whose currents and input reference the model takes")
+    parser.add_argument("--seed-out", help="write seed sizes, with Cf chosen for 170 e- at tt, to this file")
     args = parser.parse_args(argv)
     try:
         if args.characterise:
@@ -265,13 +451,22 @@ def main(argv=None):
             return 0
         sizes = netlist.read_sizes(args.sizes)
         bias = stub_bias(args.stub)
-        found = {name: levels(sizes, name, bias, table=args.table) for name in SHOWN}
-    except (HandModelError, kit.KitError, netlist.SizeError, figures.FigureError) as error:
+        found = {}
+        for name in SHOWN:
+            found[name] = levels(sizes, name, bias, table=args.table)
+            found[name].update(threshold(sizes, name, bias, table=args.table))
+            found[name].update(dispersion(sizes, name, bias, table=args.table))
+            found[name].update(enc(sizes, name, bias, table=args.table))
+        if args.seed_out:
+            netlist.write_sizes(seed(sizes, bias, args.table), args.seed_out, f"seed sizes written by cochargesizer.handmodel from {args.sizes}")
+    except (HandModelError, kit.KitError, netlist.SizeError, figures.FigureError, coupling.CouplingError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"{'figure':<18}" + "".join(f"{name:>10}" for name in SHOWN))
     for key in found[SHOWN[0]]:
         print(f"{key:<18}" + "".join(f"{found[name][key]:>10.3f}" for name in SHOWN))
+    if args.seed_out:
+        print(f"wrote {args.seed_out}")
     return 0
 
 

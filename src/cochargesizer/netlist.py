@@ -41,6 +41,19 @@ def read_sizes(path):
     return table
 
 
+def write_sizes(table, path, header):
+    """A sizes table in the layout of sizes.toml, under a comment line."""
+    lines = [f"# {header}"]
+    for name, size in table["device"].items():
+        lines += [f"[device.{name}]", f'type = "{size["type"]}"', f"w = {size['w']:g}", f"l = {size['l']:g}", ""]
+    for group in ("feedback", "wiring"):
+        lines.append(f"[{group}]")
+        lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:g}" for key, value in table[group].items()]
+        lines.append("")
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
 def render(template, table):
     devices = table["device"]
     used = {match[0] for match in INSTANCE.findall(template)}
