@@ -277,7 +277,7 @@ M12 sinks that current. It is an off nMOS with its drain on IN and its gate on V
 Hand model
 ----------
 
-Beyond the levels, ``cochargesizer.handmodel`` computes C_in, C_OUTA and C_n5 from their parts, the noiseless threshold, its dispersion over mismatch and the ENC. The threshold comes from a behavioural model of a hit, bisected over the charge as the threshold bench does. OUTA follows the charge left at IN with the amplifier's time constant C_OUTA·(C_in + Cf)/(Gm·Cf), where Gm is M3's transconductance through the follower and the mirror. The steering pair moves the tail current into IN only as fast as n5 follows OUTA, and OUTD falls once M11 carries less than M10. The dispersion is the sum in quadrature of the threshold's slopes to three errors: the trip's offset from the baseline (the steering pair, M11 against the VCASB copy), M10's current against the IDB copy, and IRESET against its copy, each from the kit's Pelgrom coefficients (2.2 mV·um for pMOS, 3.9 mV·um for nMOS) and its width error of 4 nm. The ENC takes the shot noise of the input branch, the mirror and the folding source at the input, and of the leakage, with CR-RC shaping at the amplifier's time constant. Flicker noise and the reset loop's low-frequency term are not in it yet.
+Beyond the levels, ``cochargesizer.handmodel`` computes C_in, C_OUTA and C_n5 from their parts, the noiseless threshold, its dispersion over mismatch and the ENC. The threshold comes from a behavioural model of a hit, bisected over the charge as the threshold bench does. OUTA follows the charge left at IN with the amplifier's time constant C_OUTA·(C_in + Cf)/(Gm·Cf), where Gm is M3's transconductance through the follower and the mirror. The steering pair moves the tail current into IN only as fast as n5 follows OUTA, and OUTD falls once M11 carries less than M10. The dispersion is the sum in quadrature of the threshold's slopes to three errors: the trip's offset from the baseline (the steering pair, M11 against the VCASB copy), M10's current against the IDB copy, and IRESET against its copy, each from the kit's Pelgrom coefficients (2.2 mV·um for pMOS, 3.9 mV·um for nMOS) and its width error of 4 nm. The ENC takes the shot noise of the input branch, the mirror and the folding source at the input, and of the leakage, with CR-RC shaping at the amplifier's time constant. The reset loop's term below its corner, N·C_in·n·UT/(2·A·q) with N = 2 and A = (C_in + Cf)/Cf, stands apart because a short trial does not see it. Flicker noise is not in the ENC yet.
 
 .. list-table::
    :header-rows: 1
@@ -318,8 +318,16 @@ Beyond the levels, ``cochargesizer.handmodel`` computes C_in, C_OUTA and C_n5 fr
      - 11.2
      - 12.4
      - 13.8
+   * - reset loop's term below its corner, hand model (e-)
+     - 4.0
+     - 4.5
+     - 4.8
+   * - dispersion at the budget's 0.45 mV/e, hand model (e-)
+     - 27.3
+     - 27.5
+     - 27.4
 
-The hand-model figures are those that ``python3 -m cochargesizer.handmodel`` prints for the committed sizes, and the bench figures are the sign-off run's of this change (extracted) and the pre-layout runs of ``tests/test_handmodel.py``. The threshold lands within 3 % of the bench at tt and 12 % at ss_cold, inside the plan's 15 % at tt. At ff_hot the model is 19 % low, a listed miss of the tests, because the trip there lies only 3 mV below the point where Mt and M4 leave saturation, so the amplifier slows before OUTA reaches it. The product of threshold and gain exceeds ΔV_th by 45 to 68 mV, the overdrive that OUTD needs to fall within the window while the reset removes signal. The dispersion lands within 8 % of the 40 samples at tt and ss_cold, inside the plan's 25 %, and is 33 % low at ff_hot for the same reason as the threshold. Its largest part at tt is M10 against its IDB copy (7.1 e-), ahead of the trip offset (4.3 e-) and IRESET (1.9 e-), so a larger M10 is the cheapest way to a smaller dispersion. The hand model's gain, q/Cf = 1.46 mV/e, is 1.06 times the gain bench at tt. ``--seed-out`` writes seed sizes with Cf chosen in its window for 170 e- at tt; with the committed sizes it keeps 0.11 fF, the low edge, because the model's threshold stays above 170 e- there.
+The hand-model figures are those that ``python3 -m cochargesizer.handmodel`` prints for the committed sizes, and the bench figures are the sign-off run's of this change (extracted) and the pre-layout runs of ``tests/test_handmodel.py``. The threshold lands within 3 % of the bench at tt and 12 % at ss_cold, inside the plan's 15 % at tt. At ff_hot the model is 19 % low, a listed miss of the tests, because the trip there lies only 3 mV below the point where Mt and M4 leave saturation, so the amplifier slows before OUTA reaches it. The product of threshold and gain exceeds ΔV_th by 45 to 68 mV, the overdrive that OUTD needs to fall within the window while the reset removes signal. The dispersion lands within 8 % of the 40 samples at tt and ss_cold, inside the plan's 25 %, and is 33 % low at ff_hot for the same reason as the threshold. Its largest part at tt is M10 against its IDB copy (7.1 e-), ahead of the trip offset (4.3 e-) and IRESET (1.9 e-), so a larger M10 is the cheapest way to a smaller dispersion. The hand model's gain, q/Cf = 1.46 mV/e, is 1.06 times the gain bench at tt. The signal at IN is q/(C_in + Cf) = 41.5 uV per electron against the budget's 50 uV, and at the budget's gain floor the dispersion would be 27.5 e- against its 20 e-, both because C_in is over its budget. ``--seed-out`` writes seed sizes with Cf chosen in its window for 170 e- at tt; with the committed sizes it keeps 0.11 fF, the low edge, because the model's threshold stays above 170 e- there.
 
 The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from a gain of 0.45 mV/e. At the new gain M7 (0.6 um2) and M11 (0.9 um2) were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small.
 

@@ -287,3 +287,17 @@ def test_capacitances_sum_their_parts():
     assert found["c_in_ff"] == pytest.approx(2.0 + 0.24 + table["wiring"]["in_ff"] + table["feedback"]["cf_ff"]
                                              + handmodel.COX_FF_PER_UM2 * m1["w"] * m1["l"] / 3
                                              + handmodel.EDGE_FF_PER_UM * (table["device"]["M5"]["w"] + table["device"]["M12"]["w"]))
+
+
+def test_reset_noise_does_not_follow_the_leakage():
+    # the loop's conductance and the shot noise at IN scale with the same current
+    table, bias = sizes(), stub_bias()
+    low, high = (handmodel.enc(table, "tt", replace(bias, ileak=ileak))["enc_reset_e"] for ileak in (0.05e-12, 0.5e-12))
+    assert low == pytest.approx(high, rel=0.02)
+    assert 1.0 < low < 20.0
+
+
+def test_dispersion_at_the_gain_floor_scales_with_the_gain():
+    found = handmodel.dispersion(sizes(), "tt", stub_bias())
+    gain = 1.602177e-19 / (sizes()["feedback"]["cf_ff"] * 1e-15) * 1e3
+    assert found["dispersion_floor_e"] == pytest.approx(found["dispersion_e"] * gain / 0.45)

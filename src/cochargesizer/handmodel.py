@@ -344,6 +344,7 @@ def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-
 # Pelgrom coefficients of the kit's mismatch models (mV*um for the threshold, um for the width)
 AVT_MV_UM = {"nmos": 3.9, "pmos": 2.2}
 WIDTH_SIGMA_UM = 0.004
+GAIN_FLOOR_MV_PER_E = 0.45
 
 
 def dispersion(sizes, corner, bias=Bias(), table=TABLE):
@@ -377,7 +378,11 @@ def dispersion(sizes, corner, bias=Bias(), table=TABLE):
     slopes = {"offset": (at(offset_v=5e-3) - base) / 5e-3, "sink": (at(sink_scale=1.1) - base) / 0.1,
               "reset": (at(reset_scale=1.1) - base) / 0.1}
     parts = {"offset": slopes["offset"] * offset, "sink": slopes["sink"] * sink, "reset": slopes["reset"] * reset}
-    return {"dispersion_e": math.sqrt(sum(part ** 2 for part in parts.values())), "offset_mv": offset * 1e3,
+    total = math.sqrt(sum(part ** 2 for part in parts.values()))
+
+    # the plan quotes the estimate at the budget's gain floor, where a millivolt costs more electrons
+    floor = total * CHARGE / (sizes["feedback"]["cf_ff"] * 1e-15) * 1e3 / GAIN_FLOOR_MV_PER_E
+    return {"dispersion_e": total, "dispersion_floor_e": floor, "offset_mv": offset * 1e3,
             **{f"{name}_e": abs(part) for name, part in parts.items()}}
 
 
@@ -387,7 +392,8 @@ def enc(sizes, corner, bias=Bias(), table=TABLE):
     """Equivalent noise charge in electrons from the shot noise of the weak-inversion devices and of the leakage.
 
     The shaping is taken as CR-RC with the amplifier's time constant as peaking time, so that
-    ENC^2 = (e^2/8)*(C^2*S_v/tau + S_i*tau)/q^2. Flicker noise and the reset loop's term are not in it yet.
+    ENC^2 = (e^2/8)*(C^2*S_v/tau + S_i*tau)/q^2. The reset loop's term below its corner,
+    N*C_in*n*UT/(2*A*q) with N = 2, stands apart, since a short trial does not see it. Flicker noise is not in it yet.
     """
     found = levels(sizes, corner, bias, table)
     response = threshold(sizes, corner, bias, table, steps=1)
@@ -408,7 +414,13 @@ def enc(sizes, corner, bias=Bias(), table=TABLE):
     c_total = (response["c_in_ff"] + sizes["feedback"]["cf_ff"]) * 1e-15
     series = math.e ** 2 / 8 * c_total ** 2 * s_v / tau / CHARGE ** 2
     parallel = math.e ** 2 / 8 * s_i * tau / CHARGE ** 2
-    return {"enc_e": math.sqrt(series + parallel), "enc_series_e": math.sqrt(series), "enc_parallel_e": math.sqrt(parallel)}
+
+    # below the loop's corner the leakage and M5 carry the same current, and the loop's gain through Cf is C/Cf
+    n_pair = device(sizes, entry, "M5", ileak, ut, offset).fit["n"]
+    loop_gain = c_total / (sizes["feedback"]["cf_ff"] * 1e-15)
+    reset = 2 * (response["c_in_ff"] * 1e-15) * n_pair * ut / (2 * loop_gain * CHARGE)
+    return {"enc_e": math.sqrt(series + parallel), "enc_series_e": math.sqrt(series), "enc_parallel_e": math.sqrt(parallel),
+            "enc_reset_e": math.sqrt(reset), "signal_uv_per_e": CHARGE / c_total * 1e6, "gm_in_us": transconductance * 1e6}
 
 
 # seed sizes
