@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (run of 2026-12-22 on the commit that adds the batch runner, the recovery bench and the 40-sample threshold rows).
+CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (run of 2026-12-22 on the commit that adds the hand model's threshold, dispersion and ENC).
 
 .. list-table::
    :header-rows: 1
@@ -9,15 +9,15 @@ CI must end within 60 minutes on a machine with 2 cores. The table gives the wal
    * - Stage
      - Wall time
    * - virtual environment and pip install
-     - 6 s
-   * - pytest (169 tests, ngspice and KLayout runs included)
-     - 41 s
+     - 8 s
+   * - pytest (184 tests, 2 of them listed misses, ngspice and KLayout runs included)
+     - 55 s
    * - netlist and layout
      - 2 s
    * - ``signoff run signoff/pixel_fe.toml``: DRC, LVS, extraction, the Cf check, ten benches and 200 mismatch samples of the threshold bench
-     - 562 s
+     - 543 s
    * - whole run
-     - 611 s
+     - 608 s
 
 Bench cost
 ----------
