@@ -33,18 +33,24 @@ def built(built_netlists):
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def deck_figures(tmp_path_factory):
+    """The figures of one bench deck at one corner, run once for the module."""
     corners = {corner.name: corner for corner in kit.corners(ROOT / "signoff/pixel_fe.limits.toml")}
     found = {}
 
-    def quiescent(name):
-        if name not in found:
-            code, text = kit.run_deck(ROOT / "benches/pixel_fe/quiescent.spice", tmp_path_factory.mktemp(name), corners[name])
+    def run(deck, name):
+        if (deck, name) not in found:
+            code, text = kit.run_deck(ROOT / f"benches/pixel_fe/{deck}.spice", tmp_path_factory.mktemp(f"{deck}_{name}"), corners[name])
             assert code == 0, text[-2000:]
-            found[name] = figures.parse(text, [*TOLERANCE_V, "current_na", "standby_na"])
-        return found[name]
+            found[deck, name] = figures.parse(text)
+        return found[deck, name]
 
-    return quiescent
+    return run
+
+
+@pytest.fixture(scope="module")
+def bench(deck_figures):
+    return lambda name: deck_figures("quiescent", name)
 
 
 @pytest.fixture(scope="module")
@@ -205,18 +211,8 @@ THRESHOLD_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the behavio
 
 
 @pytest.fixture(scope="module")
-def bench_threshold(tmp_path_factory):
-    corners = {corner.name: corner for corner in kit.corners(ROOT / "signoff/pixel_fe.limits.toml")}
-    found = {}
-
-    def run(name):
-        if name not in found:
-            code, text = kit.run_deck(ROOT / "benches/pixel_fe/threshold.spice", tmp_path_factory.mktemp(f"threshold_{name}"), corners[name])
-            assert code == 0, text[-2000:]
-            found[name] = figures.parse(text, ["threshold_e"])["threshold_e"]
-        return found[name]
-
-    return run
+def bench_threshold(deck_figures):
+    return lambda name: deck_figures("threshold", name)["threshold_e"]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", pytest.param("ff_hot", marks=THRESHOLD_MISS)])
