@@ -513,4 +513,4 @@ The figures below are the quiescent bench's on the extracted netlist in the sign
 Known weaknesses
 ----------------
 
-C_in is 3.6 fF against the 3.2 fF goal, so ENC will be higher than the budget assumed. At ff_hot with 0.05 pA the threshold is 265 e- and 250 e- does not fire. The band-centre gain at 0.5 pA is 1.6 times Cinj/Cf. The trip headroom at ff_hot is 3 mV. OUTA carries about 14 fF. The response to 600 e- takes 2.5 to 2.6 us. Every miss stands in ``signoff/pending`` with its figure.
+C_in is 3.6 fF against the 3.2 fF goal, so ENC will be higher than the budget assumed. At ff_hot with 0.05 pA the threshold is 265 e- and 250 e- does not fire. The band-centre gain at 0.5 pA is 1.6 times Cinj/Cf. The trip headroom at ff_hot is 3 mV. OUTA carries about 14 fF. The response to 600 e- takes 2.5 to 2.6 us. After 600 e- the pixel needs 50 to 100 us before it sees 200 e- again, longer at ff_hot. Every miss stands in ``signoff/pending`` with its figure.
