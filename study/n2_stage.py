@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from cochargesizer import figures, kit, netlist  # noqa: E402
+from cochargesizer import kit, netlist, runner  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BENCHES = {"loop": ("peaking_db", "midband_ratio"), "response": ("delay_ns",), "threshold": ("threshold_e",)}
@@ -67,13 +67,10 @@ def prepare(name, folder, table, template):
 def run(job):
     name, corner, bench, base = job
     folder = base / name / "runs" / corner.name / bench
-    code, text = kit.run_deck(base / name / f"benches/pixel_fe/{bench}.spice", folder, corner)
-    if code != 0:
-        return name, corner.name, bench, None, f"exit {code}, see {folder}"
     try:
-        return name, corner.name, bench, figures.parse(text, list(BENCHES[bench])), ""
-    except figures.FigureError as error:
-        return name, corner.name, bench, None, f"{error}, see {folder}"
+        return name, corner.name, bench, runner.run(runner.Job(base / name / f"benches/pixel_fe/{bench}.spice", corner, folder, BENCHES[bench])), ""
+    except runner.RunError as error:
+        return name, corner.name, bench, None, str(error)
 
 
 def main(argv=None):

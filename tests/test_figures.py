@@ -1,5 +1,6 @@
 import pytest
 
+from cochargesizer import figures
 from cochargesizer.figures import FigureError, parse
 
 
@@ -31,3 +32,16 @@ def test_failed_measure_fails():
 def test_not_finite_fails():
     with pytest.raises(FigureError):
         parse("cin_ff = nan\n")
+
+
+@pytest.mark.parametrize("text, unit, value", [
+    ("10p", "", 1e-11), ("1.4n", "", 1.4e-9), ("2meg", "", 2e6), ("455.34a", "f", 455.34e-18),
+    ("0.45534F", "f", 0.45534e-15), ("2ff", "f", 2e-15), ("5nA", "a", 5e-9), ("-3e-2", "", -0.03),
+])
+def test_spice_values(text, unit, value):
+    assert figures.spice_value(text, unit) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, unit", [("1.4nx7", ""), ("5nA", ""), ("0.2x5f", "f"), ("1e999", ""), ("", ""), ("n", "")])
+def test_garbled_spice_values_are_refused(text, unit):
+    assert figures.spice_value(text, unit) is None

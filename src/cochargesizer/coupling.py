@@ -7,10 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit
+from . import figures, kit
 
-VALUE = re.compile(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 LAYER = re.compile(r"metal(\d)")
 GEOMETRY = ("length_um", "spacing_um", "width_um")
 
@@ -20,11 +18,7 @@ class CouplingError(Exception):
 
 
 def farads(text):
-    match = VALUE.fullmatch(text)
-    if not match:
-        return None
-    value = float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
-    return value if math.isfinite(value) else None
+    return figures.spice_value(text, unit="f")
 
 
 def statements(text):

@@ -24,8 +24,6 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602177e-19
 UNIT_CURRENT = 1e-9
 ROW = re.compile(r"([np])(\d+(?:p\d+)?)x(\d+(?:p\d+)?)_lo_v")
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 ROW_KEYS = ("w_um", "l_um", "n", "v0_v")
 
 
@@ -61,10 +59,10 @@ def stub_bias(path=STUB):
 
 
 def spice_number(text):
-    match = NUMBER.fullmatch(str(text).strip().lower())
-    if not match:
+    value = figures.spice_value(text)
+    if value is None:
         raise HandModelError(f"{text!r} is not a number")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+    return value
 
 
 def thermal_voltage(temp_c):
@@ -205,17 +203,33 @@ def device(sizes, entry, name, current, ut, offset):
 
 # levels
 
-def levels(sizes, corner, bias=Bias(), table=TABLE):
-    """Quiescent levels in volts and currents in nA at the named corner, for sizes as netlist.read_sizes reads them."""
+@dataclass(frozen=True)
+class Context:
+    """One corner of the fitted table, with the leakage that the bias asks for."""
+
+    sizes: dict
+    entry: dict
+    offset: float
+    ut: float
+    ileak: float
+
+    def part(self, name, current):
+        return device(self.sizes, self.entry, name, current, self.ut, self.offset)
+
+
+def context(sizes, corner, bias=Bias(), table=TABLE):
     table = read_table(table)
     entry = table["corner"].get(corner)
     if entry is None:
         raise HandModelError(f"no weak-inversion fit for corner {corner!r}; the table has {', '.join(table['corner'])}")
-    vdd, ut = entry["vdd_v"], thermal_voltage(entry["temp_c"])
     ileak = entry["ileak_a"] if bias.ileak is None else bias.ileak
+    return Context(sizes, entry, table["offset_v"], thermal_voltage(entry["temp_c"]), ileak)
 
-    def part(name, current):
-        return device(sizes, entry, name, current, ut, table["offset_v"])
+
+def levels(sizes, corner, bias=Bias(), table=TABLE, where=None):
+    """Quiescent levels in volts and currents in nA at the named corner, for sizes as netlist.read_sizes reads them."""
+    where = where or context(sizes, corner, bias, table)
+    vdd, ut, ileak, part = where.entry["vdd_v"], where.ut, where.ileak, where.part
 
     # input branch
     # n4 is taken 4 UT below VDD, where the VCASP replica holds it. M2's drain dependence at that voltage
@@ -283,6 +297,22 @@ def capacitances(sizes):
     return {"c_in_ff": c_in, "c_outa_ff": c_outa, "c_outd_ff": c_outd, "c_n5_ff": c_n5, "cf_ff": cf}
 
 
+def amplifier(sizes, corner, bias, where):
+    """The levels, and the amplifier's capacitances, transconductances and time constant at one corner."""
+    found = levels(sizes, corner, bias, where=where)
+    caps = {key: value * 1e-15 for key, value in capacitances(sizes).items()}
+    branch = found["branch_na"] * 1e-9
+    m1, m3 = where.part("M1", branch), where.part("M3", branch)
+    devices = sizes["device"]
+    mirror = devices["M2"]["w"] / devices["M2"]["l"] / (devices["M0"]["w"] / devices["M0"]["l"])
+
+    # M1's source follows IN by 1/n1, and M3 turns n1 into the branch current that the mirror multiplies
+    branch_gm = branch / (m1.fit["n"] * m3.fit["n"] * where.ut)
+    tau = caps["c_outa_ff"] * (caps["c_in_ff"] + caps["cf_ff"]) / (mirror * branch_gm * caps["cf_ff"])
+    return found, {"caps": caps, "branch_a": branch, "branch_gm": branch_gm, "mirror": mirror, "tau_s": tau,
+                   "n_pair": where.part("M5", where.ileak).fit["n"]}
+
+
 def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-9, steps=10,
               offset_v=0.0, sink_scale=1.0, reset_scale=1.0):
     """Noiseless threshold in electrons from a behavioural model of the hit, bisected as the threshold bench does.
@@ -292,21 +322,10 @@ def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-
     offset_v moves the trip away from the baseline, and the scales change M10's current and IRESET, for the
     mismatch estimate.
     """
-    found = levels(sizes, corner, bias, table)
-    entry = read_table(table)["corner"][corner]
-    ut = thermal_voltage(entry["temp_c"])
-    ileak = entry["ileak_a"] if bias.ileak is None else bias.ileak
-
-    def part(name, current):
-        return device(sizes, entry, name, current, ut, read_table(table)["offset_v"])
-
-    caps = {key: value * 1e-15 for key, value in capacitances(sizes).items()}
-    branch = found["branch_na"] * 1e-9
-    m1, m3 = part("M1", branch), part("M3", branch)
-    mirror = sizes["device"]["M2"]["w"] / sizes["device"]["M2"]["l"] / (sizes["device"]["M0"]["w"] / sizes["device"]["M0"]["l"])
-    gm = mirror * branch / (m1.fit["n"] * m3.fit["n"] * ut)
-    tau = caps["c_outa_ff"] * (caps["c_in_ff"] + caps["cf_ff"]) / (gm * caps["cf_ff"])
-    n_pair = part("M5", ileak).fit["n"]
+    where = context(sizes, corner, bias, table)
+    found, amp = amplifier(sizes, corner, bias, where)
+    ut, ileak, part, caps, tau = where.ut, where.ileak, where.part, amp["caps"], amp["tau_s"]
+    n_pair = amp["n_pair"]
     m11, m10 = part("M11", bias.idb), part("M10", bias.idb)
     vgs10 = m10.gate(bias.idb)
     ireset = bias.ireset * reset_scale
@@ -354,8 +373,7 @@ def dispersion(sizes, corner, bias=Bias(), table=TABLE):
     (M5, M7) and M11 against the VCASB copy move the trip from the baseline, M10 against the IDB copy
     scales M10's current, and M6 against the IRESET copy scales IRESET.
     """
-    entry = read_table(table)["corner"][corner]
-    ut = thermal_voltage(entry["temp_c"])
+    ut = context(sizes, corner, bias, table).ut
     devices = sizes["device"]
 
     def sigma_vt(name):
@@ -395,30 +413,24 @@ def enc(sizes, corner, bias=Bias(), table=TABLE):
     ENC^2 = (e^2/8)*(C^2*S_v/tau + S_i*tau)/q^2. The reset loop's term below its corner,
     N*C_in*n*UT/(2*A*q) with N = 2, stands apart, since a short trial does not see it. Flicker noise is not in it yet.
     """
-    found = levels(sizes, corner, bias, table)
-    response = threshold(sizes, corner, bias, table, steps=1)
-    entry = read_table(table)["corner"][corner]
-    ut = thermal_voltage(entry["temp_c"])
-    ileak = entry["ileak_a"] if bias.ileak is None else bias.ileak
-    offset = read_table(table)["offset_v"]
-    branch = found["branch_na"] * 1e-9
-    m1, m3 = (device(sizes, entry, name, branch, ut, offset) for name in ("M1", "M3"))
-    mirror = sizes["device"]["M2"]["w"] / sizes["device"]["M2"]["l"] / (sizes["device"]["M0"]["w"] / sizes["device"]["M0"]["l"])
+    where = context(sizes, corner, bias, table)
+    _, amp = amplifier(sizes, corner, bias, where)
+    ut, ileak, branch, mirror = where.ut, where.ileak, amp["branch_a"], amp["mirror"]
 
     # M3 and M0 carry the branch current into the mirror; M2 and Mt add theirs after it
-    transconductance = branch / (m3.fit["n"] * ut) / m1.fit["n"]
+    transconductance = amp["branch_gm"]
     folded = bias.ibiasp - bias.ibiasn
     s_v = (2 * CHARGE * 2 * branch + 2 * CHARGE * (folded + bias.ibiasp) / mirror ** 2) / transconductance ** 2
     s_i = 2 * CHARGE * ileak
-    tau = response["tau_us"] * 1e-6
-    c_total = (response["c_in_ff"] + sizes["feedback"]["cf_ff"]) * 1e-15
+    tau = amp["tau_s"]
+    c_in = amp["caps"]["c_in_ff"]
+    c_total = c_in + amp["caps"]["cf_ff"]
     series = math.e ** 2 / 8 * c_total ** 2 * s_v / tau / CHARGE ** 2
     parallel = math.e ** 2 / 8 * s_i * tau / CHARGE ** 2
 
     # below the loop's corner the leakage and M5 carry the same current, and the loop's gain through Cf is C/Cf
-    n_pair = device(sizes, entry, "M5", ileak, ut, offset).fit["n"]
-    loop_gain = c_total / (sizes["feedback"]["cf_ff"] * 1e-15)
-    reset = 2 * (response["c_in_ff"] * 1e-15) * n_pair * ut / (2 * loop_gain * CHARGE)
+    loop_gain = c_total / amp["caps"]["cf_ff"]
+    reset = 2 * c_in * amp["n_pair"] * ut / (2 * loop_gain * CHARGE)
     return {"enc_e": math.sqrt(series + parallel), "enc_series_e": math.sqrt(series), "enc_parallel_e": math.sqrt(parallel),
             "enc_reset_e": math.sqrt(reset), "signal_uv_per_e": CHARGE / c_total * 1e6, "gm_in_us": transconductance * 1e6}
 

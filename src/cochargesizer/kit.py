@@ -78,10 +78,7 @@ def read_toml(path, error=KitError, hint=""):
 
 def corners(limits_path):
     """The corners of a locked limits file."""
-    try:
-        table = tomllib.loads(Path(limits_path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KitError(f"{limits_path}: {error}") from None
+    table = read_toml(limits_path)
     root(table.get("kit", ""))
     found = []
     for entry in table.get("corner", []):
@@ -126,14 +123,15 @@ def write_deck(deck, folder, corner, extra=(), kit=KIT, mismatch=False):
     return path
 
 
-def run_deck(deck, folder, corner, extra=(), minutes=10, kit=KIT):
-    """Run one deck at one corner in its own folder with one thread; returns (exit code, log text)."""
+def run_deck(deck, folder, corner, extra=(), minutes=10, kit=KIT, mismatch=False):
+    """Run one deck at one corner in its own folder with one thread; returns (exit code, log text).
+    A run past its minutes raises subprocess.TimeoutExpired."""
     import subprocess
 
     environment = prepare_folder(folder, kit)
     with open(Path(folder) / ".spiceinit", "a") as stream:
         stream.write("\nset num_threads=1\n")
-    path = write_deck(deck, folder, corner, extra, kit)
+    path = write_deck(deck, folder, corner, extra, kit, mismatch)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
                           text=True, timeout=minutes * 60)
     text = done.stdout + done.stderr

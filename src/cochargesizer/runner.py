@@ -33,25 +33,18 @@ def corners(limits=LIMITS):
 def run(job, minutes=10):
     """The figures of one run. A crash, an error line, a missing figure or a time-out raises with the run folder."""
     folder = Path(job.folder)
-    environment = kit.prepare_folder(folder)
-    with open(folder / ".spiceinit", "a") as stream:
-        stream.write("\nset num_threads=1\n")
     extra = list(job.extra)
     if job.seed is not None:
         extra.append(f".option seed={job.seed}")
-    path = kit.write_deck(job.deck, folder, job.corner, extra, mismatch=job.seed is not None)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
+        code, text = kit.run_deck(job.deck, folder, job.corner, extra, minutes, mismatch=job.seed is not None)
     except subprocess.TimeoutExpired:
         raise RunError(f"{folder}: ngspice ran past {minutes} minutes") from None
     except OSError as error:
         raise RunError(f"{folder}: {error}") from None
-    text = done.stdout + done.stderr
-    (folder / (path.stem + ".log")).write_text(text)
-    if done.returncode != 0:
+    if code != 0:
         errors = [line.strip() for line in text.splitlines() if line.lower().lstrip().startswith("error")]
-        raise RunError(f"{folder}: ngspice exited with {done.returncode}" + (f": {errors[0][:120]}" if errors else ""))
+        raise RunError(f"{folder}: ngspice exited with {code}" + (f": {errors[0][:120]}" if errors else ""))
     try:
         return figures.parse(text, job.wanted)
     except figures.FigureError as error:
