@@ -33,7 +33,7 @@ Each deck was rerun alone with one ngspice thread from its folder of a sign-off 
      - ff_hot
      - Runs per sign-off
    * - quiescent
-     - two operating points, one AC point, a DC sweep of OUTA
+     - two operating points, two AC points, a DC sweep of OUTA
      - 0.8 s
      - 0.6 s
      - 15

@@ -360,7 +360,7 @@ Both rows are met (100 to 250 e- for the mean, at most 30 e- for the sigma). ``c
 Capacitance on OUTA
 -------------------
 
-OUTA carries 4.79 fF of extracted wiring, mostly to VDD, IRESET and VCASB beside the OUTA line on Metal3. At rest M11 sits in its linear region with OUTD at VDD, and its gate takes 8.5 fF (the kit's operating-point ``cgg`` at tt, pre-layout). M7's gate adds 0.9 fF and Cf 0.11 fF. OUTA therefore carries about 14 fF against the 10 fF budget, and the compact layout is to shorten the line.
+OUTA carries 4.79 fF of extracted wiring, mostly to VDD, IRESET and VCASB beside the OUTA line on Metal3. At rest M11 sits in its linear region with OUTD at VDD, and its gate takes 8.5 fF (the kit's operating-point ``cgg`` at tt, pre-layout). M7's gate adds 0.9 fF and Cf 0.11 fF. The hand model's sum is 15.2 fF. The quiescent bench reads the capacitance from OUTA's admittance at 1 MHz: 15.1 fF pre-layout at tt and 14.5 to 15.4 fF on the extracted netlist of the sign-off run of this change, against the 10 fF budget. The compact layout is to shorten the line.
 
 Input capacitance
 -----------------
@@ -513,4 +513,4 @@ The figures below are the quiescent bench's on the extracted netlist in the sign
 Known weaknesses
 ----------------
 
-C_in is 3.6 fF against the 3.2 fF goal, so ENC will be higher than the budget assumed. At ff_hot with 0.05 pA the threshold is 265 e- and 250 e- does not fire. The band-centre gain at 0.5 pA is 1.6 times Cinj/Cf. The trip headroom at ff_hot is 3 mV. OUTA carries about 14 fF. The response to 600 e- takes 2.5 to 2.6 us. After 600 e- the pixel needs 50 to 100 us before it sees 200 e- again, longer at ff_hot. Every miss stands in ``signoff/pending`` with its figure.
+C_in is 3.6 fF against the 3.2 fF goal, so ENC will be higher than the budget assumed. At ff_hot with 0.05 pA the threshold is 265 e- and 250 e- does not fire. The band-centre gain at 0.5 pA is 1.6 times Cinj/Cf. The trip headroom at ff_hot is 3 mV. OUTA carries about 15 fF. The response to 600 e- takes 2.5 to 2.6 us. After 600 e- the pixel needs 50 to 100 us before it sees 200 e- again, longer at ff_hot. Every miss stands in ``signoff/pending`` with its figure.

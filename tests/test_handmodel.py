@@ -297,3 +297,8 @@ def test_dispersion_at_the_gain_floor_scales_with_the_gain():
     found = handmodel.dispersion(sizes(), "tt", stub_bias())
     gain = 1.602177e-19 / (sizes()["feedback"]["cf_ff"] * 1e-15) * 1e3
     assert found["dispersion_floor_e"] == pytest.approx(found["dispersion_e"] * gain / 0.45)
+
+
+def test_outa_capacitance_against_bench(bench):
+    # the quiescent bench reads C_OUTA from OUTA's admittance at 1 MHz; a part counted twice or missed shows
+    assert handmodel.capacitances(sizes())["c_outa_ff"] == pytest.approx(bench("tt")["couta_ff"], rel=0.15)

@@ -2,6 +2,7 @@
 .include testbench.spice
 Vpulse pulse 0 0
 Iprobe 0 in dc 0 ac 1
+Iprobe_outa 0 outa dc 0 ac 0
 Vtrip trip 0 0.7
 Rtrip trip outa 1e18
 Btemp celsius 0 v=temper
@@ -40,6 +41,14 @@ print current_na vin_v outa_base_v vcasb_v vds_m0_v vsd_m3_v vsd_m6_v vds_m8_v v
 ac lin 1 1meg 1meg
 let cin_ff = 1e15 / (2 * pi * 1e6 * mag(v(in)))
 print cin_ff
+
+* capacitance on OUTA the same way, the probe moved from IN to OUTA
+alter @iprobe[acmag] = 0
+alter @iprobe_outa[acmag] = 1
+ac lin 1 1meg 1meg
+let couta_ff = 1e15 * imag(1 / v(outa)) / (2 * pi * 1e6)
+print couta_ff
+alter @iprobe_outa[acmag] = 0
 
 * trip level: OUTA forced through 1 kohm, which opens the loop, and swept until OUTD falls through VDD/2
 alter rtrip = 1k
