@@ -30,13 +30,13 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 4
      - After 600 e- the loop overshoots and recovers only through the leakage.
      - high
-     - Held. The recovery bench shows OUTA 41 to 345 mV from its baseline 50 us after 600 e-, and 200 e- fires after 100 us but not after 50 us. The loop bench shows at most 0.13 dB of peaking. The misses are pending.
-     - goals ``rc_settle``, ``rc_fires_50`` and their leakage ends; ``lp_peaking`` and ``lp_peaking_ends``
+     - Held. The recovery bench shows OUTA 41 to 345 mV from its baseline 50 us after 600 e-, and 200 e- fires after 100 us but not after 50 us. The loop bench shows at most 0.13 dB of peaking. The misses are pending. The hand model's undershoot lands within a factor 1.5 of the bench at tt.
+     - goals ``rc_settle``, ``rc_fires_50`` and their leakage ends; ``lp_peaking`` and ``lp_peaking_ends``; ``test_undershoot_against_bench`` in ``tests/test_handmodel.py`` (ss_cold a listed miss)
    * - 5
      - The S-curve fitter accepts a step-like curve and reports a small ENC.
      - high
-     - Left to the fitter.
-     - fitter tests, to be built with the scurve bench
+     - Fixed. ``cochargesizer.scurve`` refuses a curve with fewer than two points strictly between 0 % and 100 %, or without points on both sides of 50 %.
+     - ``test_refused`` (the step-like curve and the one-interior-point curve among its cases), ``test_two_interior_points_are_enough_and_one_is_not`` and ``test_exactly_half_is_on_neither_side`` in ``tests/test_scurve.py``
    * - 6
      - A trnoise trial with a 1 ns step is too slow for CI.
      - high
@@ -90,7 +90,7 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 16
      - The dispersion estimate left out M6.
      - medium
-     - M6 is counted, with M10 and IRESET against their copies. The hand model gives 8.5 e- at tt against 9.0 e- of the 40 samples, and 8.5 against 12.6 e- at ff_hot ("Pixel front-end", section "Hand model"). M7 (0.6 um2) and M11 (0.9 um2) were made smaller than the old floors to keep OUTA light.
+     - M6 is counted, with M10 and IRESET against their copies. The hand model gives 9.2 e- at tt against 9.0 e- of the 40 samples, and 9.4 against 12.6 e- at ff_hot ("Pixel front-end", section "Hand model"). M7 (0.6 um2) and M11 (0.9 um2) were made smaller than the old floors to keep OUTA light.
      - the ``dispersion`` row in the sign-off; ``test_dispersion_follows_the_mismatch_coefficients`` in ``tests/test_handmodel.py``
    * - 17
      - C_in of 3.2 fF needs a small M1, a narrow device at IN and a short IN wire.

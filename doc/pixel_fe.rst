@@ -277,7 +277,11 @@ M12 sinks that current. It is an off nMOS with its drain on IN and its gate on V
 Hand model
 ----------
 
-Beyond the levels, ``cochargesizer.handmodel`` computes C_in, C_OUTA and C_n5 from their parts, the noiseless threshold, its dispersion over mismatch and the ENC. The threshold comes from a behavioural model of a hit, bisected over the charge as the threshold bench does. OUTA follows the charge left at IN with the amplifier's time constant C_OUTA·(C_in + Cf)/(Gm·Cf), where Gm is M3's transconductance through the follower and the mirror. The steering pair moves the tail current into IN only as fast as n5 follows OUTA, and OUTD falls once M11 carries less than M10. The dispersion is the sum in quadrature of the threshold's slopes to three errors: the trip's offset from the baseline (the steering pair, M11 against the VCASB copy), M10's current against the IDB copy, and IRESET against its copy, each from the kit's Pelgrom coefficients (2.2 mV·um for pMOS, 3.9 mV·um for nMOS) and its width error of 4 nm. The ENC takes the shot noise of the input branch, the mirror and the folding source at the input, and of the leakage, with CR-RC shaping at the amplifier's time constant. The reset loop's term below its corner, N·C_in·n·UT/(2·A·q) with N = 2 and A = (C_in + Cf)/Cf, stands apart because a short trial does not see it. Flicker noise is not in the ENC yet.
+Beyond the levels, ``cochargesizer.handmodel`` computes C_in, C_OUTA and C_n5 from their parts, the noiseless threshold, its dispersion over mismatch, the ENC and the undershoot after a big hit. The threshold comes from a behavioural model of a hit, bisected over the charge as the threshold bench does. OUTA follows the charge left at IN with the amplifier's time constant C_OUTA·(C_in + Cf)/(Gm·Cf), where Gm is M3's transconductance through the follower and the mirror. The steering pair moves the tail current into IN only as fast as n5 follows OUTA, and OUTD falls once M11 carries less than M10. n5 carries the junctions of M5, M6 and M7 (0.41 fF) and M7's gate overlap to OUTA (0.066 fF, from the model card's overlap length and oxide), but none of their gate oxide, since both channels are off or in weak inversion. The dispersion is the sum in quadrature of the threshold's slopes to three errors: the trip's offset from the baseline (the steering pair, M11 against the VCASB copy), M10's current against the IDB copy, and IRESET against its copy, each from the kit's Pelgrom coefficients (2.2 mV·um for pMOS, 3.9 mV·um for nMOS) and its width error of 4 nm.
+
+The ENC takes the shot noise of the input branch, the mirror and the folding source at the input, their 1/f noise, and the shot noise of the leakage, with CR-RC shaping at the amplifier's time constant. The 1/f noise of each device is its gate-referred density K/(W·L·f), with K = 2.0e-10 V²·um² for nMOS and 5.7e-10 V²·um² for pMOS, read from ``sfl``/gm² at the kit's operating point in weak inversion. K holds within 15 % from 0.3 um by 0.3 um to 2 um by 4 um and from 0.2 to 20 nA at ss, tt and ff, and ``tests/test_handmodel.py`` checks it against the kit at tt. Each gate's density is carried to IN by the ratio of its transconductance to the one that IN sees at the same node. With CR-RC shaping the 1/f part is ENC² = (e²/2)·C²·A_f/q² for S_v = A_f/f, whatever the peaking time. Two terms stand apart because a trial within the hit window does not build them: the reset loop's term below its corner, N·C_in·n·UT/(2·A·q) with N = 2 and A = (C_in + Cf)/Cf, and the 1/f noise between the loop's corner, ileak/(n·UT·2π·Cf), and 1/(5 us).
+
+The undershoot comes from the same loop. OUTA follows the charge up to a ceiling 3 UT below VDD, where Mt and M4 leave saturation, and the steering pair sends IRESET into IN until OUTA is back. n5 lags OUTA on the way down, so M5 keeps removing charge after the baseline is reached.
 
 .. list-table::
    :header-rows: 1
@@ -287,9 +291,9 @@ Beyond the levels, ``cochargesizer.handmodel`` computes C_in, C_OUTA and C_n5 fr
      - tt
      - ff_hot
    * - threshold, hand model (e-)
-     - 170
-     - 173
-     - 159
+     - 176
+     - 184
+     - 172
    * - threshold, bench, pre-layout (e-)
      - 152
      - 169
@@ -307,27 +311,51 @@ Beyond the levels, ``cochargesizer.handmodel`` computes C_in, C_OUTA and C_n5 fr
      - 235
      - 216
    * - dispersion, hand model (e-)
-     - 8.4
-     - 8.5
-     - 8.5
+     - 8.9
+     - 9.2
+     - 9.4
    * - dispersion, 40 samples, extracted (e-)
      - 7.9
      - 9.0
      - 12.6
    * - ENC, hand model (e-)
-     - 11.2
-     - 12.4
-     - 13.8
+     - 11.7
+     - 12.8
+     - 14.2
+   * - its 1/f part, hand model (e-)
+     - 3.4
+     - 3.2
+     - 3.2
    * - reset loop's term below its corner, hand model (e-)
      - 4.0
      - 4.5
      - 4.8
+   * - 1/f between the loop's corner and 1/(5 us), hand model (e-)
+     - 3.7
+     - 2.9
+     - 2.5
    * - dispersion at the budget's 0.45 mV/e, hand model (e-)
-     - 27.3
-     - 27.5
-     - 27.4
+     - 28.9
+     - 29.6
+     - 30.5
+   * - undershoot after 600 e-, hand model (mV)
+     - 35
+     - 54
+     - 82
+   * - undershoot after 600 e-, bench, pre-layout (mV)
+     - 22
+     - 57
+     - 106
+   * - undershoot after 600 e-, bench, extracted (mV)
+     - 59
+     - 64
+     - 109
 
-The hand-model figures are those that ``python3 -m cochargesizer.handmodel`` prints for the committed sizes, and the bench figures are the sign-off run's of this change (extracted) and the pre-layout runs of ``tests/test_handmodel.py``. The threshold lands within 3 % of the bench at tt and 12 % at ss_cold, inside the plan's 15 % at tt. At ff_hot the model is 19 % low, a listed miss of the tests, because the trip there lies only 3 mV below the point where Mt and M4 leave saturation, so the amplifier slows before OUTA reaches it. The product of threshold and gain exceeds ΔV_th by 45 to 68 mV, the overdrive that OUTD needs to fall within the window while the reset removes signal. The dispersion lands within 8 % of the 40 samples at tt and ss_cold, inside the plan's 25 %, and is 33 % low at ff_hot for the same reason as the threshold. Its largest part at tt is M10 against its IDB copy (7.1 e-), ahead of the trip offset (4.3 e-) and IRESET (1.9 e-), so a larger M10 is the cheapest way to a smaller dispersion. The hand model's gain, q/Cf = 1.46 mV/e, is 1.06 times the gain bench at tt. The signal at IN is q/(C_in + Cf) = 41.5 uV per electron against the budget's 50 uV, and at the budget's gain floor the dispersion would be 27.5 e- against its 20 e-, both because C_in is over its budget. ``--seed-out`` writes seed sizes with Cf chosen in its window for 170 e- at tt; with the committed sizes it keeps 0.11 fF, the low edge, because the model's threshold stays above 170 e- there.
+The hand-model figures are those that ``python3 -m cochargesizer.handmodel`` prints for the committed sizes. The pre-layout bench figures are those of ``tests/test_handmodel.py``, and the extracted ones are from the sign-off run of the committed design on 2026-12-22. The threshold lands within 9 % of the bench at tt and 13 % at ff_hot, inside the plan's 15 % at tt. At ss_cold it is 16 % high, a listed miss of the tests whose cause is not found. With a quarter of the M5 and M7 oxide on n5, as the model had before, it gave 173, 170 and 159 e-, nearer at tt and ss_cold but 19 % low at ff_hot. The product of threshold and gain exceeds ΔV_th by 45 to 68 mV, the overdrive that OUTD needs to fall within the window while the reset removes signal. The dispersion lands within 13 % of the 40 samples at tt and ss_cold, inside the plan's 25 %, and is 25 % low at ff_hot, where the trip lies only 3 mV below the point where Mt and M4 leave saturation. Its largest part at tt is M10 against its IDB copy (7.2 e-), ahead of the trip offset (4.6 e-) and IRESET (3.4 e-). The hand model's gain, q/Cf = 1.46 mV/e, is 1.06 times the gain bench at tt. The signal at IN is q/(C_in + Cf) = 41.5 uV per electron against the budget's 50 uV, and at the budget's gain floor the dispersion would be 29.6 e- against its 20 e-, both because C_in is over its budget.
+
+The undershoot lands within the plan's factor 1.5 of the pre-layout bench at tt (0.96) and ff_hot (0.77), and of the extracted bench at all three corners. At ss_cold it is 1.58 times the pre-layout bench, a listed miss of the tests. The extracted undershoot at ss_cold is 2.6 times the pre-layout one, because the OUTA line lifts the IRESET line (see "Recovery after a hit"). Without M7's overlap on n5 the model gives 99 mV at tt.
+
+``--seed-out`` writes seed sizes. Each part of the dispersion is held to the limit over √3 at the gain floor, and a device behind a larger part is lengthened, at the same W/L, to the next length that the fitted table holds. Cf is then chosen in its window for 170 e- at tt. With the committed sizes the seed doubles M10 to 0.6 um by 16 um, which brings the floor estimate from 29.6 to 22.1 e-, and keeps Cf at 0.11 fF, the low edge, because the model's threshold stays above 170 e- there.
 
 The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from a gain of 0.45 mV/e. At the new gain M7 (0.6 um2) and M11 (0.9 um2) were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small.
 

@@ -272,12 +272,16 @@ def levels(sizes, corner, bias=Bias(), table=TABLE, where=None):
 COX_FF_PER_UM2 = 16.4
 # drain junction and overlap per um of width, a hand figure that puts M12 near its 0.28 fF at IN
 EDGE_FF_PER_UM = 0.9
+# gate overlap of an lv pMOS per um of width, from the model card's lov (25 nm) over toxovo (1.97 nm)
+OVERLAP_FF_PER_UM = 0.44
 SENSOR_FF, INJECTION_FF, OUTD_LOAD_FF = 2.0, 0.24, 3.0
 
 
 def capacitances(sizes):
     """C_in, C_OUTA, C_OUTD and C_n5 in fF from their parts. Gates in weak inversion count a quarter of
-    their oxide, M11 at rest half of it, and the follower's gate a third, because its source follows it."""
+    their oxide, M11 at rest half of it, and the follower's gate a third, because its source follows it.
+    n5 sees no oxide of M5 or M7, whose channels are off or in weak inversion, only their junctions and
+    M7's gate overlap, which couples it to OUTA."""
     needed = ("M1", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12")
     if missing := [name for name in needed if name not in sizes.get("device", {})]:
         raise HandModelError(f"sizes have no device {', '.join(missing)}")
@@ -293,8 +297,9 @@ def capacitances(sizes):
     c_in = SENSOR_FF + INJECTION_FF + sizes["wiring"]["in_ff"] + cf + gate("M1", 1 / 3) + edge("M5", "M12")
     c_outa = sizes["wiring"]["outa_ff"] + cf + gate("M11", 0.5) + gate("M7", 0.25) + edge("M4", "M9")
     c_outd = OUTD_LOAD_FF + edge("M11", "M10")
-    c_n5 = gate("M5", 0.25) + gate("M7", 0.25) + edge("M5", "M6", "M7")
-    return {"c_in_ff": c_in, "c_outa_ff": c_outa, "c_outd_ff": c_outd, "c_n5_ff": c_n5, "cf_ff": cf}
+    c_n5 = edge("M5", "M6", "M7")
+    c_n5_outa = OVERLAP_FF_PER_UM * sizes["device"]["M7"]["w"]
+    return {"c_in_ff": c_in, "c_outa_ff": c_outa, "c_outd_ff": c_outd, "c_n5_ff": c_n5, "c_n5_outa_ff": c_n5_outa, "cf_ff": cf}
 
 
 def amplifier(sizes, corner, bias, where):
@@ -325,7 +330,7 @@ def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-
     where = context(sizes, corner, bias, table)
     found, amp = amplifier(sizes, corner, bias, where)
     ut, ileak, part, caps, tau = where.ut, where.ileak, where.part, amp["caps"], amp["tau_s"]
-    n_pair = amp["n_pair"]
+    n_pair, coupled = amp["n_pair"], caps["c_n5_outa_ff"]
     m11, m10 = part("M11", bias.idb), part("M10", bias.idb)
     vgs10 = m10.gate(bias.idb)
     ireset = bias.ireset * reset_scale
@@ -340,9 +345,10 @@ def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-
             sink = m10.current(vgs10, max(outd, 1e-6))
             load = sink * math.exp(min((dv_th - outa) / (m11.fit["n"] * ut), 50.0))
             sink *= sink_scale
-            n5 += (ireset - into_in - to_vss) / caps["c_n5_ff"] * step_s
+            rise = (charge / caps["cf_ff"] - outa) / tau * step_s
+            n5 += ((ireset - into_in - to_vss) * step_s + coupled * rise) / (caps["c_n5_ff"] + coupled)
             charge -= (into_in - ileak) * step_s
-            outa += (charge / caps["cf_ff"] - outa) / tau * step_s
+            outa += rise
             outd = min(max(outd + (min(load, 1e-6) - sink) / caps["c_outd_ff"] * step_s, 0.0), vdd)
             if outd < vdd / 2:
                 return True
@@ -358,6 +364,30 @@ def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-
             low = middle
     return {"threshold_e": (low + high) / 2, "dv_th_v": dv_th, "tau_us": tau * 1e6, "gain_mv_per_e": CHARGE / caps["cf_ff"] * 1e3,
             "c_in_ff": caps["c_in_ff"] * 1e15, "c_outa_ff": caps["c_outa_ff"] * 1e15}
+
+
+def recovery(sizes, corner, bias=Bias(), table=TABLE, electrons=600, span_s=200e-6, step_s=2e-9):
+    """OUTA's undershoot below its baseline in mV after a big hit, from the loop of the behavioural threshold.
+
+    OUTA follows the charge at IN up to its ceiling 3 UT below VDD, where Mt and M4 leave saturation. The
+    steering pair then sends IRESET into IN until OUTA is back, and n5 lags it by its own capacitance, so
+    IN is discharged past its baseline.
+    """
+    where = context(sizes, corner, bias, table)
+    found, amp = amplifier(sizes, corner, bias, where)
+    ut, ileak, caps, tau, n_pair = where.ut, where.ileak, amp["caps"], amp["tau_s"], amp["n_pair"]
+    coupled = caps["c_n5_outa_ff"]
+    ceiling = found["vdd_v"] - 3 * ut - found["outa_base_v"]
+    charge, outa, n5, peak, low = electrons * CHARGE, 0.0, 0.0, 0.0, 0.0
+    for _ in range(round(span_s / step_s)):
+        into_in = ileak * math.exp(n5 / (n_pair * ut))
+        to_vss = (bias.ireset - ileak) * math.exp((n5 - outa) / (n_pair * ut))
+        rise = (min(charge / caps["cf_ff"], ceiling) - outa) / tau * step_s
+        n5 += ((bias.ireset - into_in - to_vss) * step_s + coupled * rise) / (caps["c_n5_ff"] + coupled)
+        charge -= (into_in - ileak) * step_s
+        outa += rise
+        peak, low = max(peak, outa), min(low, outa)
+    return {"undershoot_mv": -low * 1e3, "peak_mv": peak * 1e3}
 
 
 # Pelgrom coefficients of the kit's mismatch models (mV*um for the threshold, um for the width)
@@ -406,44 +436,93 @@ def dispersion(sizes, corner, bias=Bias(), table=TABLE):
 
 # noise
 
-def enc(sizes, corner, bias=Bias(), table=TABLE):
-    """Equivalent noise charge in electrons from the shot noise of the weak-inversion devices and of the leakage.
+# gate-referred 1/f noise of the kit's lv devices in weak inversion, S_vg*W*L*f in V^2*um^2, read as sfl/gm^2
+# at the operating point; it holds within 15 % from 0.3 um by 0.3 um to 2 um by 4 um at ss, tt and ff
+FLICKER_V2_UM2 = {"nmos": 2.0e-10, "pmos": 5.7e-10}
+
+
+def enc(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6):
+    """Equivalent noise charge in electrons from the shot and 1/f noise of the amplifier and the shot noise of the leakage.
 
     The shaping is taken as CR-RC with the amplifier's time constant as peaking time, so that
-    ENC^2 = (e^2/8)*(C^2*S_v/tau + S_i*tau)/q^2. The reset loop's term below its corner,
-    N*C_in*n*UT/(2*A*q) with N = 2, stands apart, since a short trial does not see it. Flicker noise is not in it yet.
+    ENC^2 = (e^2/8)*(C^2*S_v/tau + S_i*tau)/q^2 + (e^2/2)*C^2*A_f/q^2 for S_v = A_f/f of 1/f noise.
+    Two terms stand apart, since a trial of the hit window does not build them itself: the reset loop's
+    N*C_in*n*UT/(2*A*q) with N = 2, and the 1/f noise between the loop's corner and 1/window.
     """
     where = context(sizes, corner, bias, table)
     _, amp = amplifier(sizes, corner, bias, where)
     ut, ileak, branch, mirror = where.ut, where.ileak, amp["branch_a"], amp["mirror"]
+    devices = sizes["device"]
 
     # M3 and M0 carry the branch current into the mirror; M2 and Mt add theirs after it
     transconductance = amp["branch_gm"]
     folded = bias.ibiasp - bias.ibiasn
     s_v = (2 * CHARGE * 2 * branch + 2 * CHARGE * (folded + bias.ibiasp) / mirror ** 2) / transconductance ** 2
     s_i = 2 * CHARGE * ileak
+
+    # 1/f: each gate's noise times its transconductance over the one that IN sees at the same node
+    def flicker(name, current, share):
+        size = devices[name]
+        gm = current / (where.part(name, current).fit["n"] * ut)
+        return (gm / share) ** 2 * FLICKER_V2_UM2[size["type"]] / (size["w"] * size["l"])
+
+    output_gm = mirror * transconductance
+    a_f = (FLICKER_V2_UM2[devices["M1"]["type"]] / (devices["M1"]["w"] * devices["M1"]["l"])
+           + flicker("M3", branch, transconductance) + flicker("M0", branch, transconductance)
+           + flicker("M2", folded, output_gm) + flicker("Mt", bias.ibiasp, output_gm) + flicker("M8", bias.ibiasn, output_gm))
+
     tau = amp["tau_s"]
     c_in = amp["caps"]["c_in_ff"]
     c_total = c_in + amp["caps"]["cf_ff"]
     series = math.e ** 2 / 8 * c_total ** 2 * s_v / tau / CHARGE ** 2
     parallel = math.e ** 2 / 8 * s_i * tau / CHARGE ** 2
+    flicker_band = math.e ** 2 / 2 * c_total ** 2 * a_f / CHARGE ** 2
 
     # below the loop's corner the leakage and M5 carry the same current, and the loop's gain through Cf is C/Cf
     loop_gain = c_total / amp["caps"]["cf_ff"]
     reset = 2 * c_in * amp["n_pair"] * ut / (2 * loop_gain * CHARGE)
-    return {"enc_e": math.sqrt(series + parallel), "enc_series_e": math.sqrt(series), "enc_parallel_e": math.sqrt(parallel),
-            "enc_reset_e": math.sqrt(reset), "signal_uv_per_e": CHARGE / c_total * 1e6, "gm_in_us": transconductance * 1e6}
+    corner_hz = ileak / (amp["n_pair"] * ut) / (2 * math.pi * amp["caps"]["cf_ff"])
+    slow = c_total ** 2 * a_f * math.log(max(1 / window_s / corner_hz, 1.0)) / CHARGE ** 2
+    return {"enc_e": math.sqrt(series + parallel + flicker_band), "enc_series_e": math.sqrt(series),
+            "enc_parallel_e": math.sqrt(parallel), "enc_flicker_e": math.sqrt(flicker_band),
+            "enc_reset_e": math.sqrt(reset), "enc_flicker_slow_e": math.sqrt(slow), "loop_corner_khz": corner_hz * 1e-3,
+            "flicker_uv2": a_f * 1e12, "signal_uv_per_e": CHARGE / c_total * 1e6, "gm_in_us": transconductance * 1e6}
 
 
 # seed sizes
 
 CF_RANGE_FF = (0.11, 0.145)
 THRESHOLD_AIM_E = 170.0
+DISPERSION_LIMIT_E = 30.0
+
+# the devices behind each part of the dispersion; the offset part is shared by the steering pair and M11
+MATCHED = {"offset": ("M5", "M7", "M11"), "sink": ("M10",), "reset": ("M6",)}
 
 
 def seed(sizes, bias=Bias(), table=TABLE, corner="tt"):
-    """The sizes with Cf chosen in its window so that the behavioural threshold at tt is nearest 170 e-."""
+    """The sizes with the matched devices grown and Cf chosen for a behavioural threshold of 170 e- at tt.
+
+    Each part of the dispersion is held to the limit over the square root of three at the gain floor.
+    A device behind a larger part is lengthened to the next length that the fitted table holds, at the
+    same W/L, so that its weak-inversion current stays put. Devices are never shrunk.
+    """
     chosen = copy.deepcopy(sizes)
+    found = dispersion(chosen, corner, bias, table)
+    lengths = {kind: sorted({row["l_um"] for row in rows}) for kind, rows in context(sizes, corner, bias, table).entry.items()
+               if kind in ("nmos", "pmos")}
+    share = DISPERSION_LIMIT_E / math.sqrt(3) / (found["dispersion_floor_e"] / found["dispersion_e"])
+    for part, names in MATCHED.items():
+        ratio = found[f"{part}_e"] / share
+        if ratio <= 1:
+            continue
+        for name in names:
+            size = chosen["device"][name]
+            longer = [length for length in lengths[size["type"]] if length >= size["l"] * ratio]
+            if not longer:
+                raise HandModelError(f"no {size['type']} fit at {size['l'] * ratio:.3g} um or longer to grow {name}; "
+                                     f"add one to {DECK.name} and rerun `{COMMAND}`")
+            size["w"], size["l"] = round(size["w"] * longer[0] / size["l"], 3), longer[0]
+
     low, high = CF_RANGE_FF
     for _ in range(12):
         middle = (low + high) / 2

@@ -51,6 +51,16 @@ Xn0p3x8hi dn0p3x8hi gn0p3x8hi 0 0 sg13_lv_nmos w=0.3u l=8u ng=1
 Vn0p3x8copy rail cn0p3x8 0
 Xn0p3x8copy cn0p3x8 gn0p3x8lo 0 0 sg13_lv_nmos w=0.3u l=8u ng=1
 
+* nmos 0.6/16 um: M10 doubled in both sides by the seed
+In0p6x16lo 0 dn0p6x16lo 2n
+Vn0p6x16lo dn0p6x16lo gn0p6x16lo {offset}
+Xn0p6x16lo dn0p6x16lo gn0p6x16lo 0 0 sg13_lv_nmos w=0.6u l=16u ng=1
+In0p6x16hi 0 dn0p6x16hi 20n
+Vn0p6x16hi dn0p6x16hi gn0p6x16hi {offset}
+Xn0p6x16hi dn0p6x16hi gn0p6x16hi 0 0 sg13_lv_nmos w=0.6u l=16u ng=1
+Vn0p6x16copy rail cn0p6x16 0
+Xn0p6x16copy cn0p6x16 gn0p6x16lo 0 0 sg13_lv_nmos w=0.6u l=16u ng=1
+
 * pmos 0.15/0.3 um: M3
 Ip0p15x0p3lo dp0p15x0p3lo 0 1n
 Vp0p15x0p3lo gp0p15x0p3lo dp0p15x0p3lo {offset}
@@ -120,6 +130,13 @@ let n0p3x8_lo_a = @in0p3x8lo[dc]
 let n0p3x8_hi_a = @in0p3x8hi[dc]
 let n0p3x8_copy = i(vn0p3x8copy) / n0p3x8_lo_a
 print n0p3x8_lo_v n0p3x8_hi_v n0p3x8_lo_a n0p3x8_hi_a n0p3x8_copy
+
+let n0p6x16_lo_v = v(gn0p6x16lo)
+let n0p6x16_hi_v = v(gn0p6x16hi)
+let n0p6x16_lo_a = @in0p6x16lo[dc]
+let n0p6x16_hi_a = @in0p6x16hi[dc]
+let n0p6x16_copy = i(vn0p6x16copy) / n0p6x16_lo_a
+print n0p6x16_lo_v n0p6x16_hi_v n0p6x16_lo_a n0p6x16_hi_a n0p6x16_copy
 
 let p0p15x0p3_lo_v = v(rail) - v(gp0p15x0p3lo)
 let p0p15x0p3_hi_v = v(rail) - v(gp0p15x0p3hi)
