@@ -8,7 +8,7 @@ NETLIST := build/netlist/pixel_fe.spice
 GDS := build/gds/pixel_fe.gds
 SIZES := design/pixel_fe/sizes.toml
 
-.PHONY: all netlist gds signoff check study clean
+.PHONY: all netlist gds signoff check study scurve clean
 
 all: netlist gds
 
@@ -29,6 +29,14 @@ signoff: netlist gds
 
 study:
 	$(PYTHON) study/n2_stage.py
+
+# the long S-curve on the extracted netlist of the last sign-off run, outside CI
+TRIALS ?= 200
+EXTRACTED := build/signoff/pixel_fe/netlists/pixel_fe.spice
+
+scurve: netlist
+	test -f $(EXTRACTED) || { echo "no $(EXTRACTED): run make signoff first"; exit 1; }
+	$(PYTHON) -m cochargesizer.noise --every-corner --trials $(TRIALS) --netlist $(EXTRACTED) --folder runs/scurve
 
 check:
 	$(PYTHON) -m pytest -q tests

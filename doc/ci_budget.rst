@@ -82,5 +82,12 @@ Each deck was rerun alone with one ngspice thread from its folder of a sign-off 
      - 0.6 s
      - 0.3 s
      - 15
+   * - scurve
+     - the threshold bisection, an operating point with ``.noise`` and an AC sweep, 128 noisy transients of 5.2 us
+     - 191 s
+     - 183 s
+     - 5
 
-The threshold bench also runs 40 mismatch samples at each of the five corners, 200 runs of about 4 s. One sign-off thus spends about 190 s of ngspice time on the nominal runs and about 830 s on the samples, which the sign-off spreads over both cores.
+The scurve bench was not rerun alone. Its times are the spans from its first deck to its last log in the folders of the sign-off run of 2026-12-23 that first ran it, on 8 cores with the other benches beside it.
+
+The threshold bench also runs 40 mismatch samples at each of the five corners, 200 runs of about 4 s. One sign-off thus spends about 190 s of ngspice time on the nominal runs of the other benches, about 950 s on the scurve bench and about 830 s on the samples, which the sign-off spreads over both cores.

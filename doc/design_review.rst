@@ -40,8 +40,8 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 6
      - A trnoise trial with a 1 ns step is too slow for CI.
      - high
-     - Left to the scurve bench.
-     - measured bench cost in the CI budget, with the scurve bench
+     - Fixed. The scurve bench holds each noise sample for 5 ns and a trial lasts the hit window and 0.2 us before it. The short form costs about 190 s a corner on the extracted netlist.
+     - the scurve row of the bench costs in "CI budget"
    * - 7
      - With an nMOS M11 the standby scales with the leakage.
      - medium
@@ -75,8 +75,8 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 13
      - The reset loop's shot noise below the loop corner is missed by short trials.
      - high
-     - Left to the noise sizing.
-     - static noise test and scurve bench
+     - Fixed. The noise below 1/(5 us) of the leakage, of the devices on IN and the 1/f noise of every device enters each trial as an offset of the injected charge, from ``.noise``. The hand model carries the reset loop's term apart.
+     - ``test_offset_from_the_leakage_against_a_hand_calculation`` in ``tests/test_noise.py``; ``test_reset_noise_does_not_follow_the_leakage`` in ``tests/test_handmodel.py``; the scurve bench
    * - 14
      - A plain ``reset`` draws the mismatch again.
      - high

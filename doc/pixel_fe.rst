@@ -257,6 +257,89 @@ The threshold bench bisects the injected charge between 20 and 620 e- in ten tra
 
 The corners of the specification run tt at 0.2 pA, the cold corners at 0.05 pA and the hot corners at 0.5 pA, and each corner runs again at the other end of the range. Every threshold lies inside 100 to 250 e- except at ff_hot with 0.05 pA, where the gain for 200 e- has fallen to 1.08 mV/e against 1.37 at tt and the reset steals more of the signal during the slow rise. The gain bench gives 1.37 mV/e at tt, 1.46 at ss_cold, 1.42 at sf_cold, 1.08 at ff_hot and 1.27 at fs_hot, against q/Cf = 1.46 mV/e. The response to 600 e- takes 2.46 to 2.63 us to OUTD at VDD/2, against the 1 us stretch row.
 
+Noise and S-curve
+-----------------
+
+The scurve bench measures the threshold and the ENC as the MOSS paper does: it injects fixed charges around the threshold, counts hits and fits 1/2·(1 + erf((x − µ)/(σ·√2))) to the counts by binomial maximum likelihood (``cochargesizer.scurve``). signoff runs it as a command at each corner, ``python3 -m cochargesizer.noise``, on the extracted netlist. One run contains three ngspice runs:
+
+1. The threshold bench's bisection on the same netlist gives the noiseless threshold, on which the charges are centred.
+2. An operating point reads ``sid`` of every transistor, and ``.noise`` from PULSE to OUTA, 1 Hz to 1 GHz, gives the noise of each device and the transfer from PULSE.
+3. 8 charges of 16 trials of 5.2 us each. Every trial starts from the operating point and injects at 0.2 us, and a hit is OUTD below VDD/2 before the end, so the window is the hit window of 5 us.
+
+A white noise current is placed across drain and source of every transistor, with the density ``sid`` of its operating point, as a Gaussian sample held for 5 ns (``trrandom``). The leakage at IN carries its shot noise 2·q·ileak in the same form. ngspice's ``trnoise`` was not used, because it draws differently on every run whatever the seed, whereas ``trrandom`` repeats under the deck's ``.option seed``. A ``trrandom`` source keeps its last sample into the operating point of the next transient, and a sample of a few pA at IN is a current that the loop cannot return. Every source is therefore scaled by a node that is zero at the operating point and rises over the first 12.5 ns. In the first form of the bench the ramp ended on a sample edge, and one trial of 128 stopped with a time step too small at that instant. Since the ramp ends between samples, five corners and three seeds at tt (1024 trials) ran without it.
+
+The noise that a trial of 5 us cannot build itself enters as an offset of the injected charge, drawn for each trial from a fixed seed. Its variance is the ``.noise`` integral at OUTA from 1 Hz to 1/(5 us) of the 1/f noise of every device, the whole noise of the devices on IN (M1, M5 and M12) and the shot noise of the leakage, referred to charge by the largest gain from PULSE. The white noise of the amplifier is not in the offset, since the trial builds it. The 1/f noise above 1/(5 us) is left out of the trials (see the static test below). The charges are 8 steps of half the ``.noise`` ENC apart, the ENC being that offset and the whole ``.noise`` integral in quadrature. The bench fails when the error of the fitted σ exceeds 30 %.
+
+The sizing of the sources is checked on the front-end at rest (``python3 -m cochargesizer.static_noise``, run by ``tests/test_static_noise.py``). A noisy transient of 1.02 ms at tt on the pre-layout netlist gives OUTA's rms noise from 10 kHz to 10 MHz by a Welch estimate over five half-overlapping Hann segments of 328 us, and ``.noise`` gives the white part in the same band, the total less the 1/f part of every device. The two must agree within 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, OUTA, 10 kHz to 10 MHz, tt
+     - rms (mV)
+   * - noisy transient, seeds 1 to 6
+     - 12.55 to 13.25
+   * - ``.noise``, white part
+     - 14.97
+   * - ``.noise``, white part of the front-end's own transistors
+     - 13.40
+   * - ``.noise``, 1/f part, not in the transient
+     - 3.75
+   * - ``.noise``, total
+     - 15.43
+
+The transient lands 11.5 % below the white part at seed 1 (16 % at the worst of six seeds). Most of the gap is the bias stub, whose transistors add 6.7 mV of white noise in ``.noise`` and carry no sources in the transient, because the bias generator's lines are to be decoupled at the column. Against the front-end's own white part the transient is within 1 % at seed 1. The kit's ``sid`` holds the gate-current noise ``igig`` besides the channel noise, and ``igig`` alone gives 7.3 mV of the front-end's 13.4 mV here. The transient costs about 230 s of CPU, the ``.noise`` run under 1 s.
+
+Extracted figures of the sign-off run of 2026-12-23 on the commit that adds the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S-curve µ (e-)
+     - noiseless threshold (e-)
+     - ENC, σ (e-)
+     - error of σ
+     - ``.noise`` ENC (e-)
+     - offset (e-)
+   * - tt
+     - 173.4
+     - 171.5
+     - 12.1
+     - 15.0 %
+     - 11.0
+     - 5.9
+   * - ss_cold
+     - 155.5
+     - 153.3
+     - 11.6
+     - 14.7 %
+     - 11.4
+     - 5.8
+   * - ff_hot
+     - 201.0
+     - 200.2
+     - 14.7
+     - 17.0 %
+     - 10.3
+     - 5.6
+   * - sf_cold
+     - 165.8
+     - 163.3
+     - 11.2
+     - 14.7 %
+     - 11.1
+     - 5.8
+   * - fs_hot
+     - 174.7
+     - 173.8
+     - 13.2
+     - 16.0 %
+     - 10.3
+     - 5.7
+
+The S-curve µ lies 0.8 to 2.5 e- above the noiseless threshold, inside the plan's 10 e- at tt (stretch row ``sc_threshold_shift``). The ENC is 11 to 15 e- against the limit of 25 e-, and the threshold 155 to 201 e- inside 100 to 250 e-. With 16 trials a point, σ carries a statistical error of 15 to 17 %, and the fit is biased low by about 2 % at this count (tests of ``cochargesizer.scurve`` over 200 synthetic curves). Three seeds of the bench at tt on the pre-layout netlist gave σ of 10.2, 16.4 and 14.9 e-, a spread that matches that error. The hand model's ENC at tt is 12.8 e- within a trial, and 13.9 e- with the reset loop's term and the slow 1/f noise, 1.15 times the S-curve σ, inside the plan's factor 1.5. ``make scurve TRIALS=200`` runs the long form at every corner on the extracted netlist of the last sign-off run and draws the curves into ``runs/scurve/scurves.svg``.
+
 Reset loop
 ----------
 

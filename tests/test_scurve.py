@@ -237,3 +237,13 @@ def test_runs_as_module(cases):
                           env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert list(figures.parse(done.stdout, FIGURES)) == list(FIGURES)
+
+
+def test_svg_draws_points_and_curves(tmp_path):
+    charges = [150.0 + 5 * index for index in range(8)]
+    hits = scurve.synthetic(170.0, 8.0, charges, 16, seed=2)
+    result = scurve.fit(charges, hits, [16] * 8)
+    path = scurve.svg({"tt": (charges, hits, [16] * 8, result)}, tmp_path / "curves.svg")
+    text = path.read_text()
+    assert text.startswith("<svg") and text.count("<circle") == 8 and text.count("<polyline") == 1
+    assert f"mu {result.mu:.1f}" in text

@@ -258,6 +258,40 @@ def read(path):
     return charges, hits, trials
 
 
+def svg(curves, path, width=640, height=400):
+    """An SVG of hit fractions and their fitted curves; curves maps a label to (charges, hits, trials, Fit)."""
+    low = min(min(charges) for charges, _, _, _ in curves.values())
+    high = max(max(charges) for charges, _, _, _ in curves.values())
+    margin = 50
+
+    def x(charge):
+        return margin + (charge - low) / (high - low) * (width - 2 * margin)
+
+    def y(fraction):
+        return height - margin - fraction * (height - 2 * margin)
+
+    colours = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#8c564b"]
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="12">',
+             f'<rect width="{width}" height="{height}" fill="white"/>',
+             f'<line x1="{margin}" y1="{y(0)}" x2="{width - margin}" y2="{y(0)}" stroke="black"/>',
+             f'<line x1="{margin}" y1="{y(0)}" x2="{margin}" y2="{y(1)}" stroke="black"/>',
+             f'<text x="{width / 2}" y="{height - 12}" text-anchor="middle">injected charge (e-)</text>',
+             f'<text x="{margin}" y="{margin - 20}">hit probability</text>',
+             f'<text x="{margin}" y="{y(0) + 15}" text-anchor="middle">{low:.0f}</text>',
+             f'<text x="{width - margin}" y="{y(0) + 15}" text-anchor="middle">{high:.0f}</text>']
+    for index, (label, (charges, hits, trials, result)) in enumerate(curves.items()):
+        colour = colours[index % len(colours)]
+        steps = [low + (high - low) * step / 200 for step in range(201)]
+        line = " ".join(f"{x(c):.1f},{y(probability(c, result.mu, result.sigma)):.1f}" for c in steps)
+        parts.append(f'<polyline points="{line}" fill="none" stroke="{colour}"/>')
+        parts += [f'<circle cx="{x(c):.1f}" cy="{y(k / n):.1f}" r="3" fill="{colour}"/>' for c, k, n in zip(charges, hits, trials)]
+        parts.append(f'<text x="{width - margin}" y="{margin + 15 * index}" text-anchor="end" fill="{colour}">'
+                     f'{label}: mu {result.mu:.1f} e-, sigma {result.sigma:.1f} e-</text>')
+    parts.append("</svg>")
+    Path(path).write_text("\n".join(parts) + "\n")
+    return Path(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cochargesizer.scurve")
     parser.add_argument("file", help="lines of 'charge hits trials', charge in electrons")
