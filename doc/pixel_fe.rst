@@ -130,7 +130,7 @@ Feedback capacitance
 
 Cf is drawn as two parallel Metal2 wires, 0.2 um wide, 1.12 um long and 0.45 um apart. The IN wire hangs from the input riser and the OUTA wire drops from the OUTA line on Metal3. The LVS schematic holds no Cf. The pre-layout netlist ``build/netlist/pixel_fe_prelayout.spice`` adds Cf and the wiring estimate of ``sizes.toml`` (0.5 fF on IN, 4.5 fF on OUTA) for the project's own runs before extraction.
 
-``cochargesizer.coupling`` sums the capacitors between IN and OUTA in the extracted netlist and compares them with ``sizes.toml`` and with a hand estimate from the wire geometry, C = L·40.98 aF/(s − 0.033 um), the sidewall coupling of Metal2 in the kit's Magic extraction rules. In the sign-off run of this change the extracted Cf is 0.1133 fF, 3.0 % above the 0.110 fF of ``sizes.toml`` and 2.9 % above the hand estimate of 0.1101 fF. The rest of the difference is fringe coupling between the IN riser and the OUTA line. Magic extractions of 2 um wire pairs at four spacings, whose figures ``tests/test_coupling.py`` keeps, agree with the formula within 3 %.
+``cochargesizer.coupling`` sums the capacitors between IN and OUTA in the extracted netlist and compares them with ``sizes.toml`` and with a hand estimate from the wire geometry, C = L·40.98 aF/(s − 0.033 um), the sidewall coupling of Metal2 in the kit's Magic extraction rules. In the sign-off run of the CI on 2d6686c, before the series repeats the extracted Cf is 0.1133 fF, 3.0 % above the 0.110 fF of ``sizes.toml`` and 2.9 % above the hand estimate of 0.1101 fF. The rest of the difference is fringe coupling between the IN riser and the OUTA line. Magic extractions of 2 um wire pairs at four spacings, whose figures ``tests/test_coupling.py`` keeps, agree with the formula within 3 %.
 
 One dominant pole
 -----------------
@@ -144,7 +144,7 @@ Without Cc the miller stage rings. At tt its response peaks at 67.6 times its in
 Levels
 ------
 
-M11 trips when its current equals IDB, so the trip sits at VDD − VSG11(IDB). VCASB is a copy of M11 at k·IDB and the OUTA baseline sits n·UT·ln((IRESET − ileak)/ileak) below VCASB. ``cochargesizer.handmodel`` computes these levels from weak-inversion fits of the kit's devices (``src/cochargesizer/data/weak_inversion.toml``, written by ``python3 -m cochargesizer.handmodel --characterise``), and ``tests/test_handmodel.py`` holds them against the quiescent bench at ss_cold, tt and ff_hot within 30 mV (20 mV for V(IN)). The table gives the hand model's figure beside the quiescent bench on the extracted netlist of the sign-off run of this change, at each corner's own leakage.
+M11 trips when its current equals IDB, so the trip sits at VDD − VSG11(IDB). VCASB is a copy of M11 at k·IDB and the OUTA baseline sits n·UT·ln((IRESET − ileak)/ileak) below VCASB. ``cochargesizer.handmodel`` computes these levels from weak-inversion fits of the kit's devices (``src/cochargesizer/data/weak_inversion.toml``, written by ``python3 -m cochargesizer.handmodel --characterise``), and ``tests/test_handmodel.py`` holds them against the quiescent bench at ss_cold, tt and ff_hot within 30 mV (20 mV for V(IN)). The table gives the hand model's figure beside the quiescent bench on the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats, at each corner's own leakage.
 
 .. list-table::
    :header-rows: 1
@@ -211,9 +211,9 @@ The bench finds V_trip by a DC sweep of OUTA with the loop opened, where OUTD cr
 Threshold and hit window
 ------------------------
 
-A hit is OUTD below VDD/2 within the hit window after the injection. The window is 5 us, the most that the plan allows. The hit_delay bench finds the threshold within the window and then the delay for 25 e- more (the ENC budget). Its longest delay is 4454 ns at ff_hot in the sign-off run of this change, 0.55 us inside the window. The threshold, hit window and response benches read the window from the one parameter ``hit_window`` of ``benches/pixel_fe/testbench.spice``.
+A hit is OUTD below VDD/2 within the hit window after the injection. The window is 5 us, the most that the plan allows. The hit_delay bench finds the threshold within the window and then the delay for 25 e- more (the ENC budget). Its longest delay is 4454 ns at ff_hot in the sign-off run of the CI on 2d6686c, before the series repeats, 0.55 us inside the window. The threshold, hit window and response benches read the window from the one parameter ``hit_window`` of ``benches/pixel_fe/testbench.spice``.
 
-The threshold bench bisects the injected charge between 20 and 620 e- in ten transients within one ngspice run, changing the pulse with ``alter``. Its figures on the extracted netlist of the sign-off run of this change:
+The threshold bench bisects the injected charge between 20 and 620 e- in ten transients within one ngspice run, changing the pulse with ``alter``. Its figures on the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats:
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +348,7 @@ The loop bench drives PULSE with an AC source and reads OUTA with the loop close
 Recovery after a hit
 --------------------
 
-The recovery bench injects 600 e-, then 200 e- after 50, 100 or 200 us, and prints OUTA's largest undershoot, its distance from the baseline 50 us after the first hit, and whether each second pulse fires. 600 e- clips OUTA near VDD, so the charge lands on C_in and the reset returns it at up to IRESET. On the extracted netlist of the sign-off run of this change OUTA is still 41 mV (tt) to 345 mV (ss_cold) from its baseline after 50 us, and the second pulse fires at no corner after 50 us, at every corner but ff_hot after 100 us. The OUTA line runs beside the IRESET line with 1.2 fF between them. In the one-pixel stub the IRESET line is held only by a diode at 10 pA, so the hit lifts it and cuts the reset current. With that coupling removed from the extracted netlist, or with 1 pF on the IRESET line, OUTA at ss_cold is back at its baseline about 20 us after the hit instead of about 60 us. The OUTA routing and the line capacitance of a real column are to be taken up with the compact layout.
+The recovery bench injects 600 e-, then 200 e- after 50, 100 or 200 us, and prints OUTA's largest undershoot, its distance from the baseline 50 us after the first hit, and whether each second pulse fires. 600 e- clips OUTA near VDD, so the charge lands on C_in and the reset returns it at up to IRESET. On the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats OUTA is still 41 mV (tt) to 345 mV (ss_cold) from its baseline after 50 us, and the second pulse fires at no corner after 50 us, at every corner but ff_hot after 100 us. The OUTA line runs beside the IRESET line with 1.2 fF between them. In the one-pixel stub the IRESET line is held only by a diode at 10 pA, so the hit lifts it and cuts the reset current. With that coupling removed from the extracted netlist, or with 1 pF on the IRESET line, OUTA at ss_cold is back at its baseline about 20 us after the hit instead of about 60 us. The OUTA routing and the line capacitance of a real column are to be taken up with the compact layout.
 
 Leakage at IN
 -------------
@@ -442,7 +442,7 @@ The undershoot lands within the plan's factor 1.5 of the pre-layout bench at tt 
 
 The earlier area floors (2 um2 for M5, M6 and M7, 1 um2 for M11) came from a gain of 0.45 mV/e. At the new gain M7 (0.6 um2) and M11 (0.9 um2) were made smaller to keep OUTA light, and M11 takes its area in length so that its drain on OUTD stays small.
 
-The threshold bench runs 40 mismatch samples at every corner in the sign-off. The sign-off run of this change measured:
+The threshold bench runs 40 mismatch samples at every corner in the sign-off. The sign-off run of the CI on 2d6686c, before the series repeats, measured:
 
 .. list-table::
    :header-rows: 1
@@ -471,12 +471,12 @@ Both rows are met (100 to 250 e- for the mean, at most 30 e- for the sigma). ``c
 Capacitance on OUTA
 -------------------
 
-OUTA carries 4.79 fF of extracted wiring, mostly to VDD, IRESET and VCASB beside the OUTA line on Metal3. At rest M11 sits in its linear region with OUTD at VDD, and its gate takes 8.5 fF (the kit's operating-point ``cgg`` at tt, pre-layout). M7's gate adds 0.9 fF and Cf 0.11 fF. The hand model's sum is 15.2 fF. The quiescent bench reads the capacitance from OUTA's admittance at 1 MHz: 15.1 fF pre-layout at tt and 14.5 to 15.4 fF on the extracted netlist of the sign-off run of this change, against the 10 fF budget. The compact layout is to shorten the line.
+OUTA carries 4.79 fF of extracted wiring, mostly to VDD, IRESET and VCASB beside the OUTA line on Metal3. At rest M11 sits in its linear region with OUTD at VDD, and its gate takes 8.5 fF (the kit's operating-point ``cgg`` at tt, pre-layout). M7's gate adds 0.9 fF and Cf 0.11 fF. The hand model's sum is 15.2 fF. The quiescent bench reads the capacitance from OUTA's admittance at 1 MHz: 15.1 fF pre-layout at tt and 14.5 to 15.4 fF on the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats, against the 10 fF budget. The compact layout is to shorten the line.
 
 Input capacitance
 -----------------
 
-The quiescent bench measures C_in at 1 MHz with the loop closed. On the extracted netlist of the sign-off run of this change it is 3.61 to 3.63 fF against the 3.2 fF goal. The sensor and Cinj give 2.24 fF of it, the IN wiring 0.59 fF beside Cf (mostly to VSS and to n1), Cf 0.11 fF, and the rest comes from M1, M5's drain and M12. Pre-layout runs of the quiescent bench at tt put 0.43 fF on M1 at 0.3 um by 0.3 um and 0.28 fF on M12. The attempts so far:
+The quiescent bench measures C_in at 1 MHz with the loop closed. On the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats it is 3.61 to 3.63 fF against the 3.2 fF goal. The sensor and Cinj give 2.24 fF of it, the IN wiring 0.59 fF beside Cf (mostly to VSS and to n1), Cf 0.11 fF, and the rest comes from M1, M5's drain and M12. Pre-layout runs of the quiescent bench at tt put 0.43 fF on M1 at 0.3 um by 0.3 um and 0.28 fF on M12. The attempts so far:
 
 .. list-table::
    :header-rows: 1
@@ -484,7 +484,7 @@ The quiescent bench measures C_in at 1 MHz with the loop closed. On the extracte
    * - Attempt
      - C_in (fF)
      - Outcome
-   * - M1 0.6 um wide (earlier sign-off run of this change)
+   * - M1 0.6 um wide (earlier sign-off run of the defined-gain change)
      - 3.99, extracted
      - replaced
    * - M1 0.3 um wide, as the plan's budget assumed
@@ -500,9 +500,48 @@ The quiescent bench measures C_in at 1 MHz with the loop closed. On the extracte
 Layout
 ------
 
-The layout is 20.29 um by 11.71 um, 237.7 um2, and passes DRC and LVS in the sign-off run of this change. The devices lie in four rows: the nMOS sinks with M10 at the bottom, the level shifter in its own well, the input row with M12, M1, M1c, M8 and M9, and the pMOS strips of M5, M7 and M6 with Mt, M4 and M11 above them in the VDD well. Bias lines and supplies run on Metal3 across the cell, and PULSE crosses on Metal5.
+The layout is 20.29 um by 11.90 um, 241.6 um2, and passes DRC, LVS and extraction in the sign-off run of 2026-12-23 on the commit that adds series repeats. The devices lie in four rows: the nMOS sinks with M10 at the bottom, the level shifter in its own well, the input row with M12, M1, M1c, M8 and M9, and the pMOS strips of M5, M7 and M6 with Mt, M4 and M11 above them in the VDD well. Bias lines and supplies run on Metal3 across the cell, and PULSE crosses on Metal5. Metal4 is not used.
 
-``cochargesizer.area`` estimates the cell from ``sizes.toml`` for the optimiser's area constraint. It adds up the rows that the generator draws: the longest of the sink row, the input row, the reset strips, the load row and the turned level shifter sets the width, and the widest device of each row sets its height. Its two margins were taken from the drawn cell at the committed sizes. ``tests/test_area.py`` draws the cell at three size sets and holds the estimate within 15 %:
+Mt and M8 are drawn as two series repeats of half their length (``repeats = 2`` in ``sizes.toml``). The template holds them as the instances Mt_1, Mt_2, M8_1 and M8_2, each ``{NAME.segment}`` long, so LVS compares like with like, and the bias stub's copies of Mt and M8 are series repeats too. Each repeat shares its inner diffusion with the next, and a poly bridge beyond the activ ties their gates to one contact. The repeats add 0.38 um of shared diffusion each and move the load row up by 0.19 um, so the cell grew from 237.7 to 241.6 um2.
+
+The other long devices were tried as repeats and stay whole, because each of them moved a figure the wrong way. The trials below ran at tt unless named, the pre-layout ones with ``benches/pixel_fe`` on the rendered netlist and the extracted ones on a ``signoff run --only drc,lvs,pex`` of each variant (2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Repeated devices
+     - What moved
+     - Kept
+   * - M0, M2, Mt, M8, M6, M5 and M10
+     - pre-layout undershoot after 600 e- 134 mV against 57 mV, OUTA 124 mV from its baseline after 50 us against 18 mV. The node inside M5 carries the loop's picoamperes, so it adds a slow pole (about 30 us by C·n·UT/I of that node).
+     - no
+   * - all but M5
+     - pre-layout recovery better than the whole devices (45 mV, 11 mV), but on the extracted netlist OUTA was 113 mV (tt) and 468 mV (ss_cold) from its baseline after 50 us, and the trip headroom at ff_hot fell to −2.9 mV, because M10's drain dependence in two 4 um halves lowered the standby from 1.79 to 1.58 nA
+     - no
+   * - M0, M2, Mt, M8 and M6
+     - trip headroom back to 3.3 mV, but the supply current at ff_hot rose to 25.23 nA against the 25 nA budget, because the M0 to M2 ratio in 2 um halves is no longer that of the 4 um devices
+     - no
+   * - Mt, M8 and M6
+     - current back to 23.49 nA, but OUTA 125 mV (tt) and 474 mV (ss_cold) from its baseline after 50 us on the extracted netlist
+     - no
+   * - Mt and M8
+     - recovery, threshold and current within a few percent of the whole devices
+     - yes
+
+In the first series layout M10's drain sat at the left end of the row, and the OUTD strap from it to M11 ran past n5 with 0.11 fF. OUTD falling at a hit then pulled n5 below its rest, and M5 carried little more than the leakage for about 40 us after the hit. M10's drain is kept at the right end, as before. A trial with VSS lines on Metal3 on both sides of the OUTA line cut the OUTA-to-IRESET coupling from 1.24 to 0.48 fF and the OUTA-to-VCASB coupling from 1.02 to 0.29 fF, but added 4.6 fF from OUTA to VSS and raised the threshold by 16 to 32 e- at tt, ss_cold and ff_hot, so it was not kept.
+
+The figures of the new layout stand beside those of the previous one (CI run of 2d6686c) in the table below, from the ``values.csv`` of both sign-off runs (``study/figures``), written by ``python3 study/layout_figures.py study/figures/values_2d6686c.csv study/figures/values_series.csv``. Every figure of the benches that signoff simulates moved by less than 5 %, except these:
+
+* The S-curve ENC rose by 18 to 50 % at every corner (12.1 to 18.2 e- at tt). The five corners run with the same seed, so the noise samples of one run are shared by all of them, and a change of the netlist that adds sources draws another set. On the pre-layout netlist at tt, seeds 1 to 3 gave 12.8, 11.8 and 11.9 e- with the repeats against 10.2, 16.4 and 14.9 e- without them, and the ``.noise`` ENC is 10.94 against 10.98 e-. The rise is therefore taken as the draw, not the layout, and the error of σ (15 to 20 %) says as much.
+* The error of σ moved with it, and the S-curve µ less the noiseless threshold went from +1.9 to −2.4 e- at tt, both within their rows.
+* The loop's peaking rose from 0.002 to 0.0022 dB at ss_cold and by similar tiny amounts elsewhere.
+* OUTA's distance from its baseline 50 us after 600 e- at ff_hot with 0.05 pA rose by 6 %, from 42 to 45 mV.
+
+The static noise test on the pre-layout netlist with the repeats gives 14.05 mV against 14.91 mV from ``.noise`` (ratio 0.94, seed 1).
+
+.. include:: ../study/layout_figures.rst
+
+``cochargesizer.area`` estimates the cell from ``sizes.toml`` for the optimiser's area constraint. It adds up the rows that the generator draws: the longest of the sink row, the input row, the reset strips, the load row and the turned level shifter sets the width, and the widest device of each row sets its height. A repeat adds its shared diffusion to its row. Its two margins were taken from the drawn cell before the repeats. ``tests/test_area.py`` draws the cell at three size sets and holds the estimate within 15 %:
 
 .. list-table::
    :header-rows: 1
@@ -511,21 +550,23 @@ The layout is 20.29 um by 11.71 um, 237.7 um2, and passes DRC and LVS in the sig
      - Drawn (um2)
      - Estimate (um2)
    * - committed
-     - 237.7
+     - 241.6
      - 237.6
    * - every length doubled
-     - 437.6
+     - 444.5
      - 435.8
    * - every width halved, not below 0.15 um
-     - 213.1
+     - 217.5
      - 202.7
 
-The estimate misses the halved set by 4.9 %, because rows of narrow devices keep the fixed gate-contact and tie spacing that the margin takes from the committed cell.
+The estimate misses the halved set by 6.8 %, because rows of narrow devices keep the fixed gate-contact and tie spacing that the margin takes from the committed cell, and it leaves out the 0.19 um that the gate bridge of the repeats adds to the load row.
+
+The layout does not yet put its Metal3 lines on a fixed track grid. The OUTA line still runs between the IRESET and VCASB lines, with 1.24 fF and 1.02 fF to them, which slows the reset after a big hit (see "Recovery after a hit").
 
 Extracted figures
 -----------------
 
-The figures below are the quiescent bench's on the extracted netlist in the sign-off run of this change, at each corner's own VDD and leakage.
+The figures below are the quiescent bench's on the extracted netlist in the sign-off run of the CI on 2d6686c, before the series repeats, at each corner's own VDD and leakage.
 
 .. list-table::
    :header-rows: 1

@@ -24,12 +24,16 @@ PSD_TIE = 0.03        # psd to an n+ tie, and around a p+ tie
 PSD_GATE = 0.3        # psd to an nmos gate
 GATE_POLY = 0.38      # channel edge to the far side of a gate contact's poly
 GATE_METAL = 0.45     # channel edge to the far side of its metal1 pad
+BRIDGE_GAP = 0.07     # poly bridge of series repeats to their activ
+BRIDGE = 0.3          # the bridge's height, enough to enclose a contact
+BRIDGE_INSET = 0.3    # bridge contact centre to the gate's poly edge, clear of the shared pad's metal1
 
 
 def read_sizes(path):
     with open(path, "rb") as file:
         table = tomllib.load(file)
-    return {name: (entry["type"], float(entry["w"]), float(entry["l"])) for name, entry in table["device"].items()}
+    return {name: (entry["type"], float(entry["w"]), float(entry["l"]), int(entry.get("repeats", 1)))
+            for name, entry in table["device"].items()}
 
 
 def read_feedback(path):
@@ -57,13 +61,20 @@ def read_netlist(path):
 
 
 def merged(sizes, netlist):
-    if set(sizes) != set(netlist):
-        raise ValueError(f"sizes and netlist name different devices: {sorted(set(sizes) ^ set(netlist))}")
-    for name, (kind, width, length) in sizes.items():
-        found = netlist[name]
-        if found["model"] != f"sg13_lv_{kind}" or abs(found["w"] - width) > 1e-6 or abs(found["l"] - length) > 1e-6:
-            raise ValueError(f"{name} differs between the netlist ({found['model']} {found['w']}/{found['l']}) and the sizes ({kind} {width}/{length})")
-    return {name: dict(netlist[name], kind=sizes[name][0]) for name in sizes}
+    """Each device of the sizes with its netlist instances: one, or its series repeats NAME_1 to NAME_N."""
+    expected = {name if repeats == 1 else f"{name}_{index}": name
+                for name, (_, _, _, repeats) in sizes.items() for index in range(1, repeats + 1)}
+    if set(expected) != set(netlist):
+        raise ValueError(f"sizes and netlist name different devices: {sorted(set(expected) ^ set(netlist))}")
+    devices = {}
+    for instance, name in expected.items():
+        kind, width, length, repeats = sizes[name]
+        found = netlist[instance]
+        if found["model"] != f"sg13_lv_{kind}" or abs(found["w"] - width) > 1e-6 or abs(found["l"] - length / repeats) > 1e-6:
+            raise ValueError(f"{instance} differs between the netlist ({found['model']} {found['w']}/{found['l']}) "
+                             f"and the sizes ({kind} {width}/{length} in {repeats})")
+        devices.setdefault(name, []).append(dict(found, kind=kind, name=instance))
+    return {name: sorted(segments, key=lambda segment: segment["name"]) for name, segments in devices.items()}
 
 
 class Drawing:
@@ -169,6 +180,9 @@ class Device:
     def at(self, net):
         return self.pad(net).center()
 
+    def gate_top(self):
+        return self.channel.top + GATE_POLY
+
     def gate(self, side, at, reach=0.0):
         """Poly contact on side n, s, e or w of the channel, centred at 'at' along it, moved out by reach. Returns its metal1 pad."""
         channel, near, far = self.channel, 0.15 + reach, 0.31 + reach
@@ -195,6 +209,89 @@ class Device:
         return metal.center()
 
 
+class Series:
+    """Series repeats of one device in a row, each sharing its inner diffusion with the next."""
+
+    def __init__(self, drawing, name, segments, left=None):
+        self.drawing, self.name = drawing, name
+        terminals = [net for segment in segments for net in (segment["nets"]["d"], segment["nets"]["s"])]
+        ends = sorted(net for net in set(terminals) if terminals.count(net) == 1)
+        start = left if left in ends else ends[0]
+
+        # chain the repeats from the left net
+        order, net, pool = [], start, list(segments)
+        while pool:
+            segment = next(seg for seg in pool if net in (seg["nets"]["d"], seg["nets"]["s"]))
+            pool.remove(segment)
+            order.append(Device(drawing, segment["name"], segment, left=net))
+            net = segment["nets"]["s"] if segment["nets"]["d"] == net else segment["nets"]["d"]
+        self.parts = order
+        self.nets = {"d": start, "s": net, "g": segments[0]["nets"]["g"]}
+        self.bridged = False
+
+        # each repeat starts where its pad lands on the previous one's far pad
+        x = 0.0
+        self.offsets = []
+        for part in order:
+            self.offsets.append(x)
+            x += part.pads[-1].left - part.pads[0].left
+        self.extent([db.DVector(offset, 0) for offset in self.offsets])
+
+    def extent(self, shifts):
+        def hull(name):
+            whole = db.DBox()
+            for part, shift in zip(self.parts, shifts):
+                whole += getattr(part, name).moved(shift)
+            return whole
+
+        self.activ, self.poly, self.channel = hull("activ"), hull("poly"), hull("channel")
+
+    def place(self, x, y):
+        for part, offset in zip(self.parts, self.offsets):
+            part.place(x + offset, y)
+        self.extent([db.DVector(0, 0)] * len(self.parts))
+
+        # a shared diffusion's own metal1 is below the minimum area on narrow repeats
+        for part in self.parts[1:]:
+            pad = part.pads[0]
+            self.drawing.square("metal1", pad.center().x, pad.center().y, 0.3, max(pad.height(), 0.3))
+        return self
+
+    def pad(self, net):
+        if net == self.nets["d"]:
+            return self.parts[0].pads[0]
+        if net == self.nets["s"]:
+            return self.parts[-1].pads[-1]
+        raise ValueError(f"{self.name} has no outer diffusion on {net}")
+
+    def at(self, net):
+        return self.pad(net).center()
+
+    def gate(self, side, at, reach=0.0):
+        """One poly contact on a bridge beyond the activ that ties each repeat's gate to the next, since the
+        activ is taller than a narrow channel at its contacts. The contact sits next to a shared diffusion,
+        on the side nearest to at."""
+        if side != "n" or reach:
+            raise ValueError(f"{self.name}: series repeats take their gate contact on the n side, on the bridge")
+        low = self.activ.top + BRIDGE_GAP
+        if not self.bridged:
+            self.bridged = True
+            for before, after in zip(self.parts, self.parts[1:]):
+                left, right = before.poly.right - 2 * BRIDGE_INSET, after.poly.left + 2 * BRIDGE_INSET
+                self.drawing.rect("poly", left, low, right, low + BRIDGE)
+                self.drawing.rect("poly", left, self.channel.top, before.poly.right, low)
+                self.drawing.rect("poly", after.poly.left, self.channel.top, right, low)
+        sides = [x for before, after in zip(self.parts, self.parts[1:])
+                 for x in (before.poly.right - BRIDGE_INSET, after.poly.left + BRIDGE_INSET)]
+        x, y = min(sides, key=lambda x: abs(x - at)), low + BRIDGE / 2
+        self.drawing.square("cont", x, y, 0.16)
+        self.drawing.square("metal1", x, y, 0.3)
+        return db.DPoint(x, y)
+
+    def gate_top(self):
+        return self.activ.top + BRIDGE_GAP + BRIDGE
+
+
 ARRANGEMENT = {
     "M0": {"left": "n2"},
     "M2": {"left": "n4"},
@@ -204,12 +301,14 @@ ARRANGEMENT = {
     "M7": {"left": "VSS"},
     "M11": {"left": "VDD"},
     "M12": {"left": "nk"},
+    "M10": {"left": "VSS"},
 }
 
 
 def build(devices, feedback):
     draw = Drawing("pixel_fe")
-    part = {name: Device(draw, name, spec, **ARRANGEMENT.get(name, {})) for name, spec in devices.items()}
+    part = {name: Device(draw, name, segments[0], **ARRANGEMENT.get(name, {})) if len(segments) == 1 else
+            Series(draw, name, segments, **ARRANGEMENT.get(name, {})) for name, segments in devices.items()}
     m0, m2, m10, m3 = (part[name] for name in ("M0", "M2", "M10", "M3"))
     m1, m1c, m8, m9 = (part[name] for name in ("M1", "M1c", "M8", "M9"))
     m5, m7, m6 = (part[name] for name in ("M5", "M7", "M6"))
@@ -247,14 +346,14 @@ def build(devices, feedback):
     y = well_bottom + WELL
     for strip in (m5, m7, m6):
         strip.place(0.0, y)
-        y = strip.channel.top + GATE_POLY + POLY_GAP + (strip.activ.bottom - strip.poly.bottom)
+        y = strip.gate_top() + POLY_GAP + (strip.activ.bottom - strip.poly.bottom)
 
     # tail, cascode and discriminator load
-    row4 = m6.channel.top + GATE_POLY + POLY_GAP + POLY_GAP
+    row4 = m6.gate_top() + POLY_GAP + GATE_POLY
     m11.place(m5.activ.right - m11.activ.width(), row4)
     m4.place(m11.activ.left - 0.45 - m4.activ.width(), row4)
     mt.place(m4.activ.left - ACTIV_GAP - mt.activ.width(), row4)
-    vdd_tie = max(max(device.activ.top for device in (m11, m4)) + POLY_GAP, mt.channel.top + GATE_POLY + POLY_GAP + 0.1) + PSD_TIE
+    vdd_tie = max(max(device.activ.top for device in (m11, m4)) + POLY_GAP, mt.gate_top() + POLY_GAP + 0.1) + PSD_TIE
     well_top = vdd_tie + TAP + TIE_WELL
 
     left = min(m3.activ.left - WELL, m12.activ.left - 0.5)
@@ -302,7 +401,7 @@ def build(devices, feedback):
     for name in ("M3", "M1c", "M8", "M5", "M6", "Mt"):
         point = gates[name]
         draw.stack(point.x, point.y)
-        bias[devices[name]["nets"]["g"]] = point.y
+        bias[part[name].nets["g"]] = point.y
 
     # gates whose own height is taken climb a short strap
     climbs = {
@@ -315,7 +414,7 @@ def build(devices, feedback):
         draw.via1(point.x, point.y)
         draw.strap(point.x, point.y, y)
         draw.via2(point.x, y)
-        bias[devices[name]["nets"]["g"]] = y
+        bias[part[name].nets["g"]] = y
     for net, y in bias.items():
         draw.line(y, left, right)
         draw.label("metal3", net, left + 0.3, y)

@@ -114,3 +114,9 @@ def test_device_missing_from_the_rows_fails():
 def test_main_prints_the_committed_area(capsys):
     assert area.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml")]) == 0
     assert re.search(r"(?m)^area_um2 = [\d.]+$", capsys.readouterr().out)
+
+
+def test_each_repeat_adds_its_shared_diffusion():
+    table = committed()
+    single = dict(table["device"]["M8"], repeats=1)
+    assert area.run_length(table["device"]["M8"]) == pytest.approx(area.run_length(single) + area.SHARED_PAD_UM)

@@ -47,3 +47,11 @@ def test_draws_the_cell(netlist, tmp_path):
     done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds")
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "fe.gds").stat().st_size > 1000
+
+
+def test_repeats_that_differ_from_the_netlist_fail(netlist, tmp_path):
+    text = (ROOT / "design/pixel_fe/sizes.toml").read_text()
+    block = text.split("[device.Mt]")[1].split("[device")[0]
+    (tmp_path / "sizes.toml").write_text(text.replace(block, block.replace("repeats = 2\n", "")))
+    done = draw(tmp_path / "sizes.toml", netlist, tmp_path / "fe.gds")
+    assert done.returncode != 0 and "Mt_1" in done.stderr

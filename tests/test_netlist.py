@@ -117,3 +117,65 @@ def test_corners_of_the_specification(root):
 def test_unknown_process_fails():
     with pytest.raises(kit.KitError):
         kit.corner_lines("tf")
+
+
+# series repeats
+
+def test_repeats_render_as_series_instances(root):
+    text = netlist.render(template(root), sizes(root))
+    assert "XMt_1 n4 IBIASP mts VDD sg13_lv_pmos w=0.5u l=2u" in text
+    assert "XMt_2 mts IBIASP VDD VDD sg13_lv_pmos w=0.5u l=2u" in text
+    assert "XM8_1 n8 IBIASN m8s VSS sg13_lv_nmos w=0.3u l=4u" in text
+
+
+def test_parameters_carry_the_segment(root):
+    text = netlist.parameters(sizes(root))
+    assert ".param mt_w=0.5u mt_l=4u mt_segment=2u" in text
+    assert ".param m5_w=0.15u m5_l=14u m5_segment=14u" in text
+
+
+def test_repeats_that_differ_from_the_template_fail(root):
+    table = sizes(root)
+    table["device"]["Mt"]["repeats"] = 3
+    with pytest.raises(netlist.SizeError, match="Mt has 3 repeats"):
+        netlist.render(template(root), table)
+
+
+def test_repeats_dropped_from_the_sizes_fail(root):
+    table = sizes(root)
+    del table["device"]["M8"]["repeats"]
+    with pytest.raises(netlist.SizeError, match="M8 has 1 repeats"):
+        netlist.render(template(root), table)
+
+
+def test_whole_length_on_a_repeated_device_fails(root):
+    text = template(root).replace("{Mt.segment}", "{Mt.l}", 1)
+    with pytest.raises(netlist.SizeError, match="Mt has repeats"):
+        netlist.render(text, sizes(root))
+
+
+@pytest.mark.parametrize("repeats, message", [(0, "whole number"), (1.5, "whole number"), (True, "whole number")])
+def test_garbled_repeats_fail(root, tmp_path, repeats, message):
+    text = (root / "design/pixel_fe/sizes.toml").read_text().replace("[device.M1]\n", f"[device.M1]\nrepeats = {str(repeats).lower()}\n", 1)
+    (tmp_path / "sizes.toml").write_text(text)
+    with pytest.raises(netlist.SizeError, match=message):
+        netlist.read_sizes(tmp_path / "sizes.toml")
+
+
+@pytest.mark.parametrize("length, fails", [(0.26, False), (0.258, True)])
+def test_segment_at_the_kit_minimum(root, tmp_path, length, fails):
+    text = (root / "design/pixel_fe/sizes.toml").read_text()
+    text = re.sub(r"(\[device\.M12\]\ntype = \"nmos\"\nw = [\d.]+\nl = )[\d.]+", rf"\g<1>{length}\nrepeats = 2", text)
+    assert "repeats = 2" in text.split("[device.M12]")[1].split("[device")[0]
+    (tmp_path / "sizes.toml").write_text(text)
+    if fails:
+        with pytest.raises(netlist.SizeError, match="segments below the kit"):
+            netlist.read_sizes(tmp_path / "sizes.toml")
+    else:
+        assert netlist.read_sizes(tmp_path / "sizes.toml")["device"]["M12"]["repeats"] == 2
+
+
+def test_written_sizes_keep_their_repeats(root, tmp_path):
+    path = netlist.write_sizes(sizes(root), tmp_path / "sizes.toml", "round trip")
+    again = netlist.read_sizes(path)
+    assert again["device"]["Mt"]["repeats"] == 2 and "repeats" not in again["device"]["M1"]

@@ -15,7 +15,7 @@ def built(built_netlists):
 def test_transistors_of_the_prelayout_netlist():
     devices = noise.transistors((ROOT / "build/netlist/pixel_fe_prelayout.spice").read_text())
     names = {device.name for device in devices}
-    assert len(devices) == 15 and {"XM1", "XM5", "XM12"} <= names
+    assert len(devices) == 17 and {"XM1", "XM5", "XM12", "XMt_1", "XMt_2"} <= names
     m5 = next(device for device in devices if device.name == "XM5")
     assert (m5.drain, m5.gate, m5.source, m5.bulk, m5.model) == ("IN", "VCASB", "n5", "VDD", "sg13_lv_pmos")
     assert m5.probe() == "n.xdut.xm5.nsg13_lv_pmos"

@@ -1,5 +1,5 @@
 * bias stub: the periphery of one column, standing in for the bias generator
-* kit transistors copy the pixel's devices; the currents and the input reference are ideal
+* kit transistors copy the pixel's devices, series repeats included; the currents and the input reference are ideal
 .include ../../build/netlist/pixel_fe_sizes.spice
 .param ibiasp=19n ibiasn=1n idb=1.4n ireset=10p k_db=10 vin_ref=0.71
 .param ibranch={(ibiasp - ibiasn) * (m0_w / m0_l) / (m2_w / m2_l)}
@@ -7,13 +7,15 @@
 .subckt bias_stub IBIASN IDB IBIASP IRESET VSHIFT VCASD VCASP VCASN VCASB VDD VSS
 
 * nmos current lines
-XR8 IBIASN IBIASN VSS VSS sg13_lv_nmos w={m8_w} l={m8_l} ng=1
+XR8_1 IBIASN IBIASN NR8 VSS sg13_lv_nmos w={m8_w} l={m8_segment} ng=1
+XR8_2 NR8 IBIASN VSS VSS sg13_lv_nmos w={m8_w} l={m8_segment} ng=1
 IR8 VDD IBIASN {ibiasn}
 XR10 IDB IDB VSS VSS sg13_lv_nmos w={m10_w} l={m10_l} ng=1
 IR10 VDD IDB {idb}
 
 * pmos current lines
-XRt IBIASP IBIASP VDD VDD sg13_lv_pmos w={mt_w} l={mt_l} ng=1
+XRt_1 IBIASP IBIASP NRt VDD sg13_lv_pmos w={mt_w} l={mt_segment} ng=1
+XRt_2 NRt IBIASP VDD VDD sg13_lv_pmos w={mt_w} l={mt_segment} ng=1
 IRt IBIASP VSS {ibiasp}
 XR6 IRESET IRESET VDD VDD sg13_lv_pmos w={m6_w} l={m6_l} ng=1
 IR6 IRESET VSS {ireset}

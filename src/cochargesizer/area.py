@@ -9,6 +9,8 @@ from . import netlist
 PADS_UM = 0.68
 NARROW_PADS_UM = 0.74
 LEAST_ACTIV_UM = 0.3
+# each series repeat after the first adds the diffusion that it shares with the one before
+SHARED_PAD_UM = 0.38
 
 # gaps along a row, and what the rows leave around them, from the drawn layout at the committed sizes
 ROW_GAP_UM = 0.21
@@ -31,7 +33,7 @@ class AreaError(Exception):
 
 def run_length(size):
     """Activ length of an unturned device along its row."""
-    return size["l"] + (NARROW_PADS_UM if size["w"] < LEAST_ACTIV_UM else PADS_UM)
+    return size["l"] + (NARROW_PADS_UM if size["w"] < LEAST_ACTIV_UM else PADS_UM) + SHARED_PAD_UM * (size.get("repeats", 1) - 1)
 
 
 def run_height(size):

@@ -8,8 +8,9 @@ from pathlib import Path
 
 from . import kit
 
-FIELD = re.compile(r"\{(\w+)\.(w|l)\}")
+FIELD = re.compile(r"\{(\w+)\.(w|l|segment)\}")
 INSTANCE = re.compile(r"(?im)^x(\w+)\s.*\s(sg13_\w+)\s")
+REPEAT = re.compile(r"(\w+?)_(\d+)")
 
 
 class SizeError(Exception):
@@ -30,6 +31,11 @@ def read_sizes(path):
                 raise SizeError(f"{name}: {key} must be a number of um")
             if value < least - 1e-9:
                 raise SizeError(f"{name}: {key} = {value} um is below the kit's {least} um")
+        repeats = device.get("repeats", 1)
+        if not isinstance(repeats, int) or isinstance(repeats, bool) or repeats < 1:
+            raise SizeError(f"{name}: repeats must be a whole number of at least 1")
+        if device["l"] / repeats < kit.MIN_LENGTH_UM - 1e-9:
+            raise SizeError(f"{name}: {repeats} repeats of {device['l']} um give segments below the kit's {kit.MIN_LENGTH_UM} um")
     for group, keys in (("feedback", ("cf_ff", "length_um", "spacing_um", "width_um")), ("wiring", ("in_ff", "outa_ff"))):
         entry = table.get(group)
         if not isinstance(entry, dict):
@@ -45,7 +51,9 @@ def write_sizes(table, path, header):
     """A sizes table in the layout of sizes.toml, under a comment line."""
     lines = [f"# {header}"]
     for name, size in table["device"].items():
-        lines += [f"[device.{name}]", f'type = "{size["type"]}"', f"w = {size['w']:g}", f"l = {size['l']:g}", ""]
+        lines += [f"[device.{name}]", f'type = "{size["type"]}"', f"w = {size['w']:g}", f"l = {size['l']:g}"]
+        lines += [f"repeats = {size['repeats']}"] if size.get("repeats", 1) != 1 else []
+        lines.append("")
     for group in ("feedback", "wiring"):
         lines.append(f"[{group}]")
         lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:g}" for key, value in table[group].items()]
@@ -54,19 +62,48 @@ def write_sizes(table, path, header):
     return Path(path)
 
 
+def device_of(instance, devices):
+    """The sizes entry that a template instance belongs to: M5_2 is the second series repeat of M5."""
+    if instance in devices:
+        return instance
+    match = REPEAT.fullmatch(instance)
+    return match[1] if match and match[1] in devices else instance
+
+
 def render(template, table):
+    """The template with every size filled in. A device of N repeats is N instances NAME_1 to NAME_N in
+    series, each {NAME.segment} long, so that the netlist holds what the layout draws."""
     devices = table["device"]
-    used = {match[0] for match in INSTANCE.findall(template)}
+    instances = INSTANCE.findall(template)
+    used = {device_of(name, devices) for name, _ in instances}
     if missing := sorted(used - set(devices)):
         raise SizeError(f"sizes.toml has no size for {', '.join(missing)}")
     if unused := sorted(set(devices) - used):
         raise SizeError(f"the template has no device {', '.join(unused)}")
-    for name, model in INSTANCE.findall(template):
-        if model != f"sg13_lv_{devices[name]['type']}":
-            raise SizeError(f"{name} is a {model} in the template and a {devices[name]['type']} in sizes.toml")
+    for name, model in instances:
+        owner = device_of(name, devices)
+        if model != f"sg13_lv_{devices[owner]['type']}":
+            raise SizeError(f"{name} is a {model} in the template and a {devices[owner]['type']} in sizes.toml")
         if model not in kit.MODELS:
             raise SizeError(f"{name}: {model} is not a kit device of this tool")
-    return FIELD.sub(lambda match: f"{devices[match[1]][match[2]]:g}", template)
+    for owner, device in devices.items():
+        repeats = device.get("repeats", 1)
+        names = sorted(name for name, _ in instances if device_of(name, devices) == owner)
+        expected = [owner] if repeats == 1 else sorted(f"{owner}_{index}" for index in range(1, repeats + 1))
+        if names != expected:
+            raise SizeError(f"{owner} has {repeats} repeats in sizes.toml and the template instances {', '.join(names)}")
+
+    for match in FIELD.finditer(template):
+        if match[2] == "l" and devices[match[1]].get("repeats", 1) != 1:
+            raise SizeError(f"{match[1]} has repeats, so its instances take {{{match[1]}.segment}} and not its whole length")
+
+    def value(match):
+        device = devices[match[1]]
+        if match[2] == "segment":
+            return f"{device['l'] / device.get('repeats', 1):g}"
+        return f"{device[match[2]]:g}"
+
+    return FIELD.sub(value, template)
 
 
 def prelayout(text, table):
@@ -86,7 +123,8 @@ def parameters(table):
     """The sizes as .param lines, for the bench's copies of the pixel's devices."""
     lines = ["* device sizes as parameters, rendered from sizes.toml by cochargesizer.netlist"]
     for name, device in table["device"].items():
-        lines.append(f".param {name.lower()}_w={device['w']:g}u {name.lower()}_l={device['l']:g}u")
+        segment = device["l"] / device.get("repeats", 1)
+        lines.append(f".param {name.lower()}_w={device['w']:g}u {name.lower()}_l={device['l']:g}u {name.lower()}_segment={segment:g}u")
     lines.append(f".param cf_design={table['feedback']['cf_ff']:g}f")
     return "\n".join(lines) + "\n"
 
