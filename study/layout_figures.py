@@ -9,6 +9,7 @@ import csv
 import sys
 from pathlib import Path
 
+# the notes quote these rows on their own: 40 samples, the area and the Cf check
 SKIPPED = ("dispersion", "threshold_mean", "area", "area_compact", "cf_error")
 
 
@@ -21,6 +22,7 @@ def read(path):
     found = {}
     for entry in rows:
         if entry["row"] in SKIPPED:
+            # quoted in the notes, not in this table
             continue
         try:
             found[entry["row"], entry["where"]] = float(entry["value"])

@@ -111,12 +111,12 @@ def test_header_without_a_leakage_fails():
 
 def test_garbled_pairs_fail(cases):
     with pytest.raises(noise.NoiseError, match="line 3"):
-        noise.read_pairs(cases / "noise_garbled_pairs.txt")
+        noise.read_columns(cases / "noise_garbled_pairs.txt")
 
 
 def test_missing_pairs_fail(tmp_path):
     with pytest.raises(noise.NoiseError, match="no such file"):
-        noise.read_pairs(tmp_path / "absent.txt")
+        noise.read_columns(tmp_path / "absent.txt")
 
 
 @pytest.mark.parametrize("error_pct, fails", [(29.9, False), (30.1, True)])

@@ -318,6 +318,22 @@ def amplifier(sizes, corner, bias, where):
                    "n_pair": where.part("M5", where.ileak).fit["n"]}
 
 
+def reset_loop(caps, tau, ileak, ireset, n_pair, ut, ceiling=math.inf):
+    """One time step of the charge at IN, OUTA and n5 under the steering pair, as a function of
+    (charge, outa, n5, step). OUTA follows the charge with the amplifier's time constant up to its ceiling,
+    and n5 carries the junctions and M7's overlap to OUTA."""
+    coupled = caps["c_n5_outa_ff"]
+
+    def step(charge, outa, n5, step_s):
+        into_in = ileak * math.exp(n5 / (n_pair * ut))
+        to_vss = (ireset - ileak) * math.exp((n5 - outa) / (n_pair * ut))
+        rise = (min(charge / caps["cf_ff"], ceiling) - outa) / tau * step_s
+        n5 += ((ireset - into_in - to_vss) * step_s + coupled * rise) / (caps["c_n5_ff"] + coupled)
+        return charge - (into_in - ileak) * step_s, outa + rise, n5
+
+    return step
+
+
 def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-9, steps=10,
               offset_v=0.0, sink_scale=1.0, reset_scale=1.0):
     """Noiseless threshold in electrons from a behavioural model of the hit, bisected as the threshold bench does.
@@ -330,25 +346,21 @@ def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-
     where = context(sizes, corner, bias, table)
     found, amp = amplifier(sizes, corner, bias, where)
     ut, ileak, part, caps, tau = where.ut, where.ileak, where.part, amp["caps"], amp["tau_s"]
-    n_pair, coupled = amp["n_pair"], caps["c_n5_outa_ff"]
+    n_pair = amp["n_pair"]
     m11, m10 = part("M11", bias.idb), part("M10", bias.idb)
     vgs10 = m10.gate(bias.idb)
     ireset = bias.ireset * reset_scale
     dv_th = found["vtrip_v"] - found["outa_base_v"] + offset_v + n_pair * ut * math.log((ireset - ileak) / (bias.ireset - ileak))
     vdd = found["vdd_v"]
+    loop = reset_loop(caps, tau, ileak, ireset, n_pair, ut)
 
     def fires(electrons):
         charge, outa, n5, outd, time = electrons * CHARGE, 0.0, 0.0, vdd, 0.0
         while time < window_s:
-            into_in = ileak * math.exp(n5 / (n_pair * ut))
-            to_vss = (ireset - ileak) * math.exp((n5 - outa) / (n_pair * ut))
             sink = m10.current(vgs10, max(outd, 1e-6))
             load = sink * math.exp(min((dv_th - outa) / (m11.fit["n"] * ut), 50.0))
             sink *= sink_scale
-            rise = (charge / caps["cf_ff"] - outa) / tau * step_s
-            n5 += ((ireset - into_in - to_vss) * step_s + coupled * rise) / (caps["c_n5_ff"] + coupled)
-            charge -= (into_in - ileak) * step_s
-            outa += rise
+            charge, outa, n5 = loop(charge, outa, n5, step_s)
             outd = min(max(outd + (min(load, 1e-6) - sink) / caps["c_outd_ff"] * step_s, 0.0), vdd)
             if outd < vdd / 2:
                 return True
@@ -375,17 +387,12 @@ def recovery(sizes, corner, bias=Bias(), table=TABLE, electrons=600, span_s=200e
     """
     where = context(sizes, corner, bias, table)
     found, amp = amplifier(sizes, corner, bias, where)
-    ut, ileak, caps, tau, n_pair = where.ut, where.ileak, amp["caps"], amp["tau_s"], amp["n_pair"]
-    coupled = caps["c_n5_outa_ff"]
+    ut, ileak = where.ut, where.ileak
     ceiling = found["vdd_v"] - 3 * ut - found["outa_base_v"]
+    loop = reset_loop(amp["caps"], amp["tau_s"], ileak, bias.ireset, amp["n_pair"], ut, ceiling)
     charge, outa, n5, peak, low = electrons * CHARGE, 0.0, 0.0, 0.0, 0.0
     for _ in range(round(span_s / step_s)):
-        into_in = ileak * math.exp(n5 / (n_pair * ut))
-        to_vss = (bias.ireset - ileak) * math.exp((n5 - outa) / (n_pair * ut))
-        rise = (min(charge / caps["cf_ff"], ceiling) - outa) / tau * step_s
-        n5 += ((bias.ireset - into_in - to_vss) * step_s + coupled * rise) / (caps["c_n5_ff"] + coupled)
-        charge -= (into_in - ileak) * step_s
-        outa += rise
+        charge, outa, n5 = loop(charge, outa, n5, step_s)
         peak, low = max(peak, outa), min(low, outa)
     return {"undershoot_mv": -low * 1e3, "peak_mv": peak * 1e3}
 

@@ -126,14 +126,19 @@ def write_deck(deck, folder, corner, extra=(), kit=KIT, mismatch=False):
 def run_deck(deck, folder, corner, extra=(), minutes=10, kit=KIT, mismatch=False):
     """Run one deck at one corner in its own folder with one thread; returns (exit code, log text).
     A run past its minutes raises subprocess.TimeoutExpired."""
+    return run_written(write_deck(deck, folder, corner, extra, kit, mismatch), minutes, kit)
+
+
+def run_written(path, minutes=10, kit=KIT):
+    """Run a deck already written in its folder with one thread; returns (exit code, log text) and keeps the log beside it."""
     import subprocess
 
+    folder = Path(path).parent
     environment = prepare_folder(folder, kit)
-    with open(Path(folder) / ".spiceinit", "a") as stream:
+    with open(folder / ".spiceinit", "a") as stream:
         stream.write("\nset num_threads=1\n")
-    path = write_deck(deck, folder, corner, extra, kit, mismatch)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+    done = subprocess.run(["ngspice", "-b", Path(path).name], cwd=folder, env=environment, capture_output=True,
                           text=True, timeout=minutes * 60)
     text = done.stdout + done.stderr
-    (Path(folder) / (path.stem + ".log")).write_text(text)
+    (folder / (Path(path).stem + ".log")).write_text(text)
     return done.returncode, text

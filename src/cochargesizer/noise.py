@@ -138,19 +138,13 @@ def write(folder, name, title, header, body):
 
 
 def run(folder, path, minutes=30):
-    environment = kit.prepare_folder(folder)
-    with open(Path(folder) / ".spiceinit", "a") as stream:
-        stream.write("\nset num_threads=1\n")
     try:
-        done = subprocess.run(["ngspice", "-b", Path(path).name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
+        code, text = kit.run_written(path, minutes)
     except subprocess.TimeoutExpired:
         raise NoiseError(f"{path} ran past {minutes} minutes") from None
-    text = done.stdout + done.stderr
-    Path(path).with_suffix(".log").write_text(text)
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise NoiseError(f"{path} failed (exit {done.returncode}): {' | '.join(errors)[:300]}")
+    if code != 0 or errors:
+        raise NoiseError(f"{path} failed (exit {code}): {' | '.join(errors)[:300]}")
     return text
 
 
@@ -187,9 +181,6 @@ def operating(folder, header, netlist, devices):
     """
     probes = {device.name: device.probe() for device in devices}
     ops = [f"print @{probe}[sid] @{probe}[sig]" for probe in probes.values()]
-    vectors = []
-    for probe in probes.values():
-        vectors += [f"onoise_{probe}"] + [f"onoise_{probe}_{part}" for part in WHITE]
     body = testbench(netlist).splitlines() + [
         "Vpulse pulse 0 dc 0 ac 1",
         ".control",
@@ -200,7 +191,7 @@ def operating(folder, header, netlist, devices):
         f"noise v(outa) Vpulse dec 20 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g} 1",
         "setplot noise1",
         "wrdata noise_total.txt onoise_spectrum",
-        *[f"wrdata noise_{index}.txt {vector}" for index, vector in enumerate(vectors)],
+        *device_vectors(probes.values()),
         "ac dec 20 1 1e9",
         "let gain = mag(v(outa))",
         "wrdata gain.txt gain",
@@ -220,38 +211,55 @@ def operating(folder, header, netlist, devices):
     if "vdd_v" not in values:
         raise NoiseError(f"{path.name}: no operating point printed")
 
-    def column(name):
-        return read_pairs(Path(folder) / name)
-
-    total = column("noise_total.txt")
+    total = read_columns(Path(folder) / "noise_total.txt")
     frequency = [row[0] for row in total]
-    density = {vector: [row[1] ** 2 for row in column(f"noise_{index}.txt")] for index, vector in enumerate(vectors)}
     slow = [0.0] * len(frequency)
-    for device in devices:
-        probe = device.probe()
-        whole = density[f"onoise_{probe}"]
-        white = [sum(density[f"onoise_{probe}_{part}"][index] for part in WHITE) for index in range(len(frequency))]
+    for device, (whole, white) in zip(devices, device_noise(folder, probes.values(), len(frequency))):
         for index in range(len(frequency)):
             slow[index] += whole[index] if device.touches("IN") else max(whole[index] - white[index], 0.0)
-    gain = [row[1] for row in column("gain.txt")]
+    gain = [row[1] for row in read_columns(Path(folder) / "gain.txt")]
     if len(gain) != len(frequency):
         raise NoiseError("the AC and noise sweeps differ in their points")
     return Operating(sid, sig, values["vdd_v"], leakage(header), frequency, gain, slow, [row[1] ** 2 for row in total])
 
 
-def read_pairs(path):
-    """(x, y) rows of a two-column wrdata file; an empty file or an unreadable line fails."""
-    if not Path(path).is_file():
-        raise NoiseError(f"{path}: no such file")
+def read_columns(path, vectors=1, least=1):
+    """Rows of a wrdata file of the given number of vectors, each written as a pair of scale and value."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError as error:
+        raise NoiseError(f"{path}: no such file ({error.strerror})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NoiseError(f"{path}: {error}") from None
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 2 or not all(figures.NUMBER.fullmatch(field) for field in fields):
-            raise NoiseError(f"{path}: line {number} is not two numbers: {line.strip()[:60]!r}")
-        rows.append((float(fields[0]), float(fields[1])))
-    if not rows:
-        raise NoiseError(f"{path}: no rows")
+    for number, line in enumerate(lines, 1):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != 2 * vectors or not all(math.isfinite(value) for value in values):
+            raise NoiseError(f"{path}: line {number} is not {2 * vectors} numbers: {line.strip()[:80]!r}")
+        rows.append(values)
+    if len(rows) < least:
+        raise NoiseError(f"{path}: {len(rows)} rows")
     return rows
+
+
+def device_vectors(probes):
+    """wrdata lines for each device's whole noise and its white generators at OUTA, one file a device."""
+    return [f"wrdata noise_{index}.txt onoise_{probe} " + " ".join(f"onoise_{probe}_{part}" for part in WHITE)
+            for index, probe in enumerate(probes)]
+
+
+def device_noise(folder, probes, points):
+    """(whole, white) squared densities at OUTA of each device, from the files that device_vectors wrote."""
+    found = []
+    for index, probe in enumerate(probes):
+        rows = read_columns(Path(folder) / f"noise_{index}.txt", 1 + len(WHITE))
+        if len(rows) != points:
+            raise NoiseError(f"noise_{index}.txt has {len(rows)} rows, the total {points}")
+        found.append(([row[1] ** 2 for row in rows], [sum(value ** 2 for value in row[3::2]) for row in rows]))
+    return found
 
 
 def leakage(header):
@@ -313,14 +321,18 @@ def charges_around(centre_e, enc_e, count=CHARGES):
     return [centre_e + step * (index - (count - 1) / 2) for index in range(count)]
 
 
-def trials(folder, header, netlist, devices, point, charges, offsets, window_s, step_s=STEP_S):
-    """Hit counts at each charge, one trial per offset, every trial from the operating point."""
+def noisy_testbench(folder, netlist, devices, point, step_s=STEP_S):
+    """The testbench lines with a white source on every transistor, switched on by noise_on after the operating point."""
     noisy = Path(folder) / "noisy.spice"
     noisy.write_text(noisy_netlist(Path(netlist).read_text(), sigmas(point, devices, step_s), step_s=step_s))
+    return testbench(noisy).splitlines() + [f"Vnoise_on noise_on 0 pwl(0 0 {step_s:g} 0 {2.5 * step_s:g} 1)"]
+
+
+def trials(folder, header, netlist, devices, point, charges, offsets, window_s, step_s=STEP_S):
+    """Hit counts at each charge, one trial per offset, every trial from the operating point."""
     shot = math.sqrt(2 * CHARGE * point.ileak / (2 * step_s))
     stop = INJECT_AT_S + window_s
-    body = testbench(noisy).splitlines() + [
-        f"Vnoise_on noise_on 0 pwl(0 0 {step_s:g} 0 {2.5 * step_s:g} 1)",
+    body = noisy_testbench(folder, netlist, devices, point, step_s) + [
         *random_source("random_shot", step_s),
         f"Bshot in 0 I = {shot:.6g} * v(noise_on) * v(random_shot)",
         f"Vpulse pulse 0 pwl(0 0 {INJECT_AT_S:g} 0 {INJECT_AT_S + 1e-9:g} 0)",
@@ -357,7 +369,7 @@ def draw_offsets(offset_e, count, trials_each, seed):
 
 
 def bench(folder, netlist, header, window_s=5e-6, trials_each=TRIALS, seed=1):
-    """The S-curve at one corner: figures for signoff, with the hit counts behind them."""
+    """The S-curve at one corner: figures for signoff, with the charges and hit counts behind them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     devices = transistors(Path(netlist).read_text())
@@ -372,7 +384,7 @@ def bench(folder, netlist, header, window_s=5e-6, trials_each=TRIALS, seed=1):
     result = scurve.fit(charges, hits, [trials_each] * len(charges))
     return {"threshold_e": result.mu, "enc_e": result.sigma, "enc_error_pct": result.sigma_error_pct,
             "threshold_error_e": result.mu_error, "noiseless_e": centre, "noise_enc_e": estimate,
-            "offset_e": found.offset_e, "trial_noise_e": found.trial_e, "whole_noise_e": found.whole_e, "threshold_shift_e": result.mu - centre}, hits
+            "offset_e": found.offset_e, "trial_noise_e": found.trial_e, "whole_noise_e": found.whole_e, "threshold_shift_e": result.mu - centre}, charges, hits
 
 
 def long_form(netlist, folder, trials_each, limits, workers=2):
@@ -387,15 +399,10 @@ def long_form(netlist, folder, trials_each, limits, workers=2):
     with ThreadPoolExecutor(workers) as pool:
         results = dict(zip((corner.name for corner in corners), pool.map(one, corners)))
     curves = {}
-    for name, (found, hits) in results.items():
-        charges = charges_of(found)
+    for name, (found, charges, hits) in results.items():
         curves[name] = (charges, hits, [trials_each] * len(hits), scurve.fit(charges, hits, [trials_each] * len(hits)))
     scurve.svg(curves, Path(folder) / "scurves.svg")
     return results
-
-
-def charges_of(found):
-    return charges_around(found["noiseless_e"], found["noise_enc_e"])
 
 
 def main(argv=None):
@@ -418,7 +425,7 @@ def main(argv=None):
         except (NoiseError, kit.KitError, figures.FigureError, ValueError, OSError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        for name, (found, _) in results.items():
+        for name, (found, _, _) in results.items():
             print(f"{name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in found.items()))
         print(f"wrote {Path(args.folder) / 'scurves.svg'}")
         return 0
@@ -431,11 +438,11 @@ def main(argv=None):
             if corner is None:
                 raise NoiseError(f"no corner {args.corner} in {args.limits}")
         header = header_lines(None if corner else args.header, corner, args.seed)
-        found, hits = bench(args.folder, args.netlist, header, trials_each=args.trials)
+        found, charges, hits = bench(args.folder, args.netlist, header, trials_each=args.trials)
     except (NoiseError, kit.KitError, figures.FigureError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for charge, count in zip(charges_of(found), hits):
+    for charge, count in zip(charges, hits):
         print(f"at {charge:.2f} e: {count} hits of {args.trials}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

@@ -96,24 +96,7 @@ def agrees(measured, reference, limit_pct=LIMIT_PCT):
 # ngspice data files
 
 def read_columns(path, vectors):
-    """Rows of a wrdata file of the given number of vectors, each written as a pair of scale and value."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NoiseError(f"{path}: {error}") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != 2 * vectors or not all(math.isfinite(value) for value in values):
-            raise NoiseError(f"{path}: line {number} is not {2 * vectors} numbers: {line.strip()[:80]!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise NoiseError(f"{path}: {len(rows)} rows")
-    return rows
+    return noise.read_columns(path, vectors, least=2)
 
 
 def read_trace(path, step_s):
@@ -149,8 +132,7 @@ def rest_noise(folder, header, netlist, low_hz=BAND_FROM_HZ, high_hz=BAND_TO_HZ)
         f"noise v(outa) Vpulse dec 100 {low_hz:g} {high_hz:g} 1",
         "setplot noise1",
         "wrdata noise_total.txt onoise_spectrum",
-        *[f"wrdata noise_{index}.txt onoise_{probe} " + " ".join(f"onoise_{probe}_{part}" for part in noise.WHITE)
-          for index, probe in enumerate(probes)],
+        *noise.device_vectors(probes),
         "quit 0",
         ".endc",
     ]
@@ -162,17 +144,13 @@ def rest_noise(folder, header, netlist, low_hz=BAND_FROM_HZ, high_hz=BAND_TO_HZ)
     whole = [0.0] * len(frequency)
     for name in ("white", "flicker", "pixel_white"):
         square[name] = [0.0] * len(frequency)
-    for index, probe in enumerate(probes):
-        rows = read_columns(folder / f"noise_{index}.txt", 1 + len(noise.WHITE))
-        if len(rows) != len(frequency):
-            raise NoiseError(f"noise_{index}.txt has {len(rows)} rows, the total {len(frequency)}")
-        for point, row in enumerate(rows):
-            white = sum(value ** 2 for value in row[3::2])
-            whole[point] += row[1] ** 2
-            square["white"][point] += white
-            square["flicker"][point] += row[1] ** 2 - white
+    for probe, (device_whole, device_white) in zip(probes, noise.device_noise(folder, probes, len(frequency))):
+        for point in range(len(frequency)):
+            whole[point] += device_whole[point]
+            square["white"][point] += device_white[point]
+            square["flicker"][point] += device_whole[point] - device_white[point]
             if probe.startswith(f"n.{noise.INSTANCE}."):
-                square["pixel_white"][point] += white
+                square["pixel_white"][point] += device_white[point]
 
     # another noise source in the testbench would be missed by the split into devices, so the sum must hold
     for point, (sum_v2, total_v2) in enumerate(zip(whole, square["total"])):
@@ -189,11 +167,8 @@ def rest_transient(folder, header, netlist, step_s=STEP_S, stop_s=None):
     folder.mkdir(parents=True, exist_ok=True)
     devices = noise.transistors(Path(netlist).read_text())
     point = noise.operating(folder, header, netlist, devices)
-    noisy = folder / "noisy.spice"
-    noisy.write_text(noise.noisy_netlist(Path(netlist).read_text(), noise.sigmas(point, devices, step_s), step_s=step_s))
     stop_s = record_s(step_s) if stop_s is None else stop_s
-    body = noise.testbench(noisy).splitlines() + [
-        f"Vnoise_on noise_on 0 pwl(0 0 {step_s:g} 0 {2 * step_s:g} 1)",
+    body = noise.noisy_testbench(folder, netlist, devices, point, step_s) + [
         "Vpulse pulse 0 dc 0",
         ".control",
         "save v(outa)",
