@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 import tomllib
 
@@ -27,6 +28,9 @@ GATE_METAL = 0.45     # channel edge to the far side of its metal1 pad
 BRIDGE_GAP = 0.07     # poly bridge of series repeats to their activ
 BRIDGE = 0.3          # the bridge's height, enough to enclose a contact
 BRIDGE_INSET = 0.3    # bridge contact centre to the gate's poly edge, clear of the shared pad's metal1
+PITCH = 0.45          # metal3 tracks, counted from the VSS rail
+RAIL_REACH = (RAIL - CUT) / 2 - 0.005  # rail centre to a tie's via2 centre
+M2_AREA = 0.144       # metal2 minimum area, um2
 
 
 def read_sizes(path):
@@ -120,6 +124,16 @@ class Drawing:
         self.via1(x, y)
         self.via2(x, y)
         self.square("metal2", x, y, 0.4)
+
+    def jog(self, x, low, high):
+        """via1 at low, via2 at high, and metal2 between them wide enough for its minimum area"""
+        self.via1(x, low)
+        self.via2(x, high)
+        bottom, top = min(low, high) - END, max(low, high) + END
+        width = WIRE
+        if WIRE * (top - bottom) < M2_AREA:
+            width, top = 0.4, max(top, bottom + 0.4)
+        self.rect("metal2", x - width / 2, bottom, x + width / 2, top)
 
     def strap(self, x, low, high):
         self.rect("metal2", x - WIRE / 2, min(low, high) - END, x + WIRE / 2, max(low, high) + END)
@@ -292,6 +306,29 @@ class Series:
         return self.activ.top + BRIDGE_GAP + BRIDGE
 
 
+def assign_tracks(homes, outa_home, vss_y, vdd_track):
+    """Metal3 track of each line. OUTA takes the track nearest the middle of M7, the device it steers, and keeps
+    two free tracks on each side. The other lines, lowest gate first, take the free track nearest their gate, and IRESET, the pA
+    line, takes the nearest one with another line between it and OUTA. The rails keep their neighbours free."""
+    def nearest(y, free):
+        return min(free, key=lambda track: (abs(vss_y + track * PITCH - y), track))
+
+    tracks = {"VSS": 0, "VDD": vdd_track}
+    usable = set(range(2, vdd_track - 1))
+    tracks["OUTA"] = nearest(outa_home, usable)
+    usable -= {tracks["OUTA"] + step for step in (-2, -1, 0, 1, 2)}
+    for net in sorted(homes, key=lambda net: (net == "IRESET", homes[net].y, net)):
+        free = usable - set(tracks.values())
+        if net == "IRESET":
+            outa = tracks["OUTA"]
+            free = {track for track in free
+                    if any(min(track, outa) < other < max(track, outa) for other in tracks.values())}
+        if not free:
+            raise ValueError(f"no metal3 track is left for {net}")
+        tracks[net] = nearest(homes[net].y, free)
+    return tracks
+
+
 ARRANGEMENT = {
     "M0": {"left": "n2"},
     "M2": {"left": "n4"},
@@ -354,6 +391,12 @@ def build(devices, feedback):
     m4.place(m11.activ.left - 0.45 - m4.activ.width(), row4)
     mt.place(m4.activ.left - ACTIV_GAP - mt.activ.width(), row4)
     vdd_tie = max(max(device.activ.top for device in (m11, m4)) + POLY_GAP, mt.gate_top() + POLY_GAP + 0.1) + PSD_TIE
+
+    # the VDD rail takes the first track within reach of its tie, raising the tie when none is
+    vss_y = tie_bottom + TAP / 2
+    vdd_track = math.ceil((vdd_tie + TAP / 2 - RAIL_REACH - vss_y) / PITCH - 1e-6)
+    vdd_y = vss_y + vdd_track * PITCH
+    vdd_tie = max(vdd_tie, vdd_y - RAIL_REACH - TAP / 2)
     well_top = vdd_tie + TAP + TIE_WELL
 
     left = min(m3.activ.left - WELL, m12.activ.left - 0.5)
@@ -389,35 +432,26 @@ def build(devices, feedback):
         "M9": m9.gate("n", m9.poly.center().x),
         "M5": m5.gate("n", m5.poly.left + 3.6),
         "M7": m7.gate("n", m7.poly.right - 0.4),
-        "M6": m6.gate("n", mt.poly.left + 1.5),
         "Mt": mt.gate("n", mt.poly.left + 1.5),
         "M4": m4.gate("s", m4.poly.left + 0.25),
         "M11": m11.gate("s", m11.poly.left + 0.3),
         "M12": m12.gate("s", m12.poly.center().x, reach=0.25),
     }
+    # the IRESET riser runs down between the M8 source strap and the M5 and M7 gate risers
+    gates["M6"] = m6.gate("n", (m8.at("VSS").x + gates["M5"].x) / 2)
 
-    # bias lines, each across the whole cell at its own height
-    bias = {}
-    for name in ("M3", "M1c", "M8", "M5", "M6", "Mt"):
-        point = gates[name]
-        draw.stack(point.x, point.y)
-        bias[part[name].nets["g"]] = point.y
-
-    # gates whose own height is taken climb a short strap
-    climbs = {
-        "M10": (gates["M3"].y + gates["M1c"].y) / 2,
-        "M9": gates["M9"].y + 0.58,
-        "M4": gates["M4"].y + 0.46,
-    }
-    for name, y in climbs.items():
-        point = gates[name]
-        draw.via1(point.x, point.y)
-        draw.strap(point.x, point.y, y)
-        draw.via2(point.x, y)
-        bias[part[name].nets["g"]] = y
-    for net, y in bias.items():
-        draw.line(y, left, right)
-        draw.label("metal3", net, left + 0.3, y)
+    # bias lines on metal3 tracks
+    homes = {part[name].nets["g"]: gates[name] for name in ("M3", "M1c", "M8", "M5", "M6", "Mt", "M10", "M9", "M4")}
+    tracks = assign_tracks(homes, m7.channel.center().y, vss_y, vdd_track)
+    for net, track in tracks.items():
+        if net in homes:
+            point = homes[net]
+            draw.jog(point.x, point.y, vss_y + track * PITCH)
+    for net, track in tracks.items():
+        if net in homes:
+            draw.line(vss_y + track * PITCH, left, right)
+            draw.label("metal3", net, left + 0.3, vss_y + track * PITCH)
+    outa_y = vss_y + tracks["OUTA"] * PITCH
 
     # n1
     pad = m1.pad("n1")
@@ -462,20 +496,16 @@ def build(devices, feedback):
     draw.via1(sink.x, m4.at("n4").y)
     draw.strap(sink.x, sink.y, m4.at("n4").y)
 
-    # OUTA on metal3 between the M7 and M6 strips, every load dropping a strap onto it
+    # OUTA on its metal3 track over M7, every load dropping a strap onto it
     steer = gates["M7"]
-    draw.stack(steer.x, steer.y)
+    draw.jog(steer.x, steer.y, outa_y)
     ends = [steer.x]
-    for point in (gates["M11"], m4.at("OUTA")):
+    for point in (gates["M11"], m4.at("OUTA"), m9.at("OUTA")):
         draw.via1(point.x, point.y, landing=True)
-        draw.strap(point.x, steer.y, point.y)
-        draw.via2(point.x, steer.y)
+        draw.strap(point.x, outa_y, point.y)
+        draw.via2(point.x, outa_y)
         ends.append(point.x)
     cascode = m9.at("OUTA")
-    draw.via1(cascode.x, cascode.y, landing=True)
-    draw.strap(cascode.x, cascode.y, steer.y)
-    draw.via2(cascode.x, steer.y)
-    ends.append(cascode.x)
 
     # Cf: an IN finger on the riser and an OUTA finger hanging from the OUTA line beside it
     inner = m5.pad("IN").center().x
@@ -484,11 +514,11 @@ def build(devices, feedback):
     draw.square("via1", inner, bottom + END, CUT)
     draw.square("metal1", inner, bottom + END, 0.3)
     draw.rect("metal2", inner - WIRE / 2, bottom, inner + WIRE / 2, bottom + feedback["length_um"])
-    draw.rect("metal2", outer - WIRE / 2, bottom, outer + WIRE / 2, steer.y + END)
-    draw.via2(outer, steer.y)
+    draw.rect("metal2", outer - WIRE / 2, bottom, outer + WIRE / 2, outa_y + END)
+    draw.via2(outer, outa_y)
     ends.append(outer)
-    draw.line(steer.y, min(ends) - END, max(ends) + END)
-    draw.label("metal3", "OUTA", (steer.x + cascode.x) / 2, steer.y)
+    draw.line(outa_y, min(ends) - END, max(ends) + END)
+    draw.label("metal3", "OUTA", (steer.x + cascode.x) / 2, outa_y)
 
     # OUTD
     load, sink = m11.pad("OUTD"), m10.at("OUTD")
@@ -499,7 +529,6 @@ def build(devices, feedback):
     draw.label("metal2", "OUTD", sink.x, (sink.y + load.center().y) / 2)
 
     # supplies
-    vss_y, vdd_y = vss_tie.center().y, vdd_tie_box.center().y
     draw.line(vss_y, left, right, RAIL)
     draw.line(vdd_y, left, right, RAIL)
     draw.label("metal3", "VSS", left + 0.3, vss_y)
@@ -523,11 +552,11 @@ def build(devices, feedback):
     draw.via1(pad.center().x, pad.top - 0.17, landing=True)
     draw.stack(pad.center().x, vdd_y)
     draw.strap(pad.center().x, pad.top - 0.17, vdd_y)
-    for tie, y, taken in ((vss_tie, vss_y, (edge, point.x)), (vdd_tie_box, vdd_y, (pad.center().x, gates["Mt"].x))):
+    for tie, taken in ((vss_tie, (edge, point.x)), (vdd_tie_box, (pad.center().x, gates["Mt"].x))):
         x = tie.left + 0.3
         while x < tie.right - 0.3:
             if all(abs(x - other) > 0.8 for other in taken):
-                draw.stack(x, y)
+                draw.stack(x, tie.center().y)
             x += 2.5
 
     # PULSE crosses on metal5 and touches nothing
@@ -553,4 +582,5 @@ def main():
     print(f"pixel_fe: {box.width():.2f} x {box.height():.2f} um, {box.area():.1f} um2, written to {paths['out']}")
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -55,3 +55,111 @@ def test_repeats_that_differ_from_the_netlist_fail(netlist, tmp_path):
     (tmp_path / "sizes.toml").write_text(text.replace(block, block.replace("repeats = 2\n", "")))
     done = draw(tmp_path / "sizes.toml", netlist, tmp_path / "fe.gds")
     assert done.returncode != 0 and "Mt_1" in done.stderr
+
+
+# the metal3 track grid; these run in KLayout's python, which has klayout.db
+
+PROBE = """
+import importlib.util, json, traceback
+import klayout.db as db
+spec = importlib.util.spec_from_file_location("pixel_fe_layout", {layout!r})
+layout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(layout)
+try:
+{body}
+except Exception as error:
+    result = {{"error": type(error).__name__ + ": " + str(error)}}
+print("RESULT " + json.dumps(result))
+"""
+
+
+def probe(tmp_path, *lines):
+    """Runs lines that set result, with the layout module as layout, in KLayout; returns result, or {'error': ...} when they raised."""
+    script = tmp_path / "probe.py"
+    script.write_text(PROBE.format(layout=str(ROOT / "layout/pixel_fe.py"), body="\n".join("    " + line for line in lines)))
+    done = subprocess.run([KLAYOUT, "-zz", "-r", str(script)], capture_output=True, text=True, timeout=120)
+    found = [line[len("RESULT "):] for line in done.stdout.splitlines() if line.startswith("RESULT ")]
+    assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
+    import json
+
+    return json.loads(found[0])
+
+
+def tracks(tmp_path, homes, outa_home, vdd_track):
+    """assign_tracks with the VSS rail at 0, homes as {net: y}."""
+    points = "{" + ", ".join(f"{net!r}: db.DPoint(0, {y})" for net, y in homes.items()) + "}"
+    return probe(tmp_path, f"result = layout.assign_tracks({points}, {outa_home}, 0.0, {vdd_track})")
+
+
+HOMES = {"VCASD": 5.0, "IBIASN": 5.8, "VCASB": 7.5, "IRESET": 9.5, "IBIASP": 10.8, "VSHIFT": 3.8, "IDB": 3.0}
+
+
+def test_tracks_keep_outa_clear_and_ireset_screened(tmp_path):
+    found = tracks(tmp_path, HOMES, 8.3, 25)
+    assert "error" not in found, found
+    assert found["VSS"] == 0 and found["VDD"] == 25
+    assert len(set(found.values())) == len(found), "two lines on one track"
+    outa = found["OUTA"]
+    assert outa == round(8.3 / 0.45)
+    taken = set(found.values())
+    assert not taken & {outa - 2, outa - 1, outa + 1, outa + 2}, "a line within two tracks of OUTA"
+    assert not taken & {1, 24}, "a line next to a rail"
+    assert any(min(found["IRESET"], outa) < track < max(found["IRESET"], outa) for track in taken), "no line between IRESET and OUTA"
+
+
+def test_tracks_take_the_nearest_free_track_in_both_orders(tmp_path):
+    # two lines whose gates sit half a track apart: the lower gate goes first and takes its own track
+    low_first = tracks(tmp_path, {"VCASD": 2.7, "IBIASN": 2.9}, 8.3, 25)
+    high_first = tracks(tmp_path, {"VCASD": 2.9, "IBIASN": 2.7}, 8.3, 25)
+    assert low_first["VCASD"] == 6 and low_first["IBIASN"] == 7, low_first
+    assert high_first["IBIASN"] == 6 and high_first["VCASD"] == 7, high_first
+
+
+def test_tracks_run_out(tmp_path):
+    found = tracks(tmp_path, HOMES, 2.0, 8)
+    assert "no metal3 track is left" in found.get("error", ""), found
+
+
+def test_ireset_alone_beside_outa_fails(tmp_path):
+    # with no other line, nothing can stand between IRESET and OUTA
+    found = tracks(tmp_path, {"IRESET": 9.5}, 8.3, 25)
+    assert "no metal3 track is left for IRESET" in found.get("error", ""), found
+
+
+def test_garbled_homes_fail(tmp_path):
+    found = probe(tmp_path, "result = layout.assign_tracks({'VCASD': None}, 8.3, 0.0, 25)")
+    assert "error" in found, found
+
+
+def test_short_jog_keeps_the_metal2_minimum_area(tmp_path):
+    area_um2, edges = probe(tmp_path, "draw = layout.Drawing('jog')", "draw.jog(0.0, 0.0, 0.0)",
+                            "metal2 = db.Region(draw.top.begin_shapes_rec(draw.layout.layer(10, 0))).merged()",
+                            "box = metal2.bbox()",
+                            "result = [metal2.area() * 1e-6, [box.left, box.bottom, box.right, box.top]]")
+    assert area_um2 >= 0.144 - 1e-9
+    assert all(edge % 5 == 0 for edge in edges), f"metal2 edges {edges} (nm) off the 5 nm grid"
+
+
+def test_drawn_lines_lie_on_the_track_grid(netlist, tmp_path):
+    out = tmp_path / "fe.gds"
+    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, out)
+    assert done.returncode == 0, done.stderr
+    found = probe(tmp_path, "ly = db.Layout()", f"ly.read({str(out)!r})", "top = ly.top_cell()",
+                  "boxes = [shape.dbbox() for shape in top.each_shape(ly.layer(30, 0)) if not shape.is_text()]",
+                  "texts = [shape.dtext for shape in top.each_shape(ly.layer(30, 25)) if shape.is_text()]",
+                  "result = [[[box.left, box.bottom, box.right, box.top] for box in boxes], {text.string: text.y for text in texts}]")
+    boxes, labels = found
+    lines = {}
+    for net, y in labels.items():
+        under = [box for box in boxes if box[1] <= y <= box[3] and box[2] - box[0] > 5]
+        assert len(under) == 1, f"label {net} at {y:.3f} um is not on one metal3 line"
+        lines[net] = (under[0][1] + under[0][3]) / 2
+    assert {"VSS", "VDD", "OUTA", "IRESET"} <= set(lines), sorted(lines)
+    track = {net: round((y - lines["VSS"]) / 0.45) for net, y in lines.items()}
+    for net, y in lines.items():
+        assert abs(y - lines["VSS"] - 0.45 * track[net]) < 1e-6, f"{net} at {y:.3f} um is off the 0.45 um grid from VSS"
+    assert len(set(track.values())) == len(track), f"two lines on one track: {track}"
+    near = [net for net in track if net != "OUTA" and abs(track[net] - track["OUTA"]) <= 2]
+    assert not near, f"{near} within two tracks of OUTA"
+    between = [net for net in track if min(track["IRESET"], track["OUTA"]) < track[net] < max(track["IRESET"], track["OUTA"])]
+    assert between, "no line between IRESET and OUTA"
