@@ -348,7 +348,15 @@ The loop bench drives PULSE with an AC source and reads OUTA with the loop close
 Recovery after a hit
 --------------------
 
-The recovery bench injects 600 e-, then 200 e- after 50, 100 or 200 us, and prints OUTA's largest undershoot, its distance from the baseline 50 us after the first hit, and whether each second pulse fires. 600 e- clips OUTA near VDD, so the charge lands on C_in and the reset returns it at up to IRESET. On the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats OUTA is still 41 mV (tt) to 345 mV (ss_cold) from its baseline after 50 us, and the second pulse fires at no corner after 50 us, at every corner but ff_hot after 100 us. The OUTA line runs beside the IRESET line with 1.2 fF between them. In the one-pixel stub the IRESET line is held only by a diode at 10 pA, so the hit lifts it and cuts the reset current. With that coupling removed from the extracted netlist, or with 1 pF on the IRESET line, OUTA at ss_cold is back at its baseline about 20 us after the hit instead of about 60 us. The OUTA routing and the line capacitance of a real column are to be taken up with the compact layout.
+The recovery bench injects 600 e-, then 200 e- after 50, 100 or 200 us, and prints OUTA's largest undershoot, its distance from the baseline 50 us after the first hit, and whether each second pulse fires. 600 e- clips OUTA near VDD, so the charge lands on C_in and the reset returns it at up to IRESET. In the one-pixel stub the IRESET line is held only by a diode at 10 pA, so whatever couples to it at the hit lifts it and cuts the reset current.
+
+On the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats, OUTA was still 41 mV (tt) to 345 mV (ss_cold) from its baseline after 50 us, and the second pulse fired at no corner after 50 us. The OUTA line then ran beside the IRESET line with 1.2 fF between them. With that coupling removed from the extracted netlist, or with 1 pF on the IRESET line, OUTA at ss_cold was back at its baseline about 20 us after the hit instead of about 60 us.
+
+On the track grid (see "Layout") OUTA has two free tracks on each side and three bias lines between it and IRESET, and the coupling fell to 0.47 fF. In the sign-off run of the CI on b1d4e62 OUTA is 36 mV (tt), 16 mV (ss_cold), 57 mV (ff_hot), 21 mV (sf_cold) and 26 mV (fs_hot) from its baseline after 50 us, against 42, 348, 98, 223 and 81 mV on the series layout before it, and the second pulse fires after 50 us at every corner but ff_hot. The stretch row of 10 mV is still missed, and the pre-layout netlist misses it too at tt, ss_cold and sf_cold (17.7, 14.1 and 15.9 mV).
+
+Of the 0.47 fF, 0.21 fF is between M6's poly and the metal of OUTA, mostly the OUTA line, which runs about 0.5 um to the side of the M6 strip for 12 um; 0.15 fF is between M6's poly and M7's, which lie side by side; and 0.11 fF is the IRESET riser crossing the OUTA line and M7. These parts come from two Magic extractions of copies of the layout, one with the IRESET riser cut and one with the M7 gate riser cut as well, so that the poly of each strip became a node of its own.
+
+At ff_hot the hit holds OUTA near its ceiling for about 20 us, and the reset then undershoots by 109 mV, as it does pre-layout (108 mV). 50 us after the hit OUTA is climbing back through 60 mV below its baseline, so the figure samples the slope of that return, and small changes of the netlist move it by tens of millivolts. Reruns of the ff_hot deck of a sign-off run on this layout with parts of the extracted netlist removed gave 50 mV without the OUTA-to-IRESET coupling, 43 mV without the 8 aF between OUTD and n5, 0.02 mV without every coupling of OUTD and 0.7 mV without any wiring capacitance but Cf. The undershoot itself is the sizing's, from n5 lagging OUTA (see "Hand model"); the wiring moves only the time of its return. A real column also puts the IRESET line of every pixel and its decoupling on the stub, which the one-pixel bench leaves out.
 
 Leakage at IN
 -------------
@@ -433,10 +441,14 @@ The undershoot comes from the same loop. OUTA follows the charge up to a ceiling
      - 59
      - 64
      - 109
+   * - undershoot after 600 e-, bench, extracted, track grid (mV)
+     - 17
+     - 51
+     - 109
 
-The hand-model figures are those that ``python3 -m cochargesizer.handmodel`` prints for the committed sizes. The pre-layout bench figures are those of ``tests/test_handmodel.py``, and the extracted ones are from the sign-off run of the committed design on 2026-12-22. The threshold lands within 9 % of the bench at tt and 13 % at ff_hot, inside the plan's 15 % at tt. At ss_cold it is 16 % high, a listed miss of the tests whose cause is not found. With a quarter of the M5 and M7 oxide on n5, as the model had before, it gave 173, 170 and 159 e-, nearer at tt and ss_cold but 19 % low at ff_hot. The product of threshold and gain exceeds ΔV_th by 45 to 68 mV, the overdrive that OUTD needs to fall within the window while the reset removes signal. The dispersion lands within 13 % of the 40 samples at tt and ss_cold, inside the plan's 25 %, and is 25 % low at ff_hot, where the trip lies only 3 mV below the point where Mt and M4 leave saturation. Its largest part at tt is M10 against its IDB copy (7.2 e-), ahead of the trip offset (4.6 e-) and IRESET (3.4 e-). The hand model's gain, q/Cf = 1.46 mV/e, is 1.06 times the gain bench at tt. The signal at IN is q/(C_in + Cf) = 41.5 uV per electron against the budget's 50 uV, and at the budget's gain floor the dispersion would be 29.6 e- against its 20 e-, both because C_in is over its budget.
+The hand-model figures are those that ``python3 -m cochargesizer.handmodel`` prints for the committed sizes. The pre-layout bench figures are those of ``tests/test_handmodel.py``, and the extracted ones are from the sign-off run of the committed design on 2026-12-22, except the last row, which is from the sign-off run of the CI on b1d4e62 with the Metal3 track grid. The threshold lands within 9 % of the bench at tt and 13 % at ff_hot, inside the plan's 15 % at tt. At ss_cold it is 16 % high, a listed miss of the tests whose cause is not found. With a quarter of the M5 and M7 oxide on n5, as the model had before, it gave 173, 170 and 159 e-, nearer at tt and ss_cold but 19 % low at ff_hot. The product of threshold and gain exceeds ΔV_th by 45 to 68 mV, the overdrive that OUTD needs to fall within the window while the reset removes signal. The dispersion lands within 13 % of the 40 samples at tt and ss_cold, inside the plan's 25 %, and is 25 % low at ff_hot, where the trip lies only 3 mV below the point where Mt and M4 leave saturation. Its largest part at tt is M10 against its IDB copy (7.2 e-), ahead of the trip offset (4.6 e-) and IRESET (3.4 e-). The hand model's gain, q/Cf = 1.46 mV/e, is 1.06 times the gain bench at tt. The signal at IN is q/(C_in + Cf) = 41.5 uV per electron against the budget's 50 uV, and at the budget's gain floor the dispersion would be 29.6 e- against its 20 e-, both because C_in is over its budget.
 
-The undershoot lands within the plan's factor 1.5 of the pre-layout bench at tt (0.96) and ff_hot (0.77), and of the extracted bench at all three corners. At ss_cold it is 1.58 times the pre-layout bench, a listed miss of the tests. The extracted undershoot at ss_cold is 2.6 times the pre-layout one, because the OUTA line lifts the IRESET line (see "Recovery after a hit"). Without M7's overlap on n5 the model gives 99 mV at tt.
+The undershoot lands within the plan's factor 1.5 of the pre-layout bench at tt (0.96) and ff_hot (0.77). At ss_cold it is 1.58 times the pre-layout bench, a listed miss of the tests. On the extracted netlist of 2026-12-22 the undershoot at ss_cold was 2.7 times the pre-layout one, because the OUTA line lifted the IRESET line (see "Recovery after a hit"). On the track grid it is 17 mV, 0.77 times the pre-layout bench, and the model is 2.1 times that. Without M7's overlap on n5 the model gives 99 mV at tt.
 
 ``--seed-out`` writes seed sizes. Each part of the dispersion is held to the limit over √3 at the gain floor, and a device behind a larger part is lengthened, at the same W/L, to the next length that the fitted table holds. Cf is then chosen in its window for 170 e- at tt. With the committed sizes the seed doubles M10 to 0.6 um by 16 um, which brings the floor estimate from 29.6 to 22.1 e-, and keeps Cf at 0.11 fF, the low edge, because the model's threshold stays above 170 e- there.
 
@@ -471,7 +483,9 @@ Both rows are met (100 to 250 e- for the mean, at most 30 e- for the sigma). ``c
 Capacitance on OUTA
 -------------------
 
-OUTA carries 4.79 fF of extracted wiring, mostly to VDD, IRESET and VCASB beside the OUTA line on Metal3. At rest M11 sits in its linear region with OUTD at VDD, and its gate takes 8.5 fF (the kit's operating-point ``cgg`` at tt, pre-layout). M7's gate adds 0.9 fF and Cf 0.11 fF. The hand model's sum is 15.2 fF. The quiescent bench reads the capacitance from OUTA's admittance at 1 MHz: 15.1 fF pre-layout at tt and 14.5 to 15.4 fF on the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats, against the 10 fF budget. The compact layout is to shorten the line.
+On the series layout of 23e1092 OUTA carried 4.84 fF of extracted wiring, Cf included, mostly to VDD (1.66 fF), IRESET (1.14 fF) and VCASB (1.03 fF), the last two beside the OUTA line on Metal3 (Magic extraction of the layout at d7252a4, the same as at 23e1092, with the sign-off's own script). At rest M11 sits in its linear region with OUTD at VDD, and its gate takes 8.5 fF (the kit's operating-point ``cgg`` at tt, pre-layout). M7's gate adds 0.9 fF and Cf 0.11 fF. The hand model's sum is 15.2 fF. The quiescent bench reads the capacitance from OUTA's admittance at 1 MHz: 15.1 fF pre-layout at tt and 14.5 to 15.4 fF on the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats, against the 10 fF budget.
+
+On the track grid (sign-off run of the CI on b1d4e62) OUTA carries 4.28 fF of extracted wiring, Cf included, and the bench reads 14.1 to 15.0 fF. Its largest part, 1.66 fF, is to VDD, and most of that is not the line: in an extraction of a copy of the layout with every strap from OUTA's devices to the OUTA line cut, the poly of M11 gives 0.78 fF and the poly of M7 0.41 fF to VDD, through the gate poly that lies outside their channels over the VDD well, and OUTA's metal only 0.18 fF. Beyond that the line has 0.76 fF to VCASB, 0.47 fF to IRESET (see "Recovery after a hit") and 0.43 fF to VCASP. The 10 fF budget cannot be met by wiring alone while M11's gate takes 8.5 fF at rest.
 
 Input capacitance
 -----------------
@@ -500,7 +514,7 @@ The quiescent bench measures C_in at 1 MHz with the loop closed. On the extracte
 Layout
 ------
 
-The layout is 20.29 um by 11.90 um, 241.6 um2, and passes DRC, LVS and extraction in the sign-off run of 2026-12-23 on the commit that adds series repeats. The devices lie in four rows: the nMOS sinks with M10 at the bottom, the level shifter in its own well, the input row with M12, M1, M1c, M8 and M9, and the pMOS strips of M5, M7 and M6 with Mt, M4 and M11 above them in the VDD well. Bias lines and supplies run on Metal3 across the cell, and PULSE crosses on Metal5. Metal4 is not used.
+The layout is 20.29 um by 11.90 um, 241.6 um2, and passes DRC, LVS and extraction in the sign-off run of the CI on b1d4e62, which puts the Metal3 lines on a track grid. The devices lie in four rows: the nMOS sinks with M10 at the bottom, the level shifter in its own well, the input row with M12, M1, M1c, M8 and M9, and the pMOS strips of M5, M7 and M6 with Mt, M4 and M11 above them in the VDD well. Bias lines and supplies run on Metal3 across the cell on a grid of 0.45 um (see "Metal3 track grid" below), and PULSE crosses on Metal5. Metal4 is not used, so it is free over IN and Cf for the shield.
 
 Mt and M8 are drawn as two series repeats of half their length (``repeats = 2`` in ``sizes.toml``). The template holds them as the instances Mt_1, Mt_2, M8_1 and M8_2, each ``{NAME.segment}`` long, so LVS compares like with like, and the bias stub's copies of Mt and M8 are series repeats too. Each repeat shares its inner diffusion with the next, and a poly bridge beyond the activ ties their gates to one contact. The repeats add 0.38 um of shared diffusion each and move the load row up by 0.19 um, so the cell grew from 237.7 to 241.6 um2.
 
@@ -530,7 +544,7 @@ The other long devices were tried as repeats and stay whole, because each of the
 
 In the first series layout M10's drain sat at the left end of the row, and the OUTD strap from it to M11 ran past n5 with 0.11 fF. OUTD falling at a hit then pulled n5 below its rest, and M5 carried little more than the leakage for about 40 us after the hit. M10's drain is kept at the right end, as before. A trial with VSS lines on Metal3 on both sides of the OUTA line cut the OUTA-to-IRESET coupling from 1.24 to 0.48 fF and the OUTA-to-VCASB coupling from 1.02 to 0.29 fF, but added 4.6 fF from OUTA to VSS and raised the threshold by 16 to 32 e- at tt, ss_cold and ff_hot, so it was not kept.
 
-The figures of the new layout stand beside those of the previous one (CI run of 2d6686c) in the table below, from the ``values.csv`` of both sign-off runs (``study/figures``), written by ``python3 study/layout_figures.py study/figures/values_2d6686c.csv study/figures/values_series.csv``. Every figure of the benches that signoff simulates moved by less than 5 %, except these:
+The figures of the series layout stand beside those of the layout before it (CI run of 2d6686c) in the table below, from the ``values.csv`` of both sign-off runs (``study/figures``), written by ``python3 study/layout_figures.py study/figures/values_2d6686c.csv study/figures/values_series.csv --labels "previous layout" "series repeats"``. Every figure of the benches that signoff simulates moved by less than 5 %, except these:
 
 * The S-curve ENC rose by 18 to 50 % at every corner (12.1 to 18.2 e- at tt). The five corners run with the same seed, so the noise samples of one run are shared by all of them, and a change of the netlist that adds sources draws another set. On the pre-layout netlist at tt, seeds 1 to 3 gave 12.8, 11.8 and 11.9 e- with the repeats against 10.2, 16.4 and 14.9 e- without them, and the ``.noise`` ENC is 10.94 against 10.98 e-. The rise is therefore taken as the draw, not the layout, and the error of σ (15 to 20 %) says as much.
 * The error of σ moved with it, and the S-curve µ less the noiseless threshold went from +1.9 to −2.4 e- at tt, both within their rows.
@@ -561,7 +575,20 @@ The static noise test on the pre-layout netlist with the repeats gives 14.05 mV 
 
 The estimate misses the halved set by 6.8 %, because rows of narrow devices keep the fixed gate-contact and tie spacing that the margin takes from the committed cell, and it leaves out the 0.19 um that the gate bridge of the repeats adds to the load row.
 
-The layout does not yet put its Metal3 lines on a fixed track grid. The OUTA line still runs between the IRESET and VCASB lines, with 1.24 fF and 1.02 fF to them, which slows the reset after a big hit (see "Recovery after a hit").
+Metal3 track grid
+-----------------
+
+The Metal3 lines lie on tracks 0.45 um apart, counted from the centre of the VSS rail: 0.2 um of line and 0.25 um of space, the rule's minimum of 0.21 um with margin. The rails are 0.38 um wide, so the track next to each rail stays empty. The VDD rail takes the first track within reach of its tie's via stacks, and the generator raises the tie when no track is, so the grid sets the cell's height and did not change it here. ``assign_tracks`` in ``layout/pixel_fe.py`` then places the lines. OUTA takes the track nearest the middle of M7, the device it steers, and keeps two free tracks on each side. The other bias lines, lowest gate contact first, take the free track nearest their gate contact, and each gate reaches its track on one Metal2 riser. IRESET, the 10 pA line, goes last, to the nearest free track with another line between it and OUTA. In the committed cell the tracks are VSS 0, IDB 6, VSHIFT 8, VCASD 11, IRESET 12, IBIASN 13, VCASN 14, VCASB 15, OUTA 18, VCASP 22, IBIASP 23 and VDD 25, so three lines stand between IRESET and OUTA and tracks 16, 17 and 19 to 21 are empty. ``tests/test_layout.py`` holds the drawn cell to the grid, OUTA's free tracks and IRESET's screen, and the placement to the nearest track in both orders, and fails when no track is left or IRESET has nothing between it and OUTA.
+
+The IRESET riser first sat on M6's old gate contact, over the M8 source strap, and LVS found IRESET shorted to VSS; the contact was moved between the M8 source strap and the M5 and M7 gate risers. The grid cost no area: the cell is 241.6 um2 before and after. The couplings of OUTA fell from 1.14 to 0.47 fF to IRESET and from 1.03 to 0.76 fF to VCASB, and IRESET now has 3.7 fF each to IBIASN and VCASD beside it. IN's wiring is unchanged at 0.59 fF besides Cf, and C_in stays at 3.61 to 3.64 fF, so the C_in goal of 3.2 fF stays pending (see "Input capacitance").
+
+The figures of the track grid stand beside those of the series layout (``values_series.csv``, committed with 23e1092) in the table below, written by ``python3 study/layout_figures.py study/figures/values_series.csv study/figures/values_tracks.csv --labels "series repeats" "track grid" --out study/layout_tracks.rst`` from the ``values.csv`` of both sign-off runs; the new one is the sign-off run of the CI on b1d4e62. Every figure moved by less than 5 %, except these:
+
+* OUTA's distance from its baseline 50 us after 600 e- fell at every corner, by 15 % at tt (42 to 36 mV) and by 91 to 95 % at ss_cold and sf_cold (348 to 16 mV and 223 to 21 mV), and the second pulse 50 us after the first now fires at every corner but ff_hot, because OUTA no longer runs beside IRESET (see "Recovery after a hit"). At the leakage ends the figure rose only at ff_hot with 0.05 pA, from 45 to 83 mV: there the hit holds OUTA near its ceiling until about 30 us, so the undershoot's deepest point (83 mV) falls at the 50 us sample.
+* The loop's peaking moved by 6 to 74 %, but by no more than 0.008 dB, on figures of 0.0006 to 0.13 dB against the row's 1 dB. OUTA's capacitance, which sets the amplifier's pole, fell by about 0.45 fF, and OUTA's couplings changed; the cause was not split further.
+* The S-curve ENC at tt fell by 5.4 % (18.2 to 17.2 e-), and the S-curve µ less the noiseless threshold at tt went from −2.4 to −2.8 e-. The five corners run with one seed, and the error of σ is 15 to 20 %, so this is the draw, as with the series repeats.
+
+.. include:: ../study/layout_tracks.rst
 
 Extracted figures
 -----------------

@@ -163,3 +163,18 @@ def test_drawn_lines_lie_on_the_track_grid(netlist, tmp_path):
     assert not near, f"{near} within two tracks of OUTA"
     between = [net for net in track if min(track["IRESET"], track["OUTA"]) < track[net] < max(track["IRESET"], track["OUTA"])]
     assert between, "no line between IRESET and OUTA"
+
+
+def test_metal4_is_free_metal5_holds_only_pulse_and_every_port_is_labelled(netlist, tmp_path):
+    out = tmp_path / "fe.gds"
+    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, out)
+    assert done.returncode == 0, done.stderr
+    found = probe(tmp_path, "ly = db.Layout()", f"ly.read({str(out)!r})", "top = ly.top_cell()",
+                  "shapes = lambda layer, kind: [s for s in top.each_shape(ly.layer(layer, kind))]",
+                  "result = {'metal4': len(shapes(50, 0)), 'metal5': len(shapes(67, 0)),",
+                  "          'pulse': [s.dtext.string for s in shapes(67, 25) if s.is_text()],",
+                  "          'labels': sorted({s.dtext.string for layer in (8, 10, 30, 67) for s in shapes(layer, 25) if s.is_text()})}")
+    assert found["metal4"] == 0, "metal4 is drawn; it stays free over IN and Cf for the shield"
+    assert found["metal5"] == 1 and found["pulse"] == ["PULSE"], found
+    ports = re.search(r'^ports = "([^"]+)"', (ROOT / "signoff/pixel_fe.toml").read_text(), re.M).group(1).split()
+    assert sorted(ports) == found["labels"], f"ports {sorted(ports)} against labels {found['labels']}"

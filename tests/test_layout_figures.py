@@ -43,3 +43,13 @@ def test_table_puts_both_layouts_side_by_side(tmp_path):
     text = layout_figures.table(old, new)
     assert "     - 1.37\n     - 1.4\n     - +2.2 %" in text
     assert "   * - gain\n     - ss_cold\n     - \n     - 1.5\n     - \n" in text
+
+
+def test_table_names_both_columns_and_its_command(tmp_path):
+    old = write(tmp_path / "old.csv", [("gain", "tt", 1.37)])
+    new = write(tmp_path / "new.csv", [("gain", "tt", 1.40)])
+    out = tmp_path / "table.rst"
+    assert layout_figures.main([str(old), str(new), "--labels", "series repeats", "track grid", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "     - series repeats\n     - track grid\n     - change" in text
+    assert f'{old} {new} --labels "series repeats" "track grid" --out {out}' in text
