@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (run of 2026-12-23 on 23e1092, the commit that adds the series repeats).
+CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (run of 2026-12-23 on 36e7fb8, the commit that adds the figures of the Metal3 track grid).
 
 .. list-table::
    :header-rows: 1
@@ -9,17 +9,17 @@ CI must end within 60 minutes on a machine with 2 cores. The table gives the wal
    * - Stage
      - Wall time
    * - virtual environment and pip install
-     - 6 s
-   * - pytest (365 tests, 3 of them listed misses, ngspice and KLayout runs included; the static noise test alone takes about 225 s)
-     - 327 s
+     - 7 s
+   * - pytest (374 tests, 3 of them listed misses, ngspice and KLayout runs included; the static noise test takes about 225 s of it, 223 s when run by itself on the same tree)
+     - 317 s
    * - netlist and layout
-     - 3 s
+     - 2 s
    * - ``signoff run signoff/pixel_fe.toml``: DRC, LVS, extraction, the Cf check, eleven benches with the scurve bench, and 200 mismatch samples of the threshold bench
-     - 1061 s
+     - 1083 s
    * - whole run
-     - 1397 s
+     - 1409 s
 
-The plan allots 5 minutes to pytest, and the static noise test puts it 27 s over that. The whole run stays inside its 60 minutes.
+The plan allots 5 minutes to pytest, and the static noise test puts it 17 s over that. The whole run stays inside its 60 minutes.
 
 Bench cost
 ----------

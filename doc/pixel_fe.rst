@@ -514,7 +514,7 @@ The quiescent bench measures C_in at 1 MHz with the loop closed. On the extracte
 Layout
 ------
 
-The layout is 20.29 um by 11.90 um, 241.6 um2, and passes DRC, LVS and extraction in the sign-off run of the CI on b1d4e62, which puts the Metal3 lines on a track grid. The devices lie in four rows: the nMOS sinks with M10 at the bottom, the level shifter in its own well, the input row with M12, M1, M1c, M8 and M9, and the pMOS strips of M5, M7 and M6 with Mt, M4 and M11 above them in the VDD well. Bias lines and supplies run on Metal3 across the cell on a grid of 0.45 um (see "Metal3 track grid" below), and PULSE crosses on Metal5. Metal4 is not used, so it is free over IN and Cf for the shield.
+The layout is 20.29 um by 11.90 um, 241.6 um2, and passes DRC, LVS and extraction in the sign-off run of the CI on b1d4e62, which puts the Metal3 lines on a track grid. The devices lie in four rows: the nMOS sinks with M10 at the bottom, the level shifter in its own well, the input row with M12, M1, M1c, M8 and M9, and the pMOS strips of M5, M7 and M6 with Mt, M4 and M11 above them in the VDD well. Bias lines and supplies run on Metal3 across the cell on a grid of 0.45 um (see "Metal3 track grid" below), and PULSE crosses on Metal5. Metal4 is not used, so it is free over IN and Cf for the shield. ``tests/test_layout.py`` checks on the drawn cell that Metal4 is empty, that Metal5 holds only the PULSE line and that every port of ``signoff/pixel_fe.toml`` has its label.
 
 Mt and M8 are drawn as two series repeats of half their length (``repeats = 2`` in ``sizes.toml``). The template holds them as the instances Mt_1, Mt_2, M8_1 and M8_2, each ``{NAME.segment}`` long, so LVS compares like with like, and the bias stub's copies of Mt and M8 are series repeats too. Each repeat shares its inner diffusion with the next, and a poly bridge beyond the activ ties their gates to one contact. The repeats add 0.38 um of shared diffusion each and move the load row up by 0.19 um, so the cell grew from 237.7 to 241.6 um2.
 
@@ -578,7 +578,7 @@ The estimate misses the halved set by 6.8 %, because rows of narrow devices keep
 Metal3 track grid
 -----------------
 
-The Metal3 lines lie on tracks 0.45 um apart, counted from the centre of the VSS rail: 0.2 um of line and 0.25 um of space, the rule's minimum of 0.21 um with margin. The rails are 0.38 um wide, so the track next to each rail stays empty. The VDD rail takes the first track within reach of its tie's via stacks, and the generator raises the tie when no track is, so the grid sets the cell's height and did not change it here. ``assign_tracks`` in ``layout/pixel_fe.py`` then places the lines. OUTA takes the track nearest the middle of M7, the device it steers, and keeps two free tracks on each side. The other bias lines, lowest gate contact first, take the free track nearest their gate contact, and each gate reaches its track on one Metal2 riser. IRESET, the 10 pA line, goes last, to the nearest free track with another line between it and OUTA. In the committed cell the tracks are VSS 0, IDB 6, VSHIFT 8, VCASD 11, IRESET 12, IBIASN 13, VCASN 14, VCASB 15, OUTA 18, VCASP 22, IBIASP 23 and VDD 25, so three lines stand between IRESET and OUTA and tracks 16, 17 and 19 to 21 are empty. ``tests/test_layout.py`` holds the drawn cell to the grid, OUTA's free tracks and IRESET's screen, and the placement to the nearest track in both orders, and fails when no track is left or IRESET has nothing between it and OUTA.
+The Metal3 lines lie on tracks 0.45 um apart, counted from the centre of the VSS rail: 0.2 um of line and 0.25 um of space, the rule's minimum of 0.21 um with margin. The rails are 0.38 um wide, so the track next to each rail stays empty. The VDD rail takes the first track within reach of its tie's via stacks, and the generator raises the tie when no track is, so the grid sets the cell's height and did not change it here. ``assign_tracks`` in ``layout/pixel_fe.py`` then places the lines. OUTA takes the track nearest the middle of M7, the device it steers, and keeps two free tracks on each side. The other bias lines, lowest gate contact first, take the free track nearest their gate contact, and each gate reaches its track on one Metal2 riser. IRESET, the 10 pA line, goes last, to the nearest free track with another line between it and OUTA. In the committed cell the tracks are VSS 0, IDB 6, VSHIFT 8, VCASD 11, IRESET 12, IBIASN 13, VCASN 14, VCASB 15, OUTA 18, VCASP 22, IBIASP 23 and VDD 25, so three lines stand between IRESET and OUTA and tracks 16, 17 and 19 to 21 are empty. ``tests/test_layout.py`` holds the drawn cell to the grid, OUTA's free tracks and IRESET's screen, and the placement to the nearest track in both orders, and checks that the placement fails when no track is left or nothing can stand between IRESET and OUTA.
 
 The IRESET riser first sat on M6's old gate contact, over the M8 source strap, and LVS found IRESET shorted to VSS; the contact was moved between the M8 source strap and the M5 and M7 gate risers. The grid cost no area: the cell is 241.6 um2 before and after. The couplings of OUTA fell from 1.14 to 0.47 fF to IRESET and from 1.03 to 0.76 fF to VCASB, and IRESET now has 3.7 fF each to IBIASN and VCASD beside it. IN's wiring is unchanged at 0.59 fF besides Cf, and C_in stays at 3.61 to 3.64 fF, so the C_in goal of 3.2 fF stays pending (see "Input capacitance").
 
