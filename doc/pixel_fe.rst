@@ -580,7 +580,7 @@ Metal3 track grid
 
 The Metal3 lines lie on tracks 0.45 um apart, counted from the centre of the VSS rail: 0.2 um of line and 0.25 um of space, the rule's minimum of 0.21 um with margin. The rails are 0.38 um wide, so the track next to each rail stays empty. The VDD rail takes the first track within reach of its tie's via stacks, and the generator raises the tie when no track is, so the grid sets the cell's height and did not change it here. ``assign_tracks`` in ``layout/pixel_fe.py`` then places the lines. OUTA takes the track nearest the middle of M7, the device it steers, and keeps two free tracks on each side. The other bias lines, lowest gate contact first, take the free track nearest their gate contact, and each gate reaches its track on one Metal2 riser. IRESET, the 10 pA line, goes last, to the nearest free track with another line between it and OUTA. In the committed cell the tracks are VSS 0, IDB 6, VSHIFT 8, VCASD 11, IRESET 12, IBIASN 13, VCASN 14, VCASB 15, OUTA 18, VCASP 22, IBIASP 23 and VDD 25, so three lines stand between IRESET and OUTA and tracks 16, 17 and 19 to 21 are empty. ``tests/test_layout.py`` holds the drawn cell to the grid, OUTA's free tracks and IRESET's screen, and the placement to the nearest track in both orders, and checks that the placement fails when no track is left or nothing can stand between IRESET and OUTA.
 
-The IRESET riser first sat on M6's old gate contact, over the M8 source strap, and LVS found IRESET shorted to VSS; the contact was moved between the M8 source strap and the M5 and M7 gate risers. The grid cost no area: the cell is 241.6 um2 before and after. The couplings of OUTA fell from 1.14 to 0.47 fF to IRESET and from 1.03 to 0.76 fF to VCASB, and IRESET now has 3.7 fF each to IBIASN and VCASD beside it. IN's wiring is unchanged at 0.59 fF besides Cf, and C_in stays at 3.61 to 3.64 fF, so the C_in goal of 3.2 fF stays pending (see "Input capacitance").
+The IRESET riser first sat on M6's old gate contact, over the M8 source strap, and LVS found IRESET shorted to VSS; the contact was moved between the M8 source strap and the M5 and M7 gate risers. The grid cost no area: the cell is 241.6 um2 before and after. The couplings of OUTA fell from 1.14 to 0.47 fF to IRESET and from 1.03 to 0.76 fF to VCASB, and IRESET now has 3.7 fF each to IBIASN and VCASD beside it. The IN net's wire is 3.7 um long, inside the plan's budget of 5 um: the Metal1 riser from M1's gate to M5's drain (1.14 um), the bridge to M12's drain (0.93 and 0.5 um) and Cf's IN finger on Metal2 (1.12 um), read from a copy of the generator that prints these lengths; no test holds them. IN's wiring is unchanged at 0.59 fF besides Cf, and C_in stays at 3.61 to 3.64 fF, so the C_in goal of 3.2 fF stays pending (see "Input capacitance").
 
 The figures of the track grid stand beside those of the series layout (``values_series.csv``, committed with 23e1092) in the table below, written by ``python3 study/layout_figures.py study/figures/values_series.csv study/figures/values_tracks.csv --labels "series repeats" "track grid" --out study/layout_tracks.rst`` from the ``values.csv`` of both sign-off runs; the new one is the sign-off run of the CI on b1d4e62. Every figure moved by less than 5 %, except these:
 
@@ -589,6 +589,8 @@ The figures of the track grid stand beside those of the series layout (``values_
 * The S-curve ENC at tt fell by 5.4 % (18.2 to 17.2 e-), and the S-curve µ less the noiseless threshold at tt went from −2.4 to −2.8 e-. The five corners run with one seed, and the error of σ is 15 to 20 %, so this is the draw, as with the series repeats.
 
 .. include:: ../study/layout_tracks.rst
+
+The table leaves out the rows that the generator skips, which stand here: the area is 241.55 um2 in both runs; the Cf check is 3 % at every corner in both; the mean of the 40 mismatch samples of the threshold fell by 0.9 to 1.7 % (174.0 to 171.8 e- at tt, 205.7 to 202.2 e- at ff_hot), and their σ by 1.5 to 3.3 % (11.15 to 10.84 e- at tt, 14.59 to 14.16 e- at ff_hot).
 
 Extracted figures
 -----------------

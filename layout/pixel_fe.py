@@ -125,9 +125,9 @@ class Drawing:
         self.via2(x, y)
         self.square("metal2", x, y, 0.4)
 
-    def jog(self, x, low, high):
+    def jog(self, x, low, high, landing=False):
         """via1 at low, via2 at high, and metal2 between them wide enough for its minimum area"""
-        self.via1(x, low)
+        self.via1(x, low, landing=landing)
         self.via2(x, high)
         bottom, top = min(low, high) - END, max(low, high) + END
         width = WIRE
@@ -443,14 +443,11 @@ def build(devices, feedback):
     # bias lines on metal3 tracks
     homes = {part[name].nets["g"]: gates[name] for name in ("M3", "M1c", "M8", "M5", "M6", "Mt", "M10", "M9", "M4")}
     tracks = assign_tracks(homes, m7.channel.center().y, vss_y, vdd_track)
-    for net, track in tracks.items():
-        if net in homes:
-            point = homes[net]
-            draw.jog(point.x, point.y, vss_y + track * PITCH)
-    for net, track in tracks.items():
-        if net in homes:
-            draw.line(vss_y + track * PITCH, left, right)
-            draw.label("metal3", net, left + 0.3, vss_y + track * PITCH)
+    for net, point in homes.items():
+        y = vss_y + tracks[net] * PITCH
+        draw.jog(point.x, point.y, y)
+        draw.line(y, left, right)
+        draw.label("metal3", net, left + 0.3, y)
     outa_y = vss_y + tracks["OUTA"] * PITCH
 
     # n1
@@ -501,9 +498,7 @@ def build(devices, feedback):
     draw.jog(steer.x, steer.y, outa_y)
     ends = [steer.x]
     for point in (gates["M11"], m4.at("OUTA"), m9.at("OUTA")):
-        draw.via1(point.x, point.y, landing=True)
-        draw.strap(point.x, outa_y, point.y)
-        draw.via2(point.x, outa_y)
+        draw.jog(point.x, point.y, outa_y, landing=True)
         ends.append(point.x)
     cascode = m9.at("OUTA")
 

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -60,7 +61,7 @@ def test_repeats_that_differ_from_the_netlist_fail(netlist, tmp_path):
 # the metal3 track grid; these run in KLayout's python, which has klayout.db
 
 PROBE = """
-import importlib.util, json, traceback
+import importlib.util, json
 import klayout.db as db
 spec = importlib.util.spec_from_file_location("pixel_fe_layout", {layout!r})
 layout = importlib.util.module_from_spec(spec)
@@ -80,8 +81,6 @@ def probe(tmp_path, *lines):
     done = subprocess.run([KLAYOUT, "-zz", "-r", str(script)], capture_output=True, text=True, timeout=120)
     found = [line[len("RESULT "):] for line in done.stdout.splitlines() if line.startswith("RESULT ")]
     assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
-    import json
-
     return json.loads(found[0])
 
 
@@ -140,15 +139,24 @@ def test_short_jog_keeps_the_metal2_minimum_area(tmp_path):
     assert all(edge % 5 == 0 for edge in edges), f"metal2 edges {edges} (nm) off the 5 nm grid"
 
 
-def test_drawn_lines_lie_on_the_track_grid(netlist, tmp_path):
-    out = tmp_path / "fe.gds"
+@pytest.fixture(scope="module")
+def drawn(netlist, tmp_path_factory):
+    """The committed cell, drawn once: its metal3 boxes and labels, its metal4 and metal5 shape counts and its labels."""
+    folder = tmp_path_factory.mktemp("drawn")
+    out = folder / "fe.gds"
     done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, out)
     assert done.returncode == 0, done.stderr
-    found = probe(tmp_path, "ly = db.Layout()", f"ly.read({str(out)!r})", "top = ly.top_cell()",
-                  "boxes = [shape.dbbox() for shape in top.each_shape(ly.layer(30, 0)) if not shape.is_text()]",
-                  "texts = [shape.dtext for shape in top.each_shape(ly.layer(30, 25)) if shape.is_text()]",
-                  "result = [[[box.left, box.bottom, box.right, box.top] for box in boxes], {text.string: text.y for text in texts}]")
-    boxes, labels = found
+    return probe(folder, "ly = db.Layout()", f"ly.read({str(out)!r})", "top = ly.top_cell()",
+                 "shapes = lambda layer, kind: [s for s in top.each_shape(ly.layer(layer, kind))]",
+                 "result = {'metal3': [[b.left, b.bottom, b.right, b.top] for b in (s.dbbox() for s in shapes(30, 0) if not s.is_text())],",
+                 "          'metal3_labels': {s.dtext.string: s.dtext.y for s in shapes(30, 25) if s.is_text()},",
+                 "          'metal4': len(shapes(50, 0)), 'metal5': len(shapes(67, 0)),",
+                 "          'pulse': [s.dtext.string for s in shapes(67, 25) if s.is_text()],",
+                 "          'labels': sorted({s.dtext.string for layer in (8, 10, 30, 67) for s in shapes(layer, 25) if s.is_text()})}")
+
+
+def test_drawn_lines_lie_on_the_track_grid(drawn):
+    boxes, labels = drawn["metal3"], drawn["metal3_labels"]
     lines = {}
     for net, y in labels.items():
         under = [box for box in boxes if box[1] <= y <= box[3] and box[2] - box[0] > 5]
@@ -165,16 +173,8 @@ def test_drawn_lines_lie_on_the_track_grid(netlist, tmp_path):
     assert between, "no line between IRESET and OUTA"
 
 
-def test_metal4_is_free_metal5_holds_only_pulse_and_every_port_is_labelled(netlist, tmp_path):
-    out = tmp_path / "fe.gds"
-    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, out)
-    assert done.returncode == 0, done.stderr
-    found = probe(tmp_path, "ly = db.Layout()", f"ly.read({str(out)!r})", "top = ly.top_cell()",
-                  "shapes = lambda layer, kind: [s for s in top.each_shape(ly.layer(layer, kind))]",
-                  "result = {'metal4': len(shapes(50, 0)), 'metal5': len(shapes(67, 0)),",
-                  "          'pulse': [s.dtext.string for s in shapes(67, 25) if s.is_text()],",
-                  "          'labels': sorted({s.dtext.string for layer in (8, 10, 30, 67) for s in shapes(layer, 25) if s.is_text()})}")
-    assert found["metal4"] == 0, "metal4 is drawn; it stays free over IN and Cf for the shield"
-    assert found["metal5"] == 1 and found["pulse"] == ["PULSE"], found
+def test_metal4_is_free_metal5_holds_only_pulse_and_every_port_is_labelled(drawn):
+    assert drawn["metal4"] == 0, "metal4 is drawn; it stays free over IN and Cf for the shield"
+    assert drawn["metal5"] == 1 and drawn["pulse"] == ["PULSE"], drawn
     ports = re.search(r'^ports = "([^"]+)"', (ROOT / "signoff/pixel_fe.toml").read_text(), re.M).group(1).split()
-    assert sorted(ports) == found["labels"], f"ports {sorted(ports)} against labels {found['labels']}"
+    assert sorted(ports) == drawn["labels"], f"ports {sorted(ports)} against labels {drawn['labels']}"
