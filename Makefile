@@ -32,11 +32,14 @@ study:
 
 # the long S-curve on the extracted netlist of the last sign-off run, outside CI
 TRIALS ?= 200
+WORKERS ?= 2
+CORNERS ?=
 EXTRACTED := build/signoff/pixel_fe/netlists/pixel_fe.spice
 
 scurve: netlist
 	test -f $(EXTRACTED) || { echo "no $(EXTRACTED): run make signoff first"; exit 1; }
-	$(PYTHON) -m cochargesizer.noise --every-corner --trials $(TRIALS) --netlist $(EXTRACTED) --folder runs/scurve
+	$(PYTHON) -m cochargesizer.noise --every-corner --trials $(TRIALS) --workers $(WORKERS) \
+		$(if $(CORNERS),--corners $(CORNERS)) --netlist $(EXTRACTED) --folder runs/scurve
 
 check:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture reported seventeen findings, and its review of the gain change four more. The first table records findings 1 to 17, the second findings 18 to 21, each with how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
+The design review of the architecture reported seventeen findings, and its review of the gain change four more. The first table records findings 1 to 17, the second findings 18 to 21 and the third the findings of the third review that concern the S-curve, 24 and 30, each with how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 6
      - A trnoise trial with a 1 ns step is too slow for CI.
      - high
-     - Fixed. The scurve bench holds each noise sample for 5 ns and a trial lasts the hit window and 0.2 us before it. The short form costs about 190 s a corner on the extracted netlist.
+     - Fixed. The scurve bench holds each noise sample for 10 ns and a trial lasts the hit window and 0.2 us before it. The short form costs about 420 to 480 s a corner on the extracted netlist, most of it in 96 decision trials and 13 charges of 16 trials.
      - the scurve row of the bench costs in "CI budget"
    * - 7
      - With an nMOS M11 the standby scales with the leakage.
@@ -75,8 +75,8 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 13
      - The reset loop's shot noise below the loop corner is missed by short trials.
      - high
-     - Fixed. The noise below 1/(5 us) of the leakage, of the devices on IN and the 1/f noise of every device enters each trial as an offset of the injected charge, from ``.noise``. The hand model carries the reset loop's term apart.
-     - ``test_offset_from_the_leakage_against_a_hand_calculation`` in ``tests/test_noise.py``; ``test_reset_noise_does_not_follow_the_leakage`` in ``tests/test_handmodel.py``; the scurve bench
+     - Fixed. What a trial cannot build enters each trial as an offset of the injected charge: the stationary white noise of ``.noise`` less the variance that the trials hold at the decision time, and the 1/f noise below 1/(5 us). The reset loop's part below its corner is printed apart (3.6 to 7.2 e- on the extracted netlist). The hand model carries the reset loop's term apart.
+     - ``test_offset_from_the_leakage_against_a_hand_calculation`` and ``test_offset_is_the_white_noise_that_the_trials_miss`` in ``tests/test_noise.py``; ``test_reset_noise_does_not_follow_the_leakage`` in ``tests/test_handmodel.py``; goal ``sc_enc_expected``
    * - 14
      - A plain ``reset`` draws the mismatch again.
      - high
@@ -128,8 +128,31 @@ Findings of the gain change
    * - 21
      - A per-trial offset that holds the whole ``.noise`` integral below 1/T_trial counts white noise twice.
      - medium
-     - Left to the noise sizing, whose description in ``signoff/pending`` carries the rule.
-     - the test of the S-curve sigma with and without the offset, with the noise sizing
+     - Fixed. The offset holds the stationary white noise less what the decision run shows the trials to hold, so nothing that a trial builds is counted again.
+     - ``test_sigma_without_the_offset_is_what_the_trials_build`` in ``tests/test_noise.py``; goal ``sc_enc_expected`` at every corner
+
+Findings of the third review on the S-curve
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 24
+     - The ENC is under-powered and mis-referred: every corner replays one draw, 8 charges span ±1 σ, σ carries 16 to 20 % of error, and the offset is referred by the AC peak gain.
+     - high
+     - Fixed. Each corner takes a fixed seed of its own, and the offset is referred by the transient gain at the threshold (1.07 mV/e at ff_hot, where the AC peak gives 2.43). The charges span ±3 expected σ and are extended until both ends lie 2.5 fitted σ from µ. 13 charges of 16 trials leave 10.9 to 12.1 % of error on σ. ``make scurve TRIALS=200`` ran at tt and ff_hot ("Pixel front-end", section "Noise and S-curve").
+     - ``test_each_corner_has_a_fixed_seed_of_its_own``, ``test_two_corners_draw_differently_and_one_repeats``, ``test_transient_gain_against_the_gain_bench_and_q_over_cf``, ``test_extension_adds_charges_on_the_short_side`` and ``test_span_is_the_nearer_end`` in ``tests/test_noise.py``; goals ``sc_enc_error`` (at most 15 %) and ``sc_span`` (at least 2.5)
+   * - 30
+     - An offset that takes the amplifier's white noise below 1/T_trial counts it twice, because the trial builds it.
+     - high
+     - Fixed by splitting the offset by memory. The decision run samples OUTA at the decision time over 96 trials without a pulse, and the offset holds the stationary ``.noise`` variance of the same sources less what those trials hold, with the 1/f noise below 1/(5 us). The run found the trials short of the white noise above the loop's corner at every corner (49 % held at ff_hot, 62 % at fs_hot, 72 to 95 % at tt and the cold corners), so part of the amplifier's noise belongs in the offset, and it is measured rather than assumed.
+     - ``test_offset_is_the_white_noise_that_the_trials_miss``, ``test_trials_that_build_more_than_stationary_leave_only_the_flicker`` and ``test_sigma_without_the_offset_is_what_the_trials_build`` in ``tests/test_noise.py``; goal ``sc_enc_expected`` at every corner
 
 Change of structure
 -------------------
@@ -170,8 +193,8 @@ The second review of the plan listed three cases. Each is entered here in brief.
      - goals ``sp_spurious`` and ``sp_spurious_ends``; every ``*_ends`` goal; ``test_spurious_current_counts_a_known_source``
    * - 2
      - The reset loop cancels a DC offset applied before ``.op``, so the low-frequency noise term never reaches the S-curve.
-     - Not built yet. The rule (the offset enters as a charge step at IN after ``.op``) stands in the pending row of the noise sizing.
-     - the scurve bench and its offset test, with the noise sizing
+     - Fixed. The offset is added to the charge of each trial's pulse, after ``.op``, so the loop cannot cancel it.
+     - ``test_an_offset_is_the_same_as_more_charge`` in ``tests/test_noise.py``
    * - 3
      - OUTD has no defined load, so the delay and threshold do not hold for a real pixel.
      - OUTD drives at most 3 fF, in the port table of "Pixel front-end" and in every transient deck.

@@ -260,85 +260,213 @@ The corners of the specification run tt at 0.2 pA, the cold corners at 0.05 pA a
 Noise and S-curve
 -----------------
 
-The scurve bench measures the threshold and the ENC as the MOSS paper does: it injects fixed charges around the threshold, counts hits and fits 1/2·(1 + erf((x − µ)/(σ·√2))) to the counts by binomial maximum likelihood (``cochargesizer.scurve``). signoff runs it as a command at each corner, ``python3 -m cochargesizer.noise``, on the extracted netlist. One run contains three ngspice runs:
+The scurve bench measures the threshold and the ENC as the MOSS paper does: it injects fixed charges around the threshold, counts hits and fits 1/2·(1 + erf((x − µ)/(σ·√2))) to the counts by binomial maximum likelihood (``cochargesizer.scurve``). signoff runs it as a command at each corner, ``python3 -m cochargesizer.noise``, on the extracted netlist. One run holds these ngspice runs:
 
 1. The threshold bench's bisection on the same netlist gives the noiseless threshold, on which the charges are centred.
-2. An operating point reads ``sid`` of every transistor, and ``.noise`` from PULSE to OUTA, 1 Hz to 1 GHz, gives the noise of each device and the transfer from PULSE.
-3. 8 charges of 16 trials of 5.2 us each. Every trial starts from the operating point and injects at 0.2 us, and a hit is OUTD below VDD/2 before the end, so the window is the hit window of 5 us.
+2. A noiseless transient at that charge gives the transient gain, OUTA's rise over the injected charge, and the decision time, when OUTA peaks.
+3. An operating point reads ``sid`` of every transistor, and ``.noise`` from PULSE to OUTA, 1 Hz to 1 GHz, gives the noise of each device and the transfer from PULSE.
+4. The decision run: 96 noisy trials without a pulse, each sampling OUTA at the decision time.
+5. 13 charges of 16 trials of 5.2 us each, one ngspice run a charge. Every trial starts from the operating point and injects at 0.2 us, and a hit is OUTD below VDD/2 before the end, so the window is the hit window of 5 us.
 
-A white noise current is placed across drain and source of every transistor, with the density ``sid`` of its operating point, as a Gaussian sample held for 5 ns (``trrandom``). The leakage at IN carries its shot noise 2·q·ileak in the same form. ngspice's ``trnoise`` was not used, because it draws differently on every run whatever the seed, whereas ``trrandom`` repeats under the deck's ``.option seed``. A ``trrandom`` source keeps its last sample into the operating point of the next transient, and a sample of a few pA at IN is a current that the loop cannot return. Every source is therefore scaled by a node that is zero at the operating point and rises over the first 12.5 ns. In the first form of the bench the ramp ended on a sample edge, and one trial of 128 stopped with a time step too small at that instant. Since the ramp ends between samples, five corners and three seeds at tt (1024 trials) ran without it.
+A white noise current is placed across drain and source of every transistor, with the density ``sid`` of its operating point, as a Gaussian sample held for 10 ns (``trrandom``). The leakage at IN carries its shot noise 2·q·ileak in the same form. ngspice's ``trnoise`` was not used, because it draws differently on every run whatever the seed, whereas ``trrandom`` repeats under the deck's ``.option seed``. A ``trrandom`` source keeps its last sample into the operating point of the next transient, and a sample of a few pA at IN is a current that the loop cannot return. Every source is therefore scaled by a node that is zero at the operating point and rises over the first 25 ns, ending between two samples. The samples were held for 5 ns before. At 10 ns a trial costs half as much, and the held sample's sinc² roll-off takes 3 % of the density at 10 MHz, where PULSE to OUTA has fallen below a hundredth of its peak.
 
-The noise that a trial of 5 us cannot build itself enters as an offset of the injected charge, drawn for each trial from a fixed seed. Its variance is the ``.noise`` integral at OUTA from 1 Hz to 1/(5 us) of the 1/f noise of every device, the whole noise of the devices on IN (M1, M5 and M12) and the shot noise of the leakage, referred to charge by the largest gain from PULSE. The white noise of the amplifier is not in the offset, since the trial builds it. The 1/f noise above 1/(5 us) is left out of the trials (see the static test below). The charges are 8 steps of half the ``.noise`` ENC apart, the ENC being that offset and the whole ``.noise`` integral in quadrature. The bench fails when the error of the fitted σ exceeds 30 %.
+Each corner takes a fixed seed of its own from its name (the CRC-32 of the name modulo 10⁶, plus 1; 99177 at tt and 654953 at ff_hot). The decision run takes that seed and charge k the seed plus 1 + k, so the hits do not depend on how many runs go at once. The offsets are drawn from one generator seeded with the corner's seed, in the order of the charges. In the first form of the bench every corner took signoff's ``.option seed=1``, so ff_hot and fs_hot gave the same hit counts (3, 5, 8, 7, 5, 10, 14, 15), and one unlucky draw set the ENC at all five corners. The bench refuses a header that loads the kit's mismatch models, because its own seeds would draw another pixel.
 
-The sizing of the sources is checked on the front-end at rest (``python3 -m cochargesizer.static_noise``, run by ``tests/test_static_noise.py``). A noisy transient of 1.02 ms at tt on the pre-layout netlist gives OUTA's rms noise from 10 kHz to 10 MHz by a Welch estimate over five half-overlapping Hann segments of 328 us, and ``.noise`` gives the white part in the same band, the total less the 1/f part of every device. The two must agree within 20 %.
+Slow offset
+~~~~~~~~~~~
+
+A trial starts from rest, so it builds only the part of each noise source that the pixel's memory lets it build before the decision. What it misses enters as an offset of the injected charge, drawn for each trial from the fixed seed. The split is made by memory and not by frequency. The decision run samples OUTA at the decision time over 96 trials without a pulse, which gives the variance that the trials hold there. ``.noise`` gives the stationary variance at OUTA of the same sources, the white part of every transistor of the front-end and the leakage's shot noise, from 1 Hz to 1 GHz. The offset's variance is the difference, plus the 1/f noise of every device below 1/(5 us), which the white sources of the trials do not carry. Both are referred to charge by the transient gain at the threshold of the same corner. The largest gain of the AC run from PULSE, which the first form of the bench used, is 2.43 mV/e at ff_hot against a rise of 1.07 mV/e, so it gave an offset less than half of the true one there.
+
+The decision run decides the question that the plan left to a test, whether a trial builds the amplifier's white noise. It does not, in full. Against the ``.noise`` integral of the same sources above the loop's corner (the frequency below the peak of PULSE to OUTA where the response has fallen by 3 dB), the trials hold 72 to 95 % of the variance at tt and the cold corners, 62 % at fs_hot and 49 % at ff_hot (row "built of above the loop's corner" below). The loop's corner at 0.5 pA is 16.6 kHz, so the noise near the peak of the band has a memory of about 10 us, twice the trial. The part below the corner is mostly the reset loop's: the leakage's shot noise, M5, M6, M7, M12 and the gate currents at IN give 3.6 e- (ss_cold) to 7.2 e- (ff_hot) there. The offset carries both. The 1/f noise above 1/(5 us) is in neither the trials nor the offset. It is 0.24 to 0.26 e- at every corner, below the 1 e- at which it would need sources in the trials, and the bench fails when it exceeds 1 e-.
+
+The charges are 13 steps of half the expected σ apart, which spans ±3 of them about the noiseless threshold. The expected σ is the trials' part and the offset in quadrature. After the fit, charges are added beyond either end in steps of half the fitted σ until both ends lie 2.5 fitted σ from µ, in at most two passes. The bench fails when the error of the fitted σ exceeds 30 %, and a goal holds it at 15 %. The goal ``sc_enc_expected`` holds the fitted σ within three of its errors of the expected one, so that the offset and the trials are checked against the S-curve at every corner.
+
+The sizing of the sources is checked on the front-end at rest (``python3 -m cochargesizer.static_noise``, run by ``tests/test_static_noise.py``). A noisy transient at tt on the pre-layout netlist gives OUTA's rms noise from 10 kHz to 10 MHz by a Welch estimate over five half-overlapping Hann segments of 2^16 samples, and ``.noise`` gives the white part in the same band, the total less the 1/f part of every device. The two must agree within 20 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, OUTA, 10 kHz to 10 MHz, tt
      - rms (mV)
-   * - noisy transient, seeds 1 to 6
-     - 12.55 to 13.25
+   * - noisy transient, seeds 1 to 3
+     - 13.43 to 14.08
    * - ``.noise``, white part
-     - 14.97
+     - 14.91
    * - ``.noise``, white part of the front-end's own transistors
-     - 13.40
+     - 13.35
    * - ``.noise``, 1/f part, not in the transient
      - 3.75
    * - ``.noise``, total
-     - 15.43
+     - 15.38
 
-The transient lands 11.5 % below the white part at seed 1 (16 % at the worst of six seeds). Most of the gap is the bias stub, whose transistors add 6.7 mV of white noise in ``.noise`` and carry no sources in the transient, because the bias generator's lines are to be decoupled at the column. Against the front-end's own white part the transient is within 1 % at seed 1. The kit's ``sid`` holds the gate-current noise ``igig`` besides the channel noise, and ``igig`` alone gives 7.3 mV of the front-end's 13.4 mV here. The transient costs about 230 s of CPU, the ``.noise`` run under 1 s.
+The figures are those that ``python3 -m cochargesizer.static_noise --corner tt --seed N`` printed for seeds 1 to 3 with the 10 ns samples. The transient lands 5.6 % below the white part at seeds 1 and 3 and 9.9 % at seed 2. The gap is the bias stub, whose transistors add 6.6 mV of white noise in ``.noise`` and carry no sources in the transient, because the bias generator's lines are to be decoupled at the column. Against the front-end's own white part the transient is 0.6 to 5.4 % high. The kit's ``sid`` holds the gate-current noise ``igig`` besides the channel noise, so the gate noise of each device enters the transient between its drain and source.
 
-Extracted figures of the sign-off run of 2026-12-23 on the commit that adds the bench:
+Short form on the extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are those of the sign-off run of the working tree on 2026-12-23, with the layout of the CI run of b1d4e62 (``build/signoff/pixel_fe/spec/scurve/*/command.log``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - S-curve µ (e-)
-     - noiseless threshold (e-)
-     - ENC, σ (e-)
-     - error of σ
-     - ``.noise`` ENC (e-)
-     - offset (e-)
-   * - tt
-     - 173.4
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - S-curve µ (e-)
+     - 169.0
+     - 151.9
+     - 199.6
+     - 161.8
+     - 171.0
+   * - noiseless threshold (e-)
+     - 170.3
+     - 151.5
+     - 199.6
+     - 162.7
      - 171.5
-     - 12.1
-     - 15.0 %
-     - 11.0
-     - 5.9
-   * - ss_cold
-     - 155.5
-     - 153.3
+   * - ENC, fitted σ (e-)
+     - 12.7
+     - 10.8
+     - 19.6
+     - 12.5
+     - 15.6
+   * - error of σ (%)
+     - 11.8
      - 11.6
-     - 14.7 %
-     - 11.4
-     - 5.8
-   * - ff_hot
-     - 201.0
-     - 200.2
-     - 14.7
-     - 17.0 %
-     - 10.3
-     - 5.6
-   * - sf_cold
-     - 165.8
-     - 163.3
-     - 11.2
-     - 14.7 %
+     - 11.8
+     - 10.9
+     - 12.1
+   * - expected σ, trials' part and offset (e-)
+     - 11.8
+     - 10.0
+     - 18.6
+     - 9.8
+     - 15.5
+   * - σ less expected, in errors of σ
+     - +0.63
+     - +0.62
+     - +0.41
+     - +1.96
+     - +0.04
+   * - nearer end of the charges from µ (fitted σ)
+     - 2.68
+     - 2.74
+     - 2.85
+     - 2.80
+     - 2.96
+   * - charges
+     - 13
+     - 13
+     - 13
+     - 15
+     - 13
+   * - trials' part, decision run (e-)
+     - 9.1
+     - 7.7
+     - 11.5
+     - 8.6
+     - 10.9
+   * - stationary white noise and shot noise, ``.noise`` (e-)
+     - 11.6
+     - 9.8
+     - 18.3
+     - 9.6
+     - 15.2
+   * - built of above the loop's corner (%)
+     - 75
+     - 72
+     - 49
+     - 95
+     - 62
+   * - offset (e-)
+     - 7.5
+     - 6.4
+     - 14.6
+     - 4.8
      - 11.1
-     - 5.8
-   * - fs_hot
-     - 174.7
-     - 173.8
-     - 13.2
-     - 16.0 %
-     - 10.3
-     - 5.7
+   * - reset loop below its corner, part of the offset (e-)
+     - 4.6
+     - 3.6
+     - 7.2
+     - 3.8
+     - 5.9
+   * - loop's corner (kHz)
+     - 9.5
+     - 3.1
+     - 16.6
+     - 3.0
+     - 16.5
+   * - 1/f below 1/(5 us), part of the offset (e-)
+     - 2.3
+     - 2.1
+     - 3.3
+     - 2.1
+     - 2.8
+   * - 1/f above 1/(5 us), left out (e-)
+     - 0.24
+     - 0.26
+     - 0.25
+     - 0.24
+     - 0.25
+   * - transient gain at the threshold (mV/e)
+     - 1.356
+     - 1.439
+     - 1.070
+     - 1.404
+     - 1.255
+   * - decision time after the injection (us)
+     - 4.87
+     - 4.33
+     - 5.00
+     - 4.75
+     - 5.00
 
-The S-curve µ lies 0.8 to 2.5 e- above the noiseless threshold, inside the plan's 10 e- at tt (stretch row ``sc_threshold_shift``). The ENC is 11 to 15 e- against the limit of 25 e-, and the threshold 155 to 201 e- inside 100 to 250 e-. With 16 trials a point, σ carries a statistical error of 15 to 17 %, and the fit is biased low by about 2 % at this count (tests of ``cochargesizer.scurve`` over 200 synthetic curves). Three seeds of the bench at tt on the pre-layout netlist gave σ of 10.2, 16.4 and 14.9 e-, a spread that matches that error. The hand model's ENC at tt is 12.8 e- within a trial, and 13.9 e- with the reset loop's term and the slow 1/f noise, 1.15 times the S-curve σ, inside the plan's factor 1.5. ``make scurve TRIALS=200`` runs the long form at every corner on the extracted netlist of the last sign-off run and draws the curves into ``runs/scurve/scurves.svg``.
+Every ENC lies below the limit of 25 e-, and every threshold inside 100 to 250 e-. The error of σ is 10.9 to 12.1 %, inside the goal of 15 %, and each fitted σ lies within two of its errors of the expected one. sf_cold needed one extension, two charges above the first 13. The offset is 4.8 e- (sf_cold) to 14.6 e- (ff_hot), against 5.5 to 5.8 e- in the first form of the bench (CI run of 9663509), because it is now referred by the transient gain and holds the part of the amplifier's noise that the trials miss. Against the CI run of 9663509 the ENC at ff_hot rises from 17.9 to 19.6 e- and at tt falls from 17.2 to 12.7 e-, where the first form's single draw had put it high at every corner. The hand model's ENC with its slow terms is 13.9 e- at tt and 15.2 e- at ff_hot, 1.09 and 0.78 times the S-curve σ, inside the plan's factor 1.5. Its loop corner, 9.4 kHz at tt, and its reset term, 4.5 e-, agree with the bench's 9.5 kHz and 4.6 e- on the extracted netlist, and ``test_reset_loop_against_the_hand_model`` holds the two on the pre-layout netlist.
+
+Long form
+~~~~~~~~~
+
+``make scurve TRIALS=200 CORNERS="tt ff_hot" WORKERS=8`` ran the long form, 200 trials a charge, at tt and ff_hot on the extracted netlist of the same sign-off run (2026-12-23, ``runs/scurve``). Its seeds lie 1000 above the short form's, so the two share no draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, short form
+     - tt, long form
+     - ff_hot, short form
+     - ff_hot, long form
+   * - trials
+     - 208
+     - 2600
+     - 208
+     - 2600
+   * - µ (e-)
+     - 169.0 ± 1.6
+     - 170.8 ± 0.5
+     - 199.6 ± 2.5
+     - 199.6 ± 0.7
+   * - σ (e-)
+     - 12.7 ± 1.5
+     - 13.2 ± 0.4
+     - 19.6 ± 2.3
+     - 20.7 ± 0.7
+   * - expected σ (e-)
+     - 11.8
+     - 11.8
+     - 18.6
+     - 18.6
+   * - σ less expected, in errors of σ
+     - +0.63
+     - +3.25
+     - +0.41
+     - +3.08
+
+The short and long forms agree within the short form's errors. The long form shows that the fitted σ lies 12 % (tt) and 11 % (ff_hot) above the expected σ, three errors of its own, which the short form cannot resolve. The short form leans the same way at every corner (+0.04 to +1.96 errors). The expected σ is the stationary ``.noise`` variance at OUTA of the trials' sources with the slow 1/f noise, so the trials hold about a quarter more variance in charge than OUTA sampled at one instant gives. Two causes are open and were not separated: OUTD falls once OUTA has stayed past the trip long enough, so the decision takes the noisy trajectory over the last microsecond and not its value at the peak, and the trials put each device's gate noise between drain and source, where ``.noise`` puts it at the gate. The first belongs to the pixel, the second to the bench.
+
 
 Reset loop
 ----------
@@ -694,4 +822,4 @@ The figures below are the quiescent bench's on the extracted netlist in the sign
 Known weaknesses
 ----------------
 
-C_in is 3.6 fF against the 3.2 fF goal, so ENC will be higher than the budget assumed. At ff_hot with 0.05 pA the threshold is 265 e- and 250 e- does not fire. The band-centre gain at 0.5 pA is 1.6 times Cinj/Cf. The trip headroom at ff_hot is 3 mV. OUTA carries about 15 fF. The response to 600 e- takes 2.5 to 2.6 us. After 600 e- the pixel needs 50 to 100 us before it sees 200 e- again, longer at ff_hot. Every miss stands in ``signoff/pending`` with its figure.
+C_in is 3.6 fF against the 3.2 fF goal, so ENC will be higher than the budget assumed. At ff_hot with 0.05 pA the threshold is 265 e- and 250 e- does not fire. The band-centre gain at 0.5 pA is 1.6 times Cinj/Cf. The trip headroom at ff_hot is 3 mV. OUTA carries about 15 fF. The response to 600 e- takes 2.5 to 2.6 us. The S-curve σ lies 11 to 12 % above the noise that the trials and the offset are expected to hold (long form at tt and ff_hot), for a cause not yet found. After 600 e- the pixel needs 50 to 100 us before it sees 200 e- again, longer at ff_hot. Every miss stands in ``signoff/pending`` with its figure.

@@ -173,7 +173,7 @@ def prelayout(built_netlists):
 
 def test_fixed_seed_repeats(tmp_path, monkeypatch, header, prelayout):
     monkeypatch.chdir(ROOT)
-    traces = [static_noise.rest_transient(tmp_path / str(index), static_noise.seeded(header, seed), prelayout, stop_s=2e-6)
+    traces = [static_noise.rest_transient(tmp_path / str(index), noise.seeded(header, seed), prelayout, stop_s=2e-6)
               for index, seed in enumerate([1, 1, 2])]
     assert traces[0] == traces[1]
     assert traces[0] != traces[2]

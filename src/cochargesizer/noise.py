@@ -1,5 +1,5 @@
-"""Transient noise for the front-end: white sources sized at the operating point, the slow offset from .noise,
-and the S-curve bench that signoff runs as a command."""
+"""Transient noise for the front-end: white sources sized at the operating point, the offset that a trial
+cannot build from .noise, and the S-curve bench that signoff runs as a command."""
 
 import argparse
 import math
@@ -8,6 +8,8 @@ import random
 import re
 import subprocess
 import sys
+import zlib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,15 +28,22 @@ INJECTION_F = 240e-18
 # operating point, and a reset draws the same samples again, so every source is scaled by noise_on, which
 # is zero at the operating point of each trial. A sample left at IN would be a DC current that the loop
 # cannot always return.
-STEP_S = 5e-9
+STEP_S = 10e-9
 INJECT_AT_S = 0.2e-6
-CHARGES, TRIALS = 8, 16
+CHARGES, TRIALS = 13, 16
+DECISIONS = 96
+SPAN_SIGMA = 2.5
+EXTENSIONS = 2
+LONG_FORM_SEED = 1000
 ERROR_LIMIT_PCT = 30.0
+FLICKER_LIMIT_E = 1.0
 NOISE_FROM_HZ, NOISE_TO_HZ = 1.0, 1e9
 
 # generators of the kit's PSP model that are white; the rest of a device's total is its 1/f noise
 WHITE = ("idid", "ididedge", "igig", "igs", "igd", "ibd", "ibs", "rbulk", "rdrain", "rgate", "rjund", "rjuns",
          "rsource", "rwell")
+GATE = ("igig", "igs", "igd")
+SUPPLIES = ("vdd", "vss", "0", "gnd")
 
 TRANSISTOR = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.IGNORECASE)
 
@@ -86,6 +95,23 @@ def transistors(text, cell=CELL):
     return found
 
 
+def reset_loop(devices, net="IN"):
+    """Names of the devices whose channel reaches IN through nets other than the supplies: the steering pair,
+    its tail and the devices that hold IN."""
+    nets = {net.lower()}
+    found = set()
+    grown = True
+    while grown:
+        grown = False
+        for device in devices:
+            ends = {device.drain.lower(), device.source.lower()}
+            if device.name not in found and ends & nets:
+                found.add(device.name)
+                nets |= ends - set(SUPPLIES)
+                grown = True
+    return found
+
+
 def random_source(node, step_s=STEP_S):
     """A unit Gaussian sample held for one step."""
     return [f"V{node} {node} 0 dc 0 trrandom(2 {step_s:g} 0 1 0)"]
@@ -107,6 +133,20 @@ def noisy_netlist(text, sigmas, cell=CELL, step_s=STEP_S):
     return ".global noise_on\n" + joined[:match.end()] + "\n".join([*lines, ""]) + joined[match.end():]
 
 
+# seeds
+
+def corner_seed(name):
+    """A fixed seed of each corner's own, taken from its name, so that no two corners replay one draw."""
+    if not name:
+        raise NoiseError("no corner name for the seed: give --corner or --seed, or run under signoff")
+    return zlib.crc32(name.encode()) % 1_000_000 + 1
+
+
+def seeded(header, seed):
+    lines = [line for line in header if not line.lower().startswith(".option seed")]
+    return lines + [f".option seed={seed}"]
+
+
 # decks
 
 def testbench(netlist):
@@ -119,13 +159,21 @@ def testbench(netlist):
     return kit.absolute_includes(text, TESTBENCH.parent.resolve())
 
 
-def header_lines(header=None, corner=None, seed=1):
+def header_lines(header=None, corner=None):
+    """The corner's lines without a seed: signoff's header inlined, or the kit's lines for a corner of the limits file.
+    Every deck of the bench gets its seed from seeded."""
     if header:
-        return [f".include {Path(header).resolve()}"]
+        try:
+            lines = Path(header).read_text().splitlines()
+        except OSError as error:
+            raise NoiseError(f"{header}: {error}") from None
+        if any(line.lower().startswith(".lib") and "_mismatch" in line.lower() for line in lines):
+            raise NoiseError(f"{header} loads a mismatch section, and the bench's own seeds would draw another pixel")
+        return [line for line in lines if not line.lower().startswith(".option seed")]
     if corner is None:
         raise NoiseError("no header and no corner")
     params = [f".param vdd={corner.vdd:g}"] + [f".param {name}={value}" for name, value in corner.params]
-    return kit.header(corner) + [f".option seed={seed}"] + params
+    return kit.header(corner) + params
 
 
 def write(folder, name, title, header, body):
@@ -159,26 +207,55 @@ def noiseless(folder, header, netlist):
     return figures.parse(run(folder, path), ["threshold_e"])["threshold_e"]
 
 
+def transient_gain(folder, header, netlist, charge_e, window_s):
+    """OUTA's rise per electron in V for a noiseless injection of charge_e, and the time after the injection at
+    which OUTA peaks, which is when a trial at that charge is decided."""
+    stop = INJECT_AT_S + window_s
+    volts = charge_e * CHARGE / INJECTION_F
+    body = testbench(netlist).splitlines() + [
+        f"Vpulse pulse 0 pwl(0 0 {INJECT_AT_S:g} 0 {INJECT_AT_S + 1e-9:g} {-volts:.6g})",
+        ".control",
+        "op",
+        *WINDOW,
+        f"tran {STEP_S:g} {stop:g}",
+        f"meas tran outa_base find v(outa) at={INJECT_AT_S:g}",
+        f"meas tran outa_peak max v(outa) from={INJECT_AT_S:g} to={stop:g}",
+        f"meas tran peak_s max_at v(outa) from={INJECT_AT_S:g} to={stop:g}",
+        "let rise_v = outa_peak - outa_base",
+        "let decision_s = peak_s - " + f"{INJECT_AT_S:g}",
+        "print rise_v decision_s",
+        "quit 0",
+        ".endc",
+    ]
+    path = write(folder, "gain.spice", "transient gain at the threshold", header, body)
+    found = figures.parse(run(folder, path), ["rise_v", "decision_s"])
+    if not charge_e > 0 or not found["rise_v"] > 0:
+        raise NoiseError(f"{path.name}: OUTA rises by {found['rise_v']:g} V for {charge_e:g} e-, so no gain")
+    return found["rise_v"] / charge_e, found["decision_s"]
+
+
 # operating point and .noise
 
 @dataclass(frozen=True)
 class Operating:
+    """The operating point's sid and sig of each transistor, and squared densities at OUTA on one frequency grid:
+    the gain from PULSE, the white and 1/f parts of the front-end's transistors, the white part of the reset loop
+    (devices on IN's channel side and the gate generators of devices gated by IN), and .noise's total."""
+
     sid: dict
     sig: dict
     vdd: float
     ileak: float
     frequency: list
     gain: list
-    slow: list
+    white: list
+    flicker: list
+    loop: list
     total: list
 
 
 def operating(folder, header, netlist, devices):
-    """sid and sig of every transistor, and OUTA's noise from PULSE with its slow parts, in one run.
-
-    slow holds the noise density at OUTA that a trial cannot build itself: the 1/f noise of every device,
-    and the whole noise of the devices that touch IN. The sensor leakage's shot noise is added by the caller.
-    """
+    """sid and sig of every transistor, and OUTA's noise from PULSE split into its parts, in one run."""
     probes = {device.name: device.probe() for device in devices}
     ops = [f"print @{probe}[sid] @{probe}[sig]" for probe in probes.values()]
     body = testbench(netlist).splitlines() + [
@@ -213,14 +290,21 @@ def operating(folder, header, netlist, devices):
 
     total = read_columns(Path(folder) / "noise_total.txt")
     frequency = [row[0] for row in total]
-    slow = [0.0] * len(frequency)
-    for device, (whole, white) in zip(devices, device_noise(folder, probes.values(), len(frequency))):
-        for index in range(len(frequency)):
-            slow[index] += whole[index] if device.touches("IN") else max(whole[index] - white[index], 0.0)
+    points = len(frequency)
+    white, flicker, loop = [0.0] * points, [0.0] * points, [0.0] * points
+    channel = reset_loop(devices)
+    for device, (whole, device_white, gate) in zip(devices, device_noise(folder, probes.values(), points)):
+        at_in = device.name in channel
+        gated = device.gate.lower() == "in"
+        for index in range(points):
+            white[index] += device_white[index]
+            flicker[index] += max(whole[index] - device_white[index], 0.0)
+            loop[index] += device_white[index] if at_in else gate[index] if gated else 0.0
     gain = [row[1] for row in read_columns(Path(folder) / "gain.txt")]
-    if len(gain) != len(frequency):
+    if len(gain) != points:
         raise NoiseError("the AC and noise sweeps differ in their points")
-    return Operating(sid, sig, values["vdd_v"], leakage(header), frequency, gain, slow, [row[1] ** 2 for row in total])
+    return Operating(sid, sig, values["vdd_v"], leakage(header), frequency, gain, white, flicker, loop,
+                     [row[1] ** 2 for row in total])
 
 
 def read_columns(path, vectors=1, least=1):
@@ -252,13 +336,16 @@ def device_vectors(probes):
 
 
 def device_noise(folder, probes, points):
-    """(whole, white) squared densities at OUTA of each device, from the files that device_vectors wrote."""
+    """(whole, white, gate) squared densities at OUTA of each device, from the files that device_vectors wrote;
+    gate is the part of white that the gate current generates."""
+    gates = [WHITE.index(part) for part in GATE]
     found = []
     for index, probe in enumerate(probes):
         rows = read_columns(Path(folder) / f"noise_{index}.txt", 1 + len(WHITE))
         if len(rows) != points:
             raise NoiseError(f"noise_{index}.txt has {len(rows)} rows, the total {points}")
-        found.append(([row[1] ** 2 for row in rows], [sum(value ** 2 for value in row[3::2]) for row in rows]))
+        found.append(([row[1] ** 2 for row in rows], [sum(value ** 2 for value in row[3::2]) for row in rows],
+                      [sum(row[3 + 2 * part] ** 2 for part in gates) for row in rows]))
     return found
 
 
@@ -284,29 +371,70 @@ def integral(frequency, density, low, high):
     return total
 
 
+def loop_corner(frequency, gain):
+    """The frequency below the peak of PULSE to OUTA where the response has fallen to 1/sqrt(2) of the peak."""
+    peak = max(range(len(gain)), key=gain.__getitem__)
+    level = gain[peak] / math.sqrt(2)
+    for index in range(peak, 0, -1):
+        if gain[index - 1] < level <= gain[index]:
+            low, high = math.log(frequency[index - 1]), math.log(frequency[index])
+            part = (level - gain[index - 1]) / (gain[index] - gain[index - 1])
+            return math.exp(low + part * (high - low))
+    raise NoiseError("PULSE to OUTA does not fall to 1/sqrt(2) of its peak below the peak, so the loop has no corner")
+
+
 @dataclass(frozen=True)
 class Budget:
-    """Noise referred to the injected charge, in electrons."""
+    """Noise referred to the injected charge by the transient gain, in electrons.
+
+    stationary is the white noise at OUTA of the sources that the trials carry, built the part of it that the
+    trials hold at the decision, and the offset what they miss with the 1/f noise below 1/window."""
 
     offset_e: float
-    trial_e: float
+    expected_e: float
+    stationary_e: float
+    built_e: float
+    above_corner_e: float
+    loop_e: float
+    loop_corner_hz: float
+    flicker_slow_e: float
+    flicker_fast_e: float
     whole_e: float
     per_electron_v: float
 
+    @property
+    def built_ratio(self):
+        return (self.built_e / self.above_corner_e) ** 2
 
-def budget(point, window_s):
-    """The slow offset below 1/window and the noise a trial builds above it, both as charge at the injection."""
-    per_electron = max(point.gain) * CHARGE / INJECTION_F
+
+def budget(point, window_s, per_electron_v, built_v2):
+    """The offset that a trial cannot build, from .noise and the variance built_v2 that the trials build at OUTA."""
+    if not per_electron_v > 0:
+        raise NoiseError(f"a transient gain of {per_electron_v!r} V per electron cannot refer the noise")
+    if not built_v2 >= 0 or not math.isfinite(built_v2):
+        raise NoiseError(f"{built_v2!r} V^2 built by the trials is not a variance")
     cutoff = 1 / window_s
+    frequency = point.frequency
 
     # the sensor leakage's shot noise reaches OUTA through Cinj's transfer over j*2*pi*f*Cinj
     shot = [2 * CHARGE * point.ileak * (gain / (2 * math.pi * f * INJECTION_F)) ** 2
-            for f, gain in zip(point.frequency, point.gain)]
-    slow = [a + b for a, b in zip(point.slow, shot)]
-    offset = math.sqrt(integral(point.frequency, slow, NOISE_FROM_HZ, cutoff)) / per_electron
-    trial = math.sqrt(integral(point.frequency, point.total, cutoff, NOISE_TO_HZ)) / per_electron
-    whole = math.sqrt(integral(point.frequency, point.total, NOISE_FROM_HZ, NOISE_TO_HZ)) / per_electron
-    return Budget(offset, trial, whole, per_electron)
+            for f, gain in zip(frequency, point.gain)]
+    sources = [white + part for white, part in zip(point.white, shot)]
+    corner = loop_corner(frequency, point.gain)
+    stationary = integral(frequency, sources, NOISE_FROM_HZ, NOISE_TO_HZ)
+    above = integral(frequency, sources, corner, NOISE_TO_HZ)
+    loop = integral(frequency, [own + part for own, part in zip(point.loop, shot)], NOISE_FROM_HZ, corner)
+    flicker_slow = integral(frequency, point.flicker, NOISE_FROM_HZ, cutoff)
+    flicker_fast = integral(frequency, point.flicker, cutoff, NOISE_TO_HZ)
+    whole = integral(frequency, point.total, NOISE_FROM_HZ, NOISE_TO_HZ)
+    missing = max(stationary - built_v2, 0.0)
+
+    def electrons(square):
+        return math.sqrt(square) / per_electron_v
+
+    return Budget(electrons(missing + flicker_slow), electrons(max(stationary, built_v2) + flicker_slow),
+                  electrons(stationary), electrons(built_v2), electrons(above), electrons(loop), corner,
+                  electrons(flicker_slow), electrons(flicker_fast), electrons(whole), per_electron_v)
 
 
 # trials
@@ -324,17 +452,68 @@ def charges_around(centre_e, enc_e, count=CHARGES):
 def noisy_testbench(folder, netlist, devices, point, step_s=STEP_S):
     """The testbench lines with a white source on every transistor, switched on by noise_on after the operating point."""
     noisy = Path(folder) / "noisy.spice"
+    noisy.parent.mkdir(parents=True, exist_ok=True)
     noisy.write_text(noisy_netlist(Path(netlist).read_text(), sigmas(point, devices, step_s), step_s=step_s))
     return testbench(noisy).splitlines() + [f"Vnoise_on noise_on 0 pwl(0 0 {step_s:g} 0 {2.5 * step_s:g} 1)"]
 
 
-def trials(folder, header, netlist, devices, point, charges, offsets, window_s, step_s=STEP_S):
-    """Hit counts at each charge, one trial per offset, every trial from the operating point."""
+def trial_testbench(folder, netlist, devices, point, step_s=STEP_S):
+    """The noisy testbench with the shot noise of the sensor leakage at IN, as every trial runs it."""
     shot = math.sqrt(2 * CHARGE * point.ileak / (2 * step_s))
-    stop = INJECT_AT_S + window_s
-    body = noisy_testbench(folder, netlist, devices, point, step_s) + [
+    return noisy_testbench(folder, netlist, devices, point, step_s) + [
         *random_source("random_shot", step_s),
         f"Bshot in 0 I = {shot:.6g} * v(noise_on) * v(random_shot)",
+    ]
+
+
+def decisions(folder, header, netlist, devices, point, at_s, count, step_s=STEP_S):
+    """OUTA at at_s in each of count noisy trials without a pulse, every trial from the operating point."""
+    body = trial_testbench(folder, netlist, devices, point, step_s) + [
+        "Vpulse pulse 0 dc 0",
+        ".control",
+        "op",
+        *WINDOW,
+        "set rest = $curplot",
+        "let trial = 0",
+        f"while trial lt {count}",
+        f"  tran {step_s:g} {at_s + 2 * step_s:g}",
+        f"  meas tran sample find v(outa) at={at_s:g}",
+        "  echo \"decision $&sample\"",
+        "  setplot $rest",
+        "  let trial = trial + 1",
+        "end",
+        "quit 0",
+        ".endc",
+    ]
+    path = write(folder, "decision.spice", "OUTA at the decision time without a pulse", header, body)
+    return decision_samples(run(folder, path), count, path.name)
+
+
+def decision_samples(text, count, where):
+    samples = []
+    for line in text.splitlines():
+        if line.startswith("decision"):
+            fields = line.split()
+            value = figures.spice_value(fields[1]) if len(fields) == 2 else None
+            if value is None:
+                raise NoiseError(f"{where}: {line.strip()[:80]!r} is not a sample")
+            samples.append(value)
+    if len(samples) != count:
+        raise NoiseError(f"{where}: {len(samples)} samples of OUTA, {count} trials")
+    return samples
+
+
+def variance(samples):
+    if len(samples) < 2:
+        raise NoiseError(f"{len(samples)} samples give no variance")
+    mean = sum(samples) / len(samples)
+    return sum((value - mean) ** 2 for value in samples) / (len(samples) - 1)
+
+
+def trials(folder, header, netlist, devices, point, charge, offsets, window_s, step_s=STEP_S):
+    """Hits at one charge, one trial per offset, every trial from the operating point."""
+    stop = INJECT_AT_S + window_s
+    body = trial_testbench(folder, netlist, devices, point, step_s) + [
         f"Vpulse pulse 0 pwl(0 0 {INJECT_AT_S:g} 0 {INJECT_AT_S + 1e-9:g} 0)",
         ".control",
         "op",
@@ -342,65 +521,142 @@ def trials(folder, header, netlist, devices, point, charges, offsets, window_s, 
         "set rest = $curplot",
         "let half = v(vdd) / 2",
         "set half = \"$&half\"",
+        "let hits = 0",
     ]
-    for index, charge in enumerate(charges):
-        body.append(f"let hits_{index} = 0")
-        for offset in offsets[index]:
-            volts = (charge + offset) * CHARGE / INJECTION_F
-            body += [f"alter @vpulse[pwl] = [ 0 0 {INJECT_AT_S:g} 0 {INJECT_AT_S + 1e-9:g} {-volts:.6g} ]",
-                     f"tran {step_s:g} {stop:g}",
-                     "let low = vecmin(v(outd))",
-                     "set low = \"$&low\"",
-                     "setplot $rest",
-                     "if $low lt $half",
-                     f"  let hits_{index} = hits_{index} + 1",
-                     "end"]
-        body.append(f"print hits_{index}")
-    body += ["quit 0", ".endc"]
-    path = write(folder, "trials.spice", "S-curve trials", header, body)
-    text = run(folder, path)
-    found = figures.parse(text, [f"hits_{index}" for index in range(len(charges))])
-    return [round(found[f"hits_{index}"]) for index in range(len(charges))]
+    for offset in offsets:
+        volts = (charge + offset) * CHARGE / INJECTION_F
+        body += [f"alter @vpulse[pwl] = [ 0 0 {INJECT_AT_S:g} 0 {INJECT_AT_S + 1e-9:g} {-volts:.6g} ]",
+                 f"tran {step_s:g} {stop:g}",
+                 "let low = vecmin(v(outd))",
+                 "set low = \"$&low\"",
+                 "setplot $rest",
+                 "if $low lt $half",
+                 "  let hits = hits + 1",
+                 "end"]
+    body += ["print hits", "quit 0", ".endc"]
+    path = write(folder, "trials.spice", f"S-curve trials at {charge:.3f} e", header, body)
+    return round(figures.parse(run(folder, path), ["hits"])["hits"])
 
 
-def draw_offsets(offset_e, count, trials_each, seed):
-    generator = random.Random(seed)
+def draw_offsets(generator, offset_e, count, trials_each):
     return [[generator.gauss(0.0, offset_e) for _ in range(trials_each)] for _ in range(count)]
 
 
-def bench(folder, netlist, header, window_s=5e-6, trials_each=TRIALS, seed=1):
-    """The S-curve at one corner: figures for signoff, with the charges and hit counts behind them."""
+def extension(charges, fit, span=SPAN_SIGMA, most=CHARGES):
+    """Charges beyond the ends, a step of sigma/2 apart and taken on both sides in turn, until both ends lie span
+    sigmas from mu; at most most of them."""
+    step = fit.sigma / 2
+    low, high = min(charges), max(charges)
+    added = []
+    while len(added) < most and (low > fit.mu - span * fit.sigma or high < fit.mu + span * fit.sigma):
+        if low > fit.mu - span * fit.sigma:
+            low -= step
+            added.append(low)
+        if high < fit.mu + span * fit.sigma and len(added) < most:
+            high += step
+            added.append(high)
+    return added
+
+
+def span_sigma(charges, fit):
+    """How far the nearer end of the charges lies from mu, in fitted sigmas."""
+    return min(fit.mu - min(charges), max(charges) - fit.mu) / fit.sigma
+
+
+@dataclass
+class Curve:
+    charges: list
+    hits: list
+    trials_each: int
+
+    def fit(self):
+        return scurve.fit(self.charges, self.hits, [self.trials_each] * len(self.charges))
+
+
+def measure(curve, folder, header, seed, netlist, devices, point, charges, offset_e, generator, window_s, workers=1):
+    """Add the hits at charges to the curve. Charge number k of the curve runs with seed + 1 + k, so the hits do
+    not depend on the workers."""
+    first = len(curve.charges)
+    offsets = draw_offsets(generator, offset_e, len(charges), curve.trials_each)
+
+    def one(index):
+        number = first + index
+        return trials(Path(folder) / f"charge_{number}", seeded(header, seed + 1 + number), netlist, devices, point,
+                      charges[index], offsets[index], window_s)
+
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        hits = list(pool.map(one, range(len(charges))))
+    curve.charges += charges
+    curve.hits += hits
+
+
+def sampled(folder, header, seed, netlist, devices, point, centre, expected_e, offset_e, window_s, trials_each=TRIALS,
+            workers=1):
+    """The S-curve around centre, a step of expected_e/2 apart, extended until it spans SPAN_SIGMA fitted sigmas on
+    both sides or EXTENSIONS passes have run; the offsets come from one generator seeded with seed."""
+    generator = random.Random(seed)
+    curve = Curve([], [], trials_each)
+    measure(curve, folder, header, seed, netlist, devices, point, charges_around(centre, expected_e), offset_e,
+            generator, window_s, workers)
+    result = curve.fit()
+    for _ in range(EXTENSIONS):
+        more = extension(curve.charges, result)
+        if not more:
+            break
+        measure(curve, folder, header, seed, netlist, devices, point, more, offset_e, generator, window_s, workers)
+        result = curve.fit()
+    return curve, result
+
+
+def bench(folder, netlist, header, seed, window_s=5e-6, trials_each=TRIALS, workers=1):
+    """The S-curve at one corner: figures for signoff, with the curve behind them. The decision run takes the seed
+    and the charges the seeds after it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     devices = transistors(Path(netlist).read_text())
     centre = noiseless(folder, header, netlist)
+    per_electron, decision_s = transient_gain(folder, header, netlist, centre, window_s)
     point = operating(folder, header, netlist, devices)
-    found = budget(point, window_s)
-    estimate = math.hypot(found.offset_e, found.whole_e)
-    charges = charges_around(centre, estimate)
-    hits = trials(folder, header, netlist, devices, point, charges, draw_offsets(found.offset_e, len(charges), trials_each, seed), window_s)
-    table = "\n".join(f"{charge:.3f} {count} {trials_each}" for charge, count in zip(charges, hits))
+    samples = decisions(folder / "decision", seeded(header, seed), netlist, devices, point, INJECT_AT_S + decision_s,
+                        DECISIONS)
+    (folder / "decision.txt").write_text("# OUTA at the decision time, V\n" + "\n".join(f"{value:.9g}" for value in samples) + "\n")
+    found = budget(point, window_s, per_electron, variance(samples))
+    curve, result = sampled(folder, header, seed, netlist, devices, point, centre, found.expected_e, found.offset_e,
+                            window_s, trials_each, workers)
+
+    order = sorted(range(len(curve.charges)), key=curve.charges.__getitem__)
+    table = "\n".join(f"{curve.charges[index]:.3f} {curve.hits[index]} {trials_each}" for index in order)
     (folder / "scurve.txt").write_text("# charge_e hits trials\n" + table + "\n")
-    result = scurve.fit(charges, hits, [trials_each] * len(charges))
-    return {"threshold_e": result.mu, "enc_e": result.sigma, "enc_error_pct": result.sigma_error_pct,
-            "threshold_error_e": result.mu_error, "noiseless_e": centre, "noise_enc_e": estimate,
-            "offset_e": found.offset_e, "trial_noise_e": found.trial_e, "whole_noise_e": found.whole_e, "threshold_shift_e": result.mu - centre}, charges, hits
+    return {
+        "threshold_e": result.mu, "enc_e": result.sigma, "enc_error_pct": result.sigma_error_pct,
+        "threshold_error_e": result.mu_error, "noiseless_e": centre, "threshold_shift_e": result.mu - centre,
+        "span_sigma": span_sigma(curve.charges, result), "charges": len(curve.charges),
+        "enc_deviation": (result.sigma - found.expected_e) / result.sigma_error,
+        "gain_mv_per_e": 1e3 * per_electron, "decision_us": 1e6 * decision_s,
+        "offset_e": found.offset_e, "expected_e": found.expected_e, "stationary_e": found.stationary_e,
+        "built_e": found.built_e, "built_ratio": found.built_ratio, "above_corner_e": found.above_corner_e,
+        "loop_e": found.loop_e, "loop_corner_khz": found.loop_corner_hz / 1e3,
+        "flicker_slow_e": found.flicker_slow_e, "flicker_fast_e": found.flicker_fast_e, "whole_noise_e": found.whole_e,
+    }, curve
 
 
-def long_form(netlist, folder, trials_each, limits, workers=2):
-    """The S-curve at every corner of the limits file, and an SVG of the curves beside their folders."""
-    from concurrent.futures import ThreadPoolExecutor
-
+def long_form(netlist, folder, trials_each, limits, workers=2, names=None):
+    """The S-curve at the named corners of the limits file, one after another with the charges spread over the
+    workers, and an SVG of the curves beside their folders. Its seeds lie LONG_FORM_SEED above the short form's,
+    so that the two share no draw."""
     corners = kit.corners(limits)
-
-    def one(corner):
-        return bench(Path(folder) / corner.name, netlist, header_lines(None, corner), trials_each=trials_each)
-
-    with ThreadPoolExecutor(workers) as pool:
-        results = dict(zip((corner.name for corner in corners), pool.map(one, corners)))
-    curves = {}
-    for name, (found, charges, hits) in results.items():
-        curves[name] = (charges, hits, [trials_each] * len(hits), scurve.fit(charges, hits, [trials_each] * len(hits)))
+    if names:
+        unknown = sorted(set(names) - {corner.name for corner in corners})
+        if unknown:
+            raise NoiseError(f"no corner {', '.join(unknown)} in {limits}")
+        corners = [corner for corner in corners if corner.name in names]
+    results, curves = {}, {}
+    for corner in corners:
+        found, curve = bench(Path(folder) / corner.name, netlist, header_lines(None, corner),
+                             corner_seed(corner.name) + LONG_FORM_SEED,
+                             trials_each=trials_each, workers=workers)
+        results[corner.name] = found
+        curves[corner.name] = (curve.charges, curve.hits, [trials_each] * len(curve.hits), curve.fit())
     scurve.svg(curves, Path(folder) / "scurves.svg")
     return results
 
@@ -412,20 +668,21 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", help="a corner of the limits file, in place of a header")
     parser.add_argument("--limits", default="signoff/pixel_fe.limits.toml")
-    parser.add_argument("--trials", type=int, default=TRIALS)
-    parser.add_argument("--seed", type=int, default=1, help="the seed of a run with --corner")
+    parser.add_argument("--trials", type=int, default=TRIALS, help="trials at each charge")
+    parser.add_argument("--seed", type=int, help="the seed of the run; by default the corner's own")
     parser.add_argument("--every-corner", action="store_true", help="run each corner of the limits file in its own folder and plot the curves")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--corners", nargs="+", help="with --every-corner, only these corners")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one charge each")
     args = parser.parse_args(argv)
     if args.every_corner:
         try:
             if not args.netlist or not args.folder:
                 raise NoiseError("give --netlist and --folder")
-            results = long_form(args.netlist, args.folder, args.trials, args.limits, args.workers)
+            results = long_form(args.netlist, args.folder, args.trials, args.limits, args.workers, args.corners)
         except (NoiseError, kit.KitError, figures.FigureError, ValueError, OSError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        for name, (found, _, _) in results.items():
+        for name, found in results.items():
             print(f"{name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in found.items()))
         print(f"wrote {Path(args.folder) / 'scurves.svg'}")
         return 0
@@ -437,12 +694,14 @@ def main(argv=None):
             corner = {entry.name: entry for entry in kit.corners(args.limits)}.get(args.corner)
             if corner is None:
                 raise NoiseError(f"no corner {args.corner} in {args.limits}")
-        header = header_lines(None if corner else args.header, corner, args.seed)
-        found, charges, hits = bench(args.folder, args.netlist, header, trials_each=args.trials)
+        name = args.corner or os.environ.get("SIGNOFF_CORNER")
+        seed = args.seed if args.seed is not None else corner_seed(name)
+        header = header_lines(None if corner else args.header, corner)
+        found, curve = bench(args.folder, args.netlist, header, seed, trials_each=args.trials, workers=args.workers)
     except (NoiseError, kit.KitError, figures.FigureError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for charge, count in zip(charges, hits):
+    for charge, count in sorted(zip(curve.charges, curve.hits)):
         print(f"at {charge:.2f} e: {count} hits of {args.trials}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
@@ -456,6 +715,9 @@ def verdict(found):
     """Why the figures fail the bench, or None."""
     if found["enc_error_pct"] > ERROR_LIMIT_PCT:
         return f"the error of the fitted sigma is {found['enc_error_pct']:.1f} %, above {ERROR_LIMIT_PCT:g} %"
+    if found["flicker_fast_e"] > FLICKER_LIMIT_E:
+        return (f"the 1/f noise above 1/window is {found['flicker_fast_e']:.2f} e-, above {FLICKER_LIMIT_E:g} e-, "
+                "and the trials carry no 1/f source")
     return None
 
 

@@ -115,11 +115,6 @@ def cpu_seconds():
 
 # simulations
 
-def seeded(header, seed):
-    lines = [line for line in header if not line.lower().startswith(".option seed")]
-    return lines + [f".option seed={seed}"]
-
-
 def rest_noise(folder, header, netlist, low_hz=BAND_FROM_HZ, high_hz=BAND_TO_HZ):
     """OUTA's .noise at rest in the band: {total, white, flicker, pixel_white}, in V^2."""
     folder = Path(folder)
@@ -144,7 +139,7 @@ def rest_noise(folder, header, netlist, low_hz=BAND_FROM_HZ, high_hz=BAND_TO_HZ)
     whole = [0.0] * len(frequency)
     for name in ("white", "flicker", "pixel_white"):
         square[name] = [0.0] * len(frequency)
-    for probe, (device_whole, device_white) in zip(probes, noise.device_noise(folder, probes, len(frequency))):
+    for probe, (device_whole, device_white, _) in zip(probes, noise.device_noise(folder, probes, len(frequency))):
         for point in range(len(frequency)):
             whole[point] += device_whole[point]
             square["white"][point] += device_white[point]
@@ -185,7 +180,7 @@ def rest_transient(folder, header, netlist, step_s=STEP_S, stop_s=None):
 def compare(folder, header, netlist=NETLIST, seed=1):
     """Band rms of OUTA at rest in mV from the transient and from .noise, with the CPU time of each."""
     folder = Path(folder)
-    header = seeded(header, seed)
+    header = noise.seeded(header, seed)
 
     start = cpu_seconds()
     band = rest_noise(folder / "noise", header, netlist)

@@ -11,7 +11,7 @@ The machine provides ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `
 | `bash .ci/run` | the main job: makes a virtual environment, runs the tests, builds the netlist and the layout from source and runs `signoff run signoff/pixel_fe.toml` |
 | `python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make check PYTHON=.venv/bin/python` | the tests alone |
 
-`make netlist` writes `build/netlist/pixel_fe.spice` (the LVS schematic) and `build/netlist/pixel_fe_prelayout.spice` (the same with Cf and the wiring estimate) from `design/pixel_fe/sizes.toml`, and `make gds` draws `build/gds/pixel_fe.gds` from the same file. `make signoff` runs the sign-off on both. `make study` reruns the study of the n2 node and rewrites its table in `study/n2_stage.rst`.
+`make netlist` writes `build/netlist/pixel_fe.spice` (the LVS schematic) and `build/netlist/pixel_fe_prelayout.spice` (the same with Cf and the wiring estimate) from `design/pixel_fe/sizes.toml`, and `make gds` draws `build/gds/pixel_fe.gds` from the same file. `make signoff` runs the sign-off on both. `make study` reruns the study of the n2 node and rewrites its table in `study/n2_stage.rst`. `make scurve TRIALS=200 CORNERS="tt ff_hot" WORKERS=8` runs the long S-curve, 200 trials a charge, on the extracted netlist of the last sign-off run, with up to WORKERS ngspice runs at once, and draws the curves into `runs/scurve/scurves.svg`.
 
 ## Sign-off
 
