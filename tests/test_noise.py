@@ -28,7 +28,7 @@ def test_transistors_of_a_magic_netlist(cases):
     devices = noise.transistors((cases / "noise_magic.spice").read_text())
     assert [(device.name, device.drain, device.source, device.model) for device in devices] == [
         ("X0", "n5", "VSS", "sg13_lv_pmos"), ("X1", "IN", "nk", "sg13_lv_nmos")]
-    assert devices[1].touches("IN") and not devices[0].touches("IN")
+    assert noise.reset_loop(devices) == {"X1"}
 
 
 def test_netlist_without_the_cell_fails(cases):

@@ -75,9 +75,6 @@ class Transistor:
     def probe(self, instance=INSTANCE):
         return f"n.{instance}.{self.name.lower()}.n{self.model.lower()}"
 
-    def touches(self, net):
-        return net.lower() in (self.drain.lower(), self.gate.lower(), self.source.lower())
-
 
 def subcircuit(text, cell=CELL):
     """The lines of one .subckt block, with continuation lines joined."""

@@ -16,7 +16,7 @@ NETLIST = Path("build/netlist/pixel_fe_prelayout.spice")
 STUB = Path("benches/pixel_fe/bias_stub.spice")
 STUB_INSTANCE = "xbias"
 
-# five half-overlapping segments of 2^16 steps (328 us each) after the settling start
+# five half-overlapping segments of 2^16 steps (655 us each at 10 ns) after the settling start
 SEGMENT = 2 ** 16
 SEGMENTS = 5
 SETTLE_S = 40e-6
