@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (run of 2026-12-23 on 36e7fb8, the commit that adds the figures of the Metal3 track grid).
+CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (CI run of 2026-12-23 on 4b7c53f, the commit after the scurve bench's offset split).
 
 .. list-table::
    :header-rows: 1
@@ -9,22 +9,22 @@ CI must end within 60 minutes on a machine with 2 cores. The table gives the wal
    * - Stage
      - Wall time
    * - virtual environment and pip install
-     - 7 s
-   * - pytest (374 tests, 3 of them listed misses, ngspice and KLayout runs included; the static noise test takes about 225 s of it, 223 s when run by itself on the same tree)
-     - 317 s
+     - 5 s
+   * - pytest (412 tests, 3 of them listed misses, ngspice and KLayout runs included)
+     - 420 s
    * - netlist and layout
      - 2 s
    * - ``signoff run signoff/pixel_fe.toml``: DRC, LVS, extraction, the Cf check, eleven benches with the scurve bench, and 200 mismatch samples of the threshold bench
-     - 1083 s
+     - 1144 s
    * - whole run
-     - 1409 s
+     - 1571 s
 
-The plan allots 5 minutes to pytest, and the static noise test puts it 17 s over that. The whole run stays inside its 60 minutes.
+The plan allots 5 minutes to pytest, and the suite runs 120 s over that. The whole run stays inside the 45 minutes that the scurve bench's sizing was held to.
 
 Bench cost
 ----------
 
-Each deck was rerun alone with one ngspice thread from its folder of a sign-off run of the same commit, on the extracted netlist. The benches with rows at both leakage ends run 15 times per sign-off, the others 5 times. The recovery bench was timed on the sign-off run of the CI run above.
+Each deck other than the scurve bench's was rerun alone with one ngspice thread from its folder of the sign-off run of 36e7fb8, on the extracted netlist; none of those decks has changed since, though the layout has. The benches with rows at both leakage ends run 15 times per sign-off, the others 5 times. The recovery bench was timed on the sign-off run of that commit's CI run.
 
 .. list-table::
    :header-rows: 1
@@ -85,11 +85,11 @@ Each deck was rerun alone with one ngspice thread from its folder of a sign-off 
      - 0.3 s
      - 15
    * - scurve
-     - the threshold bisection, an operating point with ``.noise`` and an AC sweep, 128 noisy transients of 5.2 us
-     - 191 s
-     - 183 s
+     - the threshold bisection, one transient at the threshold for the gain, an operating point with ``.noise`` and an AC sweep, 96 decision trials of 5.2 us, and 13 charges of 16 trials of 5.2 us (15 charges where the extension adds two)
+     - 240 s
+     - 231 s
      - 5
 
-The scurve bench was not rerun alone. Its times are the spans from its first deck to its last log in the folders of the sign-off run of 2026-12-23 that first ran it, on 8 cores with the other benches beside it.
+The scurve bench was not rerun alone. Its times are the spans from its first deck to its last log in each corner's folder of the sign-off run of the CI run above, where it ran one ngspice process at a time (``--workers`` 1) and the sign-off ran two corners at once. The five corners took 229 to 259 s each, sf_cold the longest with its 15 charges.
 
-The threshold bench also runs 40 mismatch samples at each of the five corners, 200 runs of about 4 s. One sign-off thus spends about 190 s of ngspice time on the nominal runs of the other benches, about 950 s on the scurve bench and about 830 s on the samples, which the sign-off spreads over both cores.
+The threshold bench also runs 40 mismatch samples at each of the five corners, 200 runs of about 4 s. One sign-off thus spends about 190 s of ngspice time on the nominal runs of the other benches, about 1210 s on the scurve bench and about 830 s on the samples, which the sign-off spreads over both cores.

@@ -40,7 +40,7 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 6
      - A trnoise trial with a 1 ns step is too slow for CI.
      - high
-     - Fixed. The scurve bench holds each noise sample for 10 ns and a trial lasts the hit window and 0.2 us before it. The short form costs about 420 to 480 s a corner on the extracted netlist, most of it in 96 decision trials and 13 charges of 16 trials.
+     - Fixed. The scurve bench holds each noise sample for 10 ns and a trial lasts the hit window and 0.2 us before it. The short form costs 229 to 259 s of one core a corner on the extracted netlist (CI run of 4b7c53f on two cores), most of it in 96 decision trials and 13 charges of 16 trials, and the whole CI run took 1571 s.
      - the scurve row of the bench costs in "CI budget"
    * - 7
      - With an nMOS M11 the standby scales with the leakage.

@@ -304,7 +304,7 @@ The figures are those that ``python3 -m cochargesizer.static_noise --corner tt -
 Short form on the extracted netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are those of the sign-off run of the working tree on 2026-12-23, with the layout of the CI run of b1d4e62 (``build/signoff/pixel_fe/spec/scurve/*/command.log``).
+The figures below are those of the sign-off run of the CI run of 4b7c53f on two cores (2026-12-23, ``build/signoff/pixel_fe/spec/scurve/*/command.log``). A sign-off run of the working tree just before that commit printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +429,7 @@ Every ENC lies below the limit of 25 e-, and every threshold inside 100 to 250 e
 Long form
 ~~~~~~~~~
 
-``make scurve TRIALS=200 CORNERS="tt ff_hot" WORKERS=8`` ran the long form, 200 trials a charge, at tt and ff_hot on the extracted netlist of the same sign-off run (2026-12-23, ``runs/scurve``). Its seeds lie 1000 above the short form's, so the two share no draw.
+``make scurve TRIALS=200 CORNERS="tt ff_hot" WORKERS=8`` ran the long form, 200 trials a charge, at tt and ff_hot on the extracted netlist of that working-tree sign-off run (2026-12-23, ``runs/scurve``). Its seeds lie 1000 above the short form's, so the two share no draw.
 
 .. list-table::
    :header-rows: 1
