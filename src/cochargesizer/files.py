@@ -14,6 +14,7 @@ def replace(path, text):
     try:
         with os.fdopen(descriptor, "w") as stream:
             stream.write(text)
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
