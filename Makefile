@@ -1,7 +1,15 @@
 PYTHON ?= python3
 KLAYOUT ?= klayout
 export PDK_ROOT ?= /opt/pdk
-export PDK := ihp-sg13g2
+# the one kit of this project; an unset or empty PDK means it, any other is refused by name
+PDK ?= ihp-sg13g2
+ifeq ($(strip $(PDK)),)
+override PDK := ihp-sg13g2
+endif
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK=$(PDK) is a kit this project does not know: it builds only on ihp-sg13g2; set PDK=ihp-sg13g2)
+endif
+export PDK
 export PYTHONPATH := $(CURDIR)/src
 
 NETLIST := build/netlist/pixel_fe.spice
@@ -15,7 +23,8 @@ all: netlist gds
 netlist: $(NETLIST)
 
 $(NETLIST): $(SIZES) design/pixel_fe/pixel_fe.spice.in src/cochargesizer/netlist.py
-	$(PYTHON) -m cochargesizer.netlist --sizes $(SIZES) --out $@
+	$(PYTHON) -m cochargesizer.netlist --sizes $(SIZES) --out $@ \
+		--prelayout $(dir $@)pixel_fe_prelayout.spice --params $(dir $@)pixel_fe_sizes.spice
 
 gds: $(GDS)
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture reported seventeen findings, and its review of the gain change four more. The first table records findings 1 to 17, the second findings 18 to 21 and the third the findings of the third review that concern the S-curve, 24 and 30, each with how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
+The design review of the architecture reported seventeen findings, and its review of the gain change four more. The first table records findings 1 to 17, the second findings 18 to 21 and the third the findings of the third review that the S-curve, the threshold search and the entry points answer, 23, 24, 27, 28 and 30, each with how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +131,8 @@ Findings of the gain change
      - Fixed. The offset holds the stationary white noise less what the decision run shows the trials to hold, so nothing that a trial builds is counted again.
      - ``test_sigma_without_the_offset_is_what_the_trials_build`` in ``tests/test_noise.py``; goal ``sc_enc_expected`` at every corner
 
-Findings of the third review on the S-curve
--------------------------------------------
+Findings of the third review
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +143,26 @@ Findings of the third review on the S-curve
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - 23
+     - The hit window sets the threshold, and a search that finds nothing prints its bound: at ff_hot with 0.5 pA and a 2.5 us window nothing fires below 620 e-, and the bisection printed 619.7 e-.
+     - high
+     - Fixed. The threshold search, now one file that the threshold, threshold_2w and hit_delay benches include, stops with an error when every transient fired or none did, and so does the hand model's search. The threshold_2w bench prints the threshold with twice the hit window at every corner and leakage end, but not on the mismatch samples, so the discriminator's overdrive is a figure. It is printed and not bounded.
+     - ``test_threshold_search_at_either_bound_fails`` (a stand-in whose OUTD falls above a set charge, just inside and just past each bound) and ``test_twice_window_threshold_is_the_threshold_bench_at_twice_the_window`` in ``tests/test_benches.py``; ``test_threshold_search_at_a_bound_fails`` and ``test_seed_reads_a_search_at_its_bound_as_a_side_of_the_aim`` in ``tests/test_handmodel.py``; rows ``nt_threshold_2w`` and ``nt_threshold_2w_ends``
    * - 24
      - The ENC is under-powered and mis-referred: every corner replays one draw, 8 charges span ±1 σ, σ carries 16 to 20 % of error, and the offset is referred by the AC peak gain.
      - high
      - Fixed. Each corner takes a fixed seed of its own, and the offset is referred by the transient gain at the threshold (1.07 mV/e at ff_hot, where the AC peak gives 2.43). The charges span ±3 expected σ and are extended until both ends lie 2.5 fitted σ from µ. 13 charges of 16 trials leave 10.9 to 12.1 % of error on σ. ``make scurve TRIALS=200`` ran at tt and ff_hot ("Pixel front-end", section "Noise and S-curve").
      - ``test_each_corner_has_a_fixed_seed_of_its_own``, ``test_two_corners_draw_differently_and_one_repeats``, ``test_transient_gain_against_the_gain_bench_and_q_over_cf``, ``test_extension_adds_charges_on_the_short_side`` and ``test_span_is_the_nearer_end`` in ``tests/test_noise.py``; goals ``sc_enc_error`` (at most 15 %) and ``sc_span`` (at least 2.5)
+   * - 27
+     - ``make study`` exits 0 when ngspice is missing or a deck fails, and overwrites the committed table with "no value" in all 60 cells.
+     - high
+     - Fixed. The study stops before any run without ngspice, and a failed point is named on stderr and exits 1 with the table left as it was. The one refusal that is a finding, the loop bench's at miller_0f and tt, stands in the table in words. Every generated netlist, table and GDS is written under a temporary name and renamed when complete.
+     - ``tests/test_study.py``; the output tests of ``tests/test_netlist.py`` and ``tests/test_layout.py``
+   * - 28
+     - ``PDK=nokit`` is ignored, a sizes file without a Cf layer writes new netlists and then stops the layout beside a stale GDS, and an empty ``PDK_ROOT`` ends in a KLayout AttributeError.
+     - medium
+     - Fixed. The Makefile and every module refuse a ``PDK`` other than ihp-sg13g2 by name in one line. The sizes file is checked whole before any output, with Cf's layer, width and drawn length (within 2 % of ``cf_ff`` by Magic's sidewall rule), and its errors name the file. The layout names the missing KLayout technology folder or PCell library.
+     - ``tests/test_kit.py``; the sizes and kit-folder tests of ``tests/test_netlist.py`` and ``tests/test_layout.py``
    * - 30
      - An offset that takes the amplifier's white noise below 1/T_trial counts it twice, because the trial builds it.
      - high

@@ -135,11 +135,11 @@ Cf is drawn as two parallel Metal2 wires, 0.2 um wide, 1.12 um long and 0.45 um 
 One dominant pole
 -----------------
 
-The first cut had two integrating nodes, n2 and OUTA. Two ways of giving the amplifier one dominant pole were compared on the loop, response and threshold benches: n2 made low-impedance by a diode-connected M0 that M2 mirrors (diode), and the first cut's current-source M0 with a Miller capacitor Cc from OUTA to n2 of 0, 2 and 5 fF (miller). The diode variant also ran with the steering pair's well on n5. The figures below are pre-layout, with the committed sizes, and were written by ``python3 study/n2_stage.py`` (run of 2026-12-22). The band centre is where the response from PULSE to OUTA is real, and its ratio is taken to Cinj/Cf.
+The first cut had two integrating nodes, n2 and OUTA. Two ways of giving the amplifier one dominant pole were compared on the loop, response and threshold benches: n2 made low-impedance by a diode-connected M0 that M2 mirrors (diode), and the first cut's current-source M0 with a Miller capacitor Cc from OUTA to n2 of 0, 2 and 5 fF (miller). The diode variant also ran with the steering pair's well on n5. The figures below are pre-layout, with the committed sizes, and were written by ``make study`` (run of 2026-12-23 on the sizes of 0110c63). A point whose bench fails stops the study and leaves the table as it was, except the one listed refusal below, which the table shows in words. The band centre is where the response from PULSE to OUTA is real, and its ratio is taken to Cinj/Cf.
 
 .. include:: ../study/n2_stage.rst
 
-Without Cc the miller stage rings. At tt its response peaks at 67.6 times its input at 191 kHz, 31 times Cinj/Cf, and is nowhere real between 100 Hz and 10 MHz, so it has no band centre, and its threshold falls to 81 e-. With 2 fF it is 15 % faster than the diode, but it still peaks by 0.83 dB at ss_cold, it needs a drawn 2 fF capacitor on OUTA, 18 times Cf, and n2 is then set by the ratio of two current sources. With 5 fF it is slower than the diode and its ff_hot threshold reaches 222 e-. The diode was chosen. Its peaking stays at 0.04 dB or less at the three corners, it needs no drawn capacitor beyond Cf, and V(n2) is M2's VGS at the folded current, 46 mV at ff_hot and 215 mV at ss_cold. The steering pair's well stays at VDD. With the well on n5 (column diode_well_n5) the well loads n5 and the peaking rises to 0.42 dB at ss_cold and 0.45 dB at ff_hot.
+Without Cc the miller stage rings. At tt its response peaks at 67.6 times its input at 191 kHz, 31 times Cinj/Cf, and is nowhere real between 100 Hz and 10 MHz, so it has no band centre, and its threshold falls to 81 e-. With 2 fF it is 15 % faster than the diode, but it still peaks by 0.83 dB at ss_cold, it needs a drawn 2 fF capacitor on OUTA, 18 times Cf, and n2 is then set by the ratio of two current sources. With 5 fF it is slower than the diode and its ff_hot threshold reaches 222 e-. The diode was chosen. Its peaking stays at 0.05 dB or less at the three corners, it needs no drawn capacitor beyond Cf, and V(n2) is M2's VGS at the folded current, 46 mV at ff_hot and 215 mV at ss_cold. The steering pair's well stays at VDD. With the well on n5 (column diode_well_n5) the well loads n5 and the peaking rises to 0.43 dB at ss_cold and 0.45 dB at ff_hot.
 
 Levels
 ------
@@ -213,7 +213,7 @@ Threshold and hit window
 
 A hit is OUTD below VDD/2 within the hit window after the injection. The window is 5 us, the most that the plan allows. The hit_delay bench finds the threshold within the window and then the delay for 25 e- more (the ENC budget). Its longest delay is 4454 ns at ff_hot in the sign-off run of the CI on 2d6686c, before the series repeats, 0.55 us inside the window. The threshold, hit window and response benches read the window from the one parameter ``hit_window`` of ``benches/pixel_fe/testbench.spice``.
 
-The threshold bench bisects the injected charge between 20 and 620 e- in ten transients within one ngspice run, changing the pulse with ``alter``. Its figures on the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats:
+The threshold bench bisects the injected charge between 20 and 620 e- in ten transients within one ngspice run, changing the pulse with ``alter``. The search is written once, in ``benches/pixel_fe/threshold_search.spice``, which the threshold, threshold_2w and hit_delay benches include. A search in which every transient fired, or none did, has ended at a bound and found no threshold, so the run stops with an error and prints no figure. Its figures on the extracted netlist of the sign-off run of the CI on 2d6686c, before the series repeats:
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,16 @@
 import math
+import os
+import sys
 from pathlib import Path
-import tomllib
 
 import klayout.db as db
+
+# KLayout's own python does not read PYTHONPATH, so the project's package is found beside this file
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+from cochargesizer import files, kit, netlist as sizes_file  # noqa: E402
+
+LIBRARY = "SG13_dev"  # the kit's PCell library, loaded by the macros of its KLayout technology folder
+PYCELLS = Path("python") / "sg13g2_pycell_lib"
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -33,52 +41,80 @@ RAIL_REACH = (RAIL - CUT) / 2 - 0.005  # rail centre to a tie's via2 centre
 M2_AREA = 0.144       # metal2 minimum area, um2
 
 
+class LayoutError(Exception):
+    pass
+
+
 def read_sizes(path):
-    with open(path, "rb") as file:
-        table = tomllib.load(file)
+    """The devices of a sizes file, checked whole by the same rules as the netlist step."""
+    table = sizes_file.read_sizes(path)
     return {name: (entry["type"], float(entry["w"]), float(entry["l"]), int(entry.get("repeats", 1)))
             for name, entry in table["device"].items()}
 
 
 def read_feedback(path):
-    with open(path, "rb") as file:
-        feedback = tomllib.load(file)["feedback"]
+    feedback = sizes_file.read_sizes(path)["feedback"]
     if feedback.get("layer") != "metal2" or abs(float(feedback["width_um"]) - WIRE) > 1e-9:
-        raise ValueError("Cf is drawn only as metal2 wires of the standard width")
+        raise LayoutError(f"{path}: Cf is drawn only as metal2 wires of the standard {WIRE:g} um width")
     return {key: float(feedback[key]) for key in ("length_um", "spacing_um")}
 
 
 def read_netlist(path):
     devices = {}
-    for line in Path(path).read_text().splitlines():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         if not words or not words[0].upper().startswith("XM"):
             continue
-        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        devices[words[0][1:]] = {
-            "nets": dict(zip("dgsb", words[1:5])), "model": words[5],
-            "w": float(values["w"].rstrip("u")), "l": float(values["l"].rstrip("u")),
-        }
+        try:
+            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            devices[words[0][1:]] = {
+                "nets": dict(zip("dgsb", words[1:5])), "model": words[5],
+                "w": float(values["w"].rstrip("u")), "l": float(values["l"].rstrip("u")),
+            }
+        except (IndexError, KeyError, ValueError):
+            raise LayoutError(f"{path}: line {number}: {words[0]} is not a transistor with w= and l= in um") from None
     if not devices:
-        raise ValueError(f"{path} holds no transistors")
+        raise LayoutError(f"{path} holds no transistors")
     return devices
 
 
-def merged(sizes, netlist):
+def merged(sizes, netlist, sizes_path="the sizes", netlist_path="the netlist"):
     """Each device of the sizes with its netlist instances: one, or its series repeats NAME_1 to NAME_N."""
     expected = {name if repeats == 1 else f"{name}_{index}": name
                 for name, (_, _, _, repeats) in sizes.items() for index in range(1, repeats + 1)}
     if set(expected) != set(netlist):
-        raise ValueError(f"sizes and netlist name different devices: {sorted(set(expected) ^ set(netlist))}")
+        raise LayoutError(f"{sizes_path} and {netlist_path} name different devices: {sorted(set(expected) ^ set(netlist))}")
     devices = {}
     for instance, name in expected.items():
         kind, width, length, repeats = sizes[name]
         found = netlist[instance]
         if found["model"] != f"sg13_lv_{kind}" or abs(found["w"] - width) > 1e-6 or abs(found["l"] - length / repeats) > 1e-6:
-            raise ValueError(f"{instance} differs between the netlist ({found['model']} {found['w']}/{found['l']}) "
-                             f"and the sizes ({kind} {width}/{length} in {repeats})")
+            raise LayoutError(f"{sizes_path}: {instance} differs between {netlist_path} ({found['model']} {found['w']}/{found['l']}) "
+                              f"and the sizes ({kind} {width}/{length} in {repeats}); rerun make netlist")
         devices.setdefault(name, []).append(dict(found, kind=kind, name=instance))
     return {name: sorted(segments, key=lambda segment: segment["name"]) for name, segments in devices.items()}
+
+
+def kit_library():
+    """The kit's PCell library, or a LayoutError that names the kit folder it would come from."""
+    library = db.Library.library_by_name(LIBRARY)
+    if library is not None:
+        return library
+    expected = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / kit.KIT / "libs.tech" / "klayout"
+    folders = [Path(entry) for entry in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep) if entry]
+    if not folders:
+        raise LayoutError(f"no PCell library {LIBRARY}: KLAYOUT_PATH is not set; set it to the kit's KLayout technology "
+                          f"folder {expected}, as make gds does")
+    problems = []
+    for folder in folders:
+        if not folder.is_dir():
+            problems.append(f"no KLayout technology folder {folder}")
+        elif not (folder / PYCELLS).is_dir():
+            problems.append(f"the KLayout technology folder {folder} has no {PYCELLS} library")
+        else:
+            raise LayoutError(f"no PCell library {LIBRARY}: {folder / PYCELLS} did not load it; KLayout's messages above say why")
+    raise LayoutError(f"no PCell library {LIBRARY}: {'; '.join(problems)} (from KLAYOUT_PATH); "
+                      f"is PDK_ROOT the folder that holds {kit.KIT}?")
 
 
 class Drawing:
@@ -160,7 +196,9 @@ class Device:
     def __init__(self, drawing, name, spec, turned=False, left=None):
         layout = drawing.layout
         self.drawing, self.name, self.nets = drawing, name, spec["nets"]
-        self.cell = layout.create_cell(spec["kind"], "SG13_dev", {"w": f"{spec['w']:g}u", "l": f"{spec['l']:g}u", "ng": "1"})
+        self.cell = layout.create_cell(spec["kind"], LIBRARY, {"w": f"{spec['w']:g}u", "l": f"{spec['l']:g}u", "ng": "1"})
+        if self.cell is None:
+            raise LayoutError(f"the PCell library {LIBRARY} has no device {spec['kind']}")
         self.turn = db.DCplxTrans(1, 90 if turned else 0, False, 0, 0)
 
         def region(layer):
@@ -564,15 +602,28 @@ def build(devices, feedback):
     return draw
 
 
-def main():
-    paths = {key: Path(globals().get(key) or "") for key in ("sizes", "netlist", "out")}
+def draw_cell(paths):
+    kit.check_environment()
+    if not str(paths["out"]) or paths["out"] == Path(""):
+        raise LayoutError("no output file (pass it with -rd out=PATH)")
     for key in ("sizes", "netlist"):
         if not paths[key].is_file():
-            raise FileNotFoundError(f"cannot read the {key} file '{paths[key]}' (pass it with -rd {key}=PATH)")
-    devices = merged(read_sizes(paths["sizes"]), read_netlist(paths["netlist"]))
+            raise LayoutError(f"cannot read the {key} file '{paths[key]}' (pass it with -rd {key}=PATH)")
+    kit_library()
+    devices = merged(read_sizes(paths["sizes"]), read_netlist(paths["netlist"]), paths["sizes"], paths["netlist"])
     draw = build(devices, read_feedback(paths["sizes"]))
-    paths["out"].parent.mkdir(parents=True, exist_ok=True)
-    draw.layout.write(str(paths["out"]))
+    # written under a temporary name and renamed whole, so that a failed run leaves the previous GDS as it was
+    files.replace_by(paths["out"], lambda temporary: draw.layout.write(str(temporary)))
+    return draw
+
+
+def main():
+    paths = {key: Path(globals().get(key) or "") for key in ("sizes", "netlist", "out")}
+    try:
+        draw = draw_cell(paths)
+    except (LayoutError, sizes_file.SizeError, kit.KitError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
     box = draw.top.dbbox()
     print(f"pixel_fe: {box.width():.2f} x {box.height():.2f} um, {box.area():.1f} um2, written to {paths['out']}")
 

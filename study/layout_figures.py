@@ -2,12 +2,19 @@
 
 Run from the project's root: python3 study/layout_figures.py OLD.csv NEW.csv [--labels OLD NEW] [--out study/layout_figures.rst].
 Rows of 40 samples, the area and the Cf check are left to the notes, which quote them.
+The table is written whole under a temporary name and renamed; a missing or garbled values.csv fails with its
+reason on stderr and leaves the previous table as it was.
 """
 
 import argparse
 import csv
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from cochargesizer import files  # noqa: E402
 
 # the notes quote these rows on their own: 40 samples, the area and the Cf check
 SKIPPED = ("dispersion", "threshold_mean", "area", "area_compact", "cf_error")
@@ -67,10 +74,14 @@ def main(argv=None):
     parser.add_argument("--labels", nargs=2, default=["previous layout", "new layout"], metavar=("OLD", "NEW"))
     parser.add_argument("--out", default="study/layout_figures.rst")
     args = parser.parse_args(argv)
-    old, new = read(args.old), read(args.new)
+    try:
+        old, new = read(args.old), read(args.new)
+    except (OSError, UnicodeDecodeError, csv.Error, SystemExit) as error:
+        # a missing, unreadable or garbled values.csv: one line with its reason, and the old table stays
+        raise SystemExit(f"layout_figures: {error}; {args.out} is left as it was") from None
     command = " ".join(["study/layout_figures.py", args.old, args.new, "--labels", *(f'"{label}"' for label in args.labels),
                         "--out", args.out])
-    Path(args.out).write_text(table(old, new, args.labels, command))
+    files.replace(args.out, table(old, new, args.labels, command))
     for row, where in moved(old, new):
         print(f"{row} at {where}: {old[row, where]:.4g} -> {new[row, where]:.4g} ({change_pct(old[row, where], new[row, where]):+.1f} %)")
     print(f"wrote {args.out}")

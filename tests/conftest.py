@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -5,6 +6,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+
+# the tool refuses any other kit by name, and a login shell may name another one; the tests that check the
+# refusal set PDK themselves
+os.environ["PDK"] = "ihp-sg13g2"
 
 
 @pytest.fixture

@@ -120,3 +120,28 @@ def test_threshold_follows_the_baseline(root, tmp_path, typical):
         assert code == 0, text[-2000:]
         found[k] = figures.parse(text, ["threshold_e"])["threshold_e"]
     assert found[11] - found[10] == pytest.approx(5.9, abs=1.5)
+
+
+@pytest.mark.parametrize("trip_e, found", [(300, 300), (618, 618), (619.5, None), (21, 21), (20.3, None), (700, None)])
+def test_threshold_search_at_either_bound_fails(cases, tmp_path, typical, trip_e, found):
+    # the search steps from 20 to 620 e- in ten halvings, so its last interval is 0.59 e- wide
+    code, text = kit.run_deck(cases / "threshold_trip.spice", tmp_path, typical, [f".param trip_e={trip_e}"])
+    if found is None:
+        assert code != 0 and "ended at its" in text
+        with pytest.raises(figures.FigureError):
+            figures.parse(text, ["threshold_e"])
+    else:
+        assert code == 0, text[-2000:]
+        assert figures.parse(text, ["threshold_e"])["threshold_e"] == pytest.approx(found, abs=0.6)
+
+
+def test_twice_window_threshold_is_the_threshold_bench_at_twice_the_window(root, tmp_path, typical):
+    # the same search with hit_window doubled by hand; a window left at 5 us or made 20 us gives another charge
+    code, text = kit.run_deck(root / "benches/pixel_fe/threshold_2w.spice", tmp_path / "2w", typical)
+    assert code == 0, text[-2000:]
+    twice = figures.parse(text, ["threshold_2w_e"])["threshold_2w_e"]
+    code, text = kit.run_deck(root / "benches/pixel_fe/threshold.spice", tmp_path / "10u", typical, [".param hit_window=10u"])
+    assert code == 0, text[-2000:]
+    assert twice == figures.parse(text, ["threshold_e"])["threshold_e"]
+    code, text = kit.run_deck(root / "benches/pixel_fe/threshold.spice", tmp_path / "5u", typical)
+    assert twice < figures.parse(text, ["threshold_e"])["threshold_e"] - 1

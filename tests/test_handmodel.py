@@ -226,7 +226,7 @@ def test_gain_against_bench_at_tt(tmp_path):
     code, text = kit.run_deck(ROOT / "benches/pixel_fe/gain.spice", tmp_path, typical)
     assert code == 0, text[-2000:]
     bench = figures.parse(text, ["gain_mv_per_e"])["gain_mv_per_e"]
-    model = handmodel.threshold(sizes(), "tt", stub_bias(), steps=1)["gain_mv_per_e"]
+    model = handmodel.threshold(sizes(), "tt", stub_bias())["gain_mv_per_e"]
     assert bench / 1.5 < model < bench * 1.5
 
 
@@ -237,6 +237,30 @@ def test_threshold_rises_with_the_trip_offset_and_falls_with_the_sink():
     assert handmodel.threshold(table, "tt", bias, steps=14, offset_v=-5e-3)["threshold_e"] < base
     assert handmodel.threshold(table, "tt", bias, steps=14, sink_scale=1.1)["threshold_e"] < base
     assert handmodel.threshold(table, "tt", bias, steps=14, sink_scale=0.9)["threshold_e"] > base
+
+
+@pytest.mark.parametrize("change, side", [({"window_s": 0.05e-6}, "upper"), ({"offset_v": -1.0}, "lower")])
+def test_threshold_search_at_a_bound_fails(change, side):
+    # 50 ns is too short for any charge to fire, and a trip 1 V below the baseline fires at once
+    with pytest.raises(handmodel.SearchBound) as bound:
+        handmodel.threshold(sizes(), "tt", stub_bias(), **change)
+    assert bound.value.side == side
+
+
+@pytest.mark.parametrize("side, cf_end", [("upper", 0), ("lower", 1)])
+def test_seed_reads_a_search_at_its_bound_as_a_side_of_the_aim(monkeypatch, side, cf_end):
+    # a Cf whose search ends above every charge is too large, and one that fires at every charge too small
+    real = handmodel.threshold
+
+    def bounded(*args, **kwargs):
+        # the dispersion estimate passes steps, and the Cf search does not
+        if kwargs:
+            return real(*args, **kwargs)
+        raise handmodel.SearchBound(side, "stand-in")
+
+    monkeypatch.setattr(handmodel, "threshold", bounded)
+    cf = handmodel.seed(sizes(), stub_bias())["feedback"]["cf_ff"]
+    assert cf == pytest.approx(handmodel.CF_RANGE_FF[cf_end], abs=1e-4)
 
 
 def test_threshold_falls_with_the_leakage():

@@ -11,8 +11,12 @@ from conftest import ROOT
 KLAYOUT = shutil.which("klayout")
 
 
-def draw(sizes, netlist, out):
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+def draw(sizes, netlist, out, **changes):
+    """Runs the generator as make gds does; changes set variables of its environment, and None drops one."""
+    kit_root = changes.get("PDK_ROOT") or os.environ.get("PDK_ROOT", "/opt/pdk")
+    environment = dict(os.environ, KLAYOUT_PATH=f"{kit_root}/ihp-sg13g2/libs.tech/klayout")
+    environment.update(changes)
+    environment = {key: value for key, value in environment.items() if value is not None}
     return subprocess.run([KLAYOUT, "-zz", "-r", str(ROOT / "layout/pixel_fe.py"), "-rd", f"sizes={sizes}", "-rd", f"netlist={netlist}",
                            "-rd", f"out={out}"], env=environment, capture_output=True, text=True, timeout=300)
 
@@ -56,6 +60,73 @@ def test_repeats_that_differ_from_the_netlist_fail(netlist, tmp_path):
     (tmp_path / "sizes.toml").write_text(text.replace(block, block.replace("repeats = 2\n", "")))
     done = draw(tmp_path / "sizes.toml", netlist, tmp_path / "fe.gds")
     assert done.returncode != 0 and "Mt_1" in done.stderr
+
+
+def one_line(text):
+    lines = text.strip().splitlines()
+    assert len(lines) == 1, text
+    return lines[0]
+
+
+def test_draws_through_a_temporary_name(netlist, tmp_path):
+    (tmp_path / "fe.gds").write_bytes(b"previous")
+    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds")
+    assert done.returncode == 0, done.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["fe.gds"], "a temporary file is left"
+    assert (tmp_path / "fe.gds").read_bytes()[:4] == bytes([0, 6, 0, 2]), "not a GDS file"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_cf_layer.toml", "no feedback.layer"),
+    ("cf_long.toml", "+20.1 %, beyond 2 %"),
+    ("m5_width_text.toml", "M5: w must be a number of um"),
+])
+def test_sizes_refused_by_the_netlist_rules_leave_the_gds(netlist, cases, tmp_path, case, message):
+    (tmp_path / "fe.gds").write_bytes(b"previous")
+    done = draw(cases / case, netlist, tmp_path / "fe.gds")
+    assert done.returncode != 0
+    line = one_line(done.stderr)
+    assert line.startswith(f"error: {cases / case}: ") and message in line, line
+    assert [path.name for path in tmp_path.iterdir()] == ["fe.gds"] and (tmp_path / "fe.gds").read_bytes() == b"previous"
+
+
+def test_sizes_that_differ_name_both_files(netlist, tmp_path):
+    text = re.sub(r"(\[device\.M1\]\ntype = \"nmos\"\nw = )[\d.]+", r"\g<1>0.45", (ROOT / "design/pixel_fe/sizes.toml").read_text())
+    (tmp_path / "sizes.toml").write_text(text)
+    line = one_line(draw(tmp_path / "sizes.toml", netlist, tmp_path / "fe.gds").stderr)
+    assert line.startswith(f"error: {tmp_path / 'sizes.toml'}: M1 differs between {netlist}"), line
+
+
+def test_empty_kit_folder_names_the_klayout_folder(netlist, tmp_path):
+    (tmp_path / "pdk").mkdir()
+    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", PDK_ROOT=str(tmp_path / "pdk"))
+    assert done.returncode != 0
+    line = one_line(done.stderr)
+    assert f"no KLayout technology folder {tmp_path / 'pdk/ihp-sg13g2/libs.tech/klayout'}" in line, line
+    assert not (tmp_path / "fe.gds").exists()
+
+
+def test_kit_folder_without_pycells_names_them(netlist, tmp_path):
+    folder = tmp_path / "pdk/ihp-sg13g2/libs.tech/klayout"
+    folder.mkdir(parents=True)
+    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", PDK_ROOT=str(tmp_path / "pdk"))
+    assert done.returncode != 0
+    line = one_line(done.stderr)
+    assert f"the KLayout technology folder {folder} has no python/sg13g2_pycell_lib library" in line, line
+
+
+def test_unset_klayout_path_names_the_klayout_folder(netlist, tmp_path):
+    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", KLAYOUT_PATH=None)
+    assert done.returncode != 0
+    line = one_line(done.stderr)
+    assert "KLAYOUT_PATH is not set" in line and f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout" in line, line
+    assert not (tmp_path / "fe.gds").exists()
+
+
+def test_another_kit_is_refused(netlist, tmp_path):
+    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", PDK="nokit")
+    assert done.returncode != 0 and "PDK=nokit" in one_line(done.stderr)
+    assert not (tmp_path / "fe.gds").exists()
 
 
 # the metal3 track grid; these run in KLayout's python, which has klayout.db

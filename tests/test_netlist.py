@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from cochargesizer import kit, netlist
+from cochargesizer import coupling, kit, netlist
 
 
 def sizes(root):
@@ -179,3 +179,107 @@ def test_written_sizes_keep_their_repeats(root, tmp_path):
     path = netlist.write_sizes(sizes(root), tmp_path / "sizes.toml", "round trip")
     again = netlist.read_sizes(path)
     assert again["device"]["Mt"]["repeats"] == 2 and "repeats" not in again["device"]["M1"]
+
+
+# the whole sizes file is checked before anything is written, and every error names the file
+
+OUTPUTS = ("fe.spice", "fe_prelayout.spice", "fe_sizes.spice")
+
+
+def run_main(root, sizes_path, folder):
+    out, prelayout, params = (folder / name for name in OUTPUTS)
+    return netlist.main(["--sizes", str(sizes_path), "--template", str(root / "design/pixel_fe/pixel_fe.spice.in"),
+                         "--out", str(out), "--prelayout", str(prelayout), "--params", str(params)])
+
+
+def test_size_error_names_the_file(cases):
+    path = cases / "m5_width_text.toml"
+    with pytest.raises(netlist.SizeError, match=re.escape(f"{path}: M5: w must be a number of um")):
+        netlist.read_sizes(path)
+
+
+def test_render_error_names_the_sizes_file(root):
+    table = sizes(root)
+    del table["device"]["M7"]
+    with pytest.raises(netlist.SizeError, match=re.escape("design/pixel_fe/sizes.toml: no size for M7")):
+        netlist.render(template(root), table, "design/pixel_fe/sizes.toml")
+
+
+def test_main_names_the_sizes_file(root, cases, tmp_path, capsys):
+    assert run_main(root, cases / "m5_width_text.toml", tmp_path) == 1
+    assert capsys.readouterr().err == f"error: {cases / 'm5_width_text.toml'}: M5: w must be a number of um\n"
+
+
+def test_sizes_without_cf_layer_fail(cases):
+    with pytest.raises(netlist.SizeError, match=re.escape(f"{cases / 'no_cf_layer.toml'}: no feedback.layer")):
+        netlist.read_sizes(cases / "no_cf_layer.toml")
+
+
+def test_main_without_cf_layer_writes_nothing(root, cases, tmp_path, capsys):
+    assert run_main(root, cases / "no_cf_layer.toml", tmp_path) == 1
+    assert "no feedback.layer" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_main_without_cf_layer_keeps_the_outputs_there(root, cases, tmp_path):
+    before = {}
+    for number, name in enumerate(OUTPUTS):
+        (tmp_path / name).write_bytes(f"* previous output {number}\n".encode())
+        before[name] = (tmp_path / name).read_bytes()
+    assert run_main(root, cases / "no_cf_layer.toml", tmp_path) == 1
+    assert {path.name: path.read_bytes() for path in tmp_path.iterdir()} == before
+
+
+def test_main_replaces_the_outputs_whole(root, tmp_path):
+    for name in OUTPUTS:
+        (tmp_path / name).write_text("* previous output\n")
+    assert run_main(root, root / "design/pixel_fe/sizes.toml", tmp_path) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(OUTPUTS), "a temporary file is left"
+    assert all("previous" not in (tmp_path / name).read_text() for name in OUTPUTS)
+
+
+def edited(root, tmp_path, old, new):
+    text = (root / "design/pixel_fe/sizes.toml").read_text()
+    assert text.count(old) == 1
+    (tmp_path / "sizes.toml").write_text(text.replace(old, new))
+    return tmp_path / "sizes.toml"
+
+
+def test_cf_on_another_layer_fails(root, tmp_path):
+    path = edited(root, tmp_path, 'layer = "metal2"', 'layer = "metal3"')
+    with pytest.raises(netlist.SizeError, match=re.escape(f"{path}: feedback.layer = 'metal3'")):
+        netlist.read_sizes(path)
+
+
+def test_cf_of_another_width_fails(root, tmp_path):
+    path = edited(root, tmp_path, "width_um = 0.2", "width_um = 0.21")
+    with pytest.raises(netlist.SizeError, match=re.escape(f"{path}: feedback.width_um = 0.21 um")):
+        netlist.read_sizes(path)
+
+
+def drawn_error_pct(table):
+    feedback = table["feedback"]
+    return 100 * (coupling.hand_estimate(feedback) - feedback["cf_ff"]) / feedback["cf_ff"]
+
+
+def test_committed_cf_agrees_with_its_drawn_length_with_margin(root):
+    # 0.06 % against a tolerance of 2 %
+    assert abs(drawn_error_pct(sizes(root))) < netlist.CF_TOLERANCE_PCT / 10
+
+
+@pytest.mark.parametrize("off_pct, fails", [(1.9, False), (-1.9, False), (2.1, True), (-2.1, True), (-20.0, True)])
+def test_cf_against_its_drawn_length(root, tmp_path, off_pct, fails):
+    feedback = sizes(root)["feedback"]
+    per_um = coupling.hand_estimate(dict(feedback, length_um=1.0))
+    length = feedback["cf_ff"] * (1 + off_pct / 100) / per_um
+    path = edited(root, tmp_path, f"length_um = {feedback['length_um']:g}", f"length_um = {length!r}")
+    if fails:
+        with pytest.raises(netlist.SizeError, match=re.escape(f"{path}: feedback.cf_ff = 0.11 fF") + ".*" + re.escape(f"{off_pct:+.1f} %, beyond 2 %")):
+            netlist.read_sizes(path)
+    else:
+        assert drawn_error_pct(netlist.read_sizes(path)) == pytest.approx(off_pct)
+
+
+def test_cf_drawn_20_pct_long_fails(cases):
+    with pytest.raises(netlist.SizeError, match=re.escape("gives 0.1321 fF by Magic's sidewall rule, +20.1 %, beyond 2 %; 0.11 fF needs length_um = 1.12")):
+        netlist.read_sizes(cases / "cf_long.toml")

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import netlist
+from . import kit, netlist
 
 # activ beyond the channel on both sides, with a contact row on each diffusion
 PADS_UM = 0.68
@@ -73,8 +73,9 @@ def main(argv=None):
     parser.add_argument("--sizes", default="design/pixel_fe/sizes.toml")
     args = parser.parse_args(argv)
     try:
+        kit.check_environment()
         width, height, area = estimate(netlist.read_sizes(args.sizes))
-    except (netlist.SizeError, AreaError) as error:
+    except (netlist.SizeError, kit.KitError, AreaError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"width_um = {width:.3f}")

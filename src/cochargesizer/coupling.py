@@ -71,6 +71,7 @@ def read_coupling(netlist_path, first="IN", second="OUTA"):
 
 
 def extraction_rules():
+    kit.check_environment()
     base = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
     return base / kit.KIT / "libs.tech" / "magic" / f"{kit.KIT}-extract.tech"
 
@@ -164,6 +165,7 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float, default=5.0)
     args = parser.parse_args(argv)
     try:
+        kit.check_environment()
         if not args.netlist:
             raise CouplingError("no netlist: give --netlist or set SIGNOFF_NETLIST")
         figures = measure(args.sizes, args.netlist)
@@ -172,7 +174,7 @@ def main(argv=None):
         for name, value in figures.items():
             print(f"{name} = {value:.6f}")
         judge(figures, args.tolerance)
-    except CouplingError as error:
+    except (CouplingError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

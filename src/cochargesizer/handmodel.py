@@ -9,7 +9,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import coupling, figures, kit, netlist
+from . import coupling, figures, files, kit, netlist
 
 DATA = Path(__file__).parent / "data"
 DECK = DATA / "weak_inversion.spice"
@@ -23,12 +23,21 @@ SHOWN = ("ss_cold", "tt", "ff_hot")
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602177e-19
 UNIT_CURRENT = 1e-9
+LOW_E, HIGH_E = 20.0, 620.0
 ROW = re.compile(r"([np])(\d+(?:p\d+)?)x(\d+(?:p\d+)?)_lo_v")
 ROW_KEYS = ("w_um", "l_um", "n", "v0_v")
 
 
 class HandModelError(Exception):
     pass
+
+
+class SearchBound(HandModelError):
+    """A threshold search that ended at one of its bounds; side is "upper" or "lower"."""
+
+    def __init__(self, side, message):
+        super().__init__(message)
+        self.side = side
 
 
 @dataclass(frozen=True)
@@ -158,7 +167,7 @@ def characterise(out_path=TABLE, limits=LIMITS, folder=None):
             "# gate voltage v0_v + n*UT*ln(I/(1 nA*W/L)) with the drain offset_v beyond the gate",
             "# drain_per_v is the relative rise of the current per volt of drain beyond that",
             "", f"offset_v = {offset:.6g}"]
-    Path(out_path).write_text("\n\n".join(["\n".join(head), *blocks]) + "\n")
+    files.replace(out_path, "\n\n".join(["\n".join(head), *blocks]) + "\n")
     return Path(out_path)
 
 
@@ -367,13 +376,20 @@ def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-
             time += step_s
         return False
 
-    low, high = 20.0, 620.0
+    low, high = LOW_E, HIGH_E
+    outcomes = set()
     for _ in range(steps):
         middle = (low + high) / 2
-        if fires(middle):
+        fired = fires(middle)
+        outcomes.add(fired)
+        if fired:
             high = middle
         else:
             low = middle
+    if True not in outcomes:
+        raise SearchBound("upper", f"{corner}: no charge up to {HIGH_E:g} e- fires within {window_s * 1e6:g} us")
+    if False not in outcomes:
+        raise SearchBound("lower", f"{corner}: every charge down to {LOW_E:g} e- fires within {window_s * 1e6:g} us")
     return {"threshold_e": (low + high) / 2, "dv_th_v": dv_th, "tau_us": tau * 1e6, "gain_mv_per_e": CHARGE / caps["cf_ff"] * 1e3,
             "c_in_ff": caps["c_in_ff"] * 1e15, "c_outa_ff": caps["c_outa_ff"] * 1e15}
 
@@ -534,7 +550,11 @@ def seed(sizes, bias=Bias(), table=TABLE, corner="tt"):
     for _ in range(12):
         middle = (low + high) / 2
         chosen["feedback"]["cf_ff"] = middle
-        if threshold(chosen, corner, bias, table)["threshold_e"] < THRESHOLD_AIM_E:
+        try:
+            below = threshold(chosen, corner, bias, table)["threshold_e"] < THRESHOLD_AIM_E
+        except SearchBound as bound:
+            below = bound.side == "lower"
+        if below:
             low = middle
         else:
             high = middle
@@ -556,6 +576,7 @@ def main(argv=None):
     parser.add_argument("--seed-out", help="write seed sizes, with Cf chosen for 170 e- at tt, to this file")
     args = parser.parse_args(argv)
     try:
+        kit.check_environment()
         if args.characterise:
             print(f"wrote {characterise(args.table, args.limits)}")
             return 0

@@ -27,9 +27,19 @@ class Corner:
     params: tuple = ()
 
 
+def check_environment():
+    """The kit that the environment's PDK names, which must be this tool's; an unset or empty PDK means it.
+    Every entry point calls this first, so that a shell set up for another kit is refused by name."""
+    named = os.environ.get("PDK", "")
+    if named not in ("", KIT):
+        raise KitError(f"PDK={named} names a kit this tool does not know: it runs only on {KIT}; set PDK={KIT}")
+    return KIT
+
+
 def root(kit=KIT):
     if kit != KIT:
         raise KitError(f"unknown kit {kit!r}: this tool knows only {KIT}")
+    check_environment()
     base = os.environ.get("PDK_ROOT")
     if not base:
         raise KitError("PDK_ROOT is not set")

@@ -6,45 +6,85 @@ import re
 import sys
 from pathlib import Path
 
-from . import kit
+from . import coupling, files, kit
 
 FIELD = re.compile(r"\{(\w+)\.(w|l|segment)\}")
 INSTANCE = re.compile(r"(?im)^x(\w+)\s.*\s(sg13_\w+)\s")
 REPEAT = re.compile(r"(\w+?)_(\d+)")
+
+# Cf as layout/pixel_fe.py draws it: two parallel Metal2 wires of its standard width
+CF_LAYER = "metal2"
+CF_WIDTH_UM = 0.2
+# cf_ff against the hand estimate of the drawn wires. The committed sizes are 0.06 % apart; the extracted Cf has
+# sat 2.9 % above the hand estimate, and the sign-off allows 5 % between it and cf_ff, so 2 % keeps that goal in
+# reach while leaving room for a length rounded to 0.01 um, which is at most 0.5 % at 1 um.
+CF_TOLERANCE_PCT = 2.0
 
 
 class SizeError(Exception):
     pass
 
 
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def read_sizes(path):
+    """The whole sizes file, checked once before anything is written from it: every device, Cf as the layout
+    draws it, with a drawn length that gives cf_ff, and the wiring estimate. Every error names the file."""
     table = kit.read_toml(path, SizeError)
     devices = table.get("device")
     if not isinstance(devices, dict) or not devices:
         raise SizeError(f"{path}: no [device.NAME] tables")
     for name, device in devices.items():
+        if not isinstance(device, dict):
+            raise SizeError(f"{path}: device.{name} must be a table")
         if device.get("type") not in ("nmos", "pmos"):
-            raise SizeError(f"{name}: type must be nmos or pmos")
+            raise SizeError(f"{path}: {name}: type must be nmos or pmos")
         for key, least in (("w", kit.MIN_WIDTH_UM), ("l", kit.MIN_LENGTH_UM)):
             value = device.get(key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-                raise SizeError(f"{name}: {key} must be a number of um")
+            if not number(value):
+                raise SizeError(f"{path}: {name}: {key} must be a number of um")
             if value < least - 1e-9:
-                raise SizeError(f"{name}: {key} = {value} um is below the kit's {least} um")
+                raise SizeError(f"{path}: {name}: {key} = {value} um is below the kit's {least} um")
         repeats = device.get("repeats", 1)
         if not isinstance(repeats, int) or isinstance(repeats, bool) or repeats < 1:
-            raise SizeError(f"{name}: repeats must be a whole number of at least 1")
+            raise SizeError(f"{path}: {name}: repeats must be a whole number of at least 1")
         if device["l"] / repeats < kit.MIN_LENGTH_UM - 1e-9:
-            raise SizeError(f"{name}: {repeats} repeats of {device['l']} um give segments below the kit's {kit.MIN_LENGTH_UM} um")
+            raise SizeError(f"{path}: {name}: {repeats} repeats of {device['l']} um give segments below the kit's {kit.MIN_LENGTH_UM} um")
     for group, keys in (("feedback", ("cf_ff", "length_um", "spacing_um", "width_um")), ("wiring", ("in_ff", "outa_ff"))):
         entry = table.get(group)
         if not isinstance(entry, dict):
             raise SizeError(f"{path}: no [{group}] table")
         for key in keys:
             value = entry.get(key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
-                raise SizeError(f"{group}.{key} must be a positive number")
+            if not number(value) or value <= 0:
+                raise SizeError(f"{path}: {group}.{key} must be a positive number")
+    check_feedback(table["feedback"], path)
     return table
+
+
+def check_feedback(feedback, path):
+    """Cf as layout/pixel_fe.py draws it, two parallel wires of the standard width on CF_LAYER, whose hand
+    estimate by Magic's sidewall rule is within CF_TOLERANCE_PCT of cf_ff."""
+    if "layer" not in feedback:
+        raise SizeError(f"{path}: no feedback.layer; the layout draws Cf only on {CF_LAYER}: add layer = \"{CF_LAYER}\"")
+    if feedback["layer"] != CF_LAYER:
+        raise SizeError(f"{path}: feedback.layer = {feedback['layer']!r}, but the layout draws Cf only on {CF_LAYER}")
+    if abs(feedback["width_um"] - CF_WIDTH_UM) > 1e-9:
+        raise SizeError(f"{path}: feedback.width_um = {feedback['width_um']:g} um, but the layout draws Cf only with its "
+                        f"standard {CF_WIDTH_UM:g} um wire")
+    try:
+        drawn = coupling.hand_estimate(feedback)
+        per_um = coupling.hand_estimate(dict(feedback, length_um=1.0))
+    except coupling.CouplingError as error:
+        raise SizeError(f"{path}: cannot check cf_ff against the drawn Cf: {error}") from None
+    cf = feedback["cf_ff"]
+    off = 100 * (drawn - cf) / cf
+    if abs(off) > CF_TOLERANCE_PCT:
+        raise SizeError(f"{path}: feedback.cf_ff = {cf:g} fF, but the drawn length_um = {feedback['length_um']:g} at "
+                        f"spacing_um = {feedback['spacing_um']:g} gives {drawn:.4f} fF by Magic's sidewall rule, {off:+.1f} %, "
+                        f"beyond {CF_TOLERANCE_PCT:g} %; {cf:g} fF needs length_um = {cf / per_um:.2f}")
 
 
 def write_sizes(table, path, header):
@@ -58,8 +98,7 @@ def write_sizes(table, path, header):
         lines.append(f"[{group}]")
         lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:g}" for key, value in table[group].items()]
         lines.append("")
-    Path(path).write_text("\n".join(lines))
-    return Path(path)
+    return files.replace(path, "\n".join(lines))
 
 
 def device_of(instance, devices):
@@ -70,32 +109,34 @@ def device_of(instance, devices):
     return match[1] if match and match[1] in devices else instance
 
 
-def render(template, table):
+def render(template, table, sizes="sizes.toml", source="the template"):
     """The template with every size filled in. A device of N repeats is N instances NAME_1 to NAME_N in
-    series, each {NAME.segment} long, so that the netlist holds what the layout draws."""
+    series, each {NAME.segment} long, so that the netlist holds what the layout draws. sizes and source
+    name the sizes file and the template in the errors."""
     devices = table["device"]
     instances = INSTANCE.findall(template)
     used = {device_of(name, devices) for name, _ in instances}
     if missing := sorted(used - set(devices)):
-        raise SizeError(f"sizes.toml has no size for {', '.join(missing)}")
+        raise SizeError(f"{sizes}: no size for {', '.join(missing)}, which {source} draws")
     if unused := sorted(set(devices) - used):
-        raise SizeError(f"the template has no device {', '.join(unused)}")
+        raise SizeError(f"{sizes}: {', '.join(unused)}: {source} has no such device")
     for name, model in instances:
         owner = device_of(name, devices)
         if model != f"sg13_lv_{devices[owner]['type']}":
-            raise SizeError(f"{name} is a {model} in the template and a {devices[owner]['type']} in sizes.toml")
+            raise SizeError(f"{sizes}: {owner}: a {devices[owner]['type']} here, but {name} is a {model} in {source}")
         if model not in kit.MODELS:
-            raise SizeError(f"{name}: {model} is not a kit device of this tool")
+            raise SizeError(f"{source}: {name}: {model} is not a kit device of this tool")
     for owner, device in devices.items():
         repeats = device.get("repeats", 1)
         names = sorted(name for name, _ in instances if device_of(name, devices) == owner)
         expected = [owner] if repeats == 1 else sorted(f"{owner}_{index}" for index in range(1, repeats + 1))
         if names != expected:
-            raise SizeError(f"{owner} has {repeats} repeats in sizes.toml and the template instances {', '.join(names)}")
+            raise SizeError(f"{sizes}: {owner} has {repeats} repeats, and {source} the instances {', '.join(names)}")
 
     for match in FIELD.finditer(template):
         if match[2] == "l" and devices[match[1]].get("repeats", 1) != 1:
-            raise SizeError(f"{match[1]} has repeats, so its instances take {{{match[1]}.segment}} and not its whole length")
+            raise SizeError(f"{source}: {match[1]} has repeats in {sizes}, so its instances take {{{match[1]}.segment}} "
+                            "and not its whole length")
 
     def value(match):
         device = devices[match[1]]
@@ -138,17 +179,17 @@ def main(argv=None):
     parser.add_argument("--prelayout", default="build/netlist/pixel_fe_prelayout.spice")
     args = parser.parse_args(argv)
     try:
+        kit.check_environment()
         table = read_sizes(args.sizes)
-        text = render(Path(args.template).read_text(), table)
+        text = render(Path(args.template).read_text(), table, args.sizes, args.template)
+        # every output is made before any is written, and each is renamed into place whole
         outputs = ((args.out, text), (args.prelayout, prelayout(text, table)), (args.params, parameters(table)))
-    except (SizeError, OSError) as error:
+        for path, content in outputs:
+            files.replace(path, content)
+    except (SizeError, kit.KitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for path, content in outputs:
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(content)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -198,7 +198,8 @@ def run(folder, path, minutes=30):
 def noiseless(folder, header, netlist):
     bench = testbench(netlist)
     text = THRESHOLD.read_text()
-    body = re.sub(r"(?im)^\.include\s+testbench\.spice\s*$", lambda _: bench, text).splitlines()[1:]
+    text = re.sub(r"(?im)^\.include\s+testbench\.spice\s*$", lambda _: bench, text)
+    body = kit.absolute_includes(text, THRESHOLD.parent.resolve()).splitlines()[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
     path = write(folder, "noiseless.spice", "noiseless threshold", header, body)
     return figures.parse(run(folder, path), ["threshold_e"])["threshold_e"]
@@ -671,6 +672,11 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", help="with --every-corner, only these corners")
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one charge each")
     args = parser.parse_args(argv)
+    try:
+        kit.check_environment()
+    except kit.KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     if args.every_corner:
         try:
             if not args.netlist or not args.folder:

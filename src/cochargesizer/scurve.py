@@ -10,6 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import files, kit
+
 ITERATIONS = 100
 HALVINGS = 60
 DECREMENT = 1e-12
@@ -288,7 +290,7 @@ def svg(curves, path, width=640, height=400):
         parts.append(f'<text x="{width - margin}" y="{margin + 15 * index}" text-anchor="end" fill="{colour}">'
                      f'{label}: mu {result.mu:.1f} e-, sigma {result.sigma:.1f} e-</text>')
     parts.append("</svg>")
-    Path(path).write_text("\n".join(parts) + "\n")
+    files.replace(path, "\n".join(parts) + "\n")
     return Path(path)
 
 
@@ -297,12 +299,13 @@ def main(argv=None):
     parser.add_argument("file", help="lines of 'charge hits trials', charge in electrons")
     args = parser.parse_args(argv)
     try:
+        kit.check_environment()
         points = read(args.file)
         try:
             result = fit(*points)
         except ValueError as error:
             raise ValueError(f"{args.file}: {error}") from None
-    except ValueError as error:
+    except (ValueError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"threshold_e = {result.mu:.6f}")

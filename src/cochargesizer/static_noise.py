@@ -210,6 +210,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     try:
+        kit.check_environment()
         corner = {entry.name: entry for entry in kit.corners(args.limits)}.get(args.corner)
         if corner is None:
             raise NoiseError(f"no corner {args.corner} in {args.limits}")

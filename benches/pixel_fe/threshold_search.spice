@@ -1,0 +1,49 @@
+* noiseless bisection on the injected charge within the window set by Vwindow, a hit being OUTD below VDD/2;
+* leaves threshold_e, the last charge that fired in high_e, and fails when the search ends at either bound
+.control
+op
+let vdd_v = v(vdd)
+if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)
+  echo "Error: operating point outside its window (latched loop)"
+  print v(in) v(outa) v(outd)
+  quit 1
+end
+set rest = $curplot
+let stop = 1.001u + v(window)
+set stop = "$&stop"
+
+* the charge is changed with alter and never with reset, which would draw the kit's mismatch again
+let low_e = 20
+let high_e = 620
+let fired = 0
+let missed = 0
+let trial = 0
+while trial lt 10
+  let mid_e = (low_e + high_e) / 2
+  let step_v = mid_e * 1.602177e-19 / 240e-18
+  alter @vpulse[pwl] = [ 0 0 1u 0 1.001u -$&step_v ]
+  tran 5n $stop
+  let outd_min = vecmin(v(outd))
+  set outd_min = "$&outd_min"
+  setplot $rest
+  if $outd_min lt vdd_v / 2
+    let high_e = mid_e
+    let fired = fired + 1
+  else
+    let low_e = mid_e
+    let missed = missed + 1
+  end
+  let trial = trial + 1
+end
+
+* a search that never moved one of its ends has found no threshold
+if fired = 0
+  echo "Error: no charge up to 620 e- fired within the window, so the search ended at its upper bound"
+  quit 1
+end
+if missed = 0
+  echo "Error: every charge down to 20 e- fired within the window, so the search ended at its lower bound"
+  quit 1
+end
+let threshold_e = (low_e + high_e) / 2
+.endc
