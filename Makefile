@@ -12,32 +12,31 @@ endif
 export PDK
 export PYTHONPATH := $(CURDIR)/src
 
-NETLIST := build/netlist/pixel_fe.spice
-GDS := build/gds/pixel_fe.gds
-SIZES := design/pixel_fe/sizes.toml
+# every block has its sources in blocks/NAME, its outputs in build/NAME and its sign-off in signoff/NAME.toml
+BLOCKS := pixel_fe
 
 .PHONY: all netlist gds signoff check study scurve clean
 
 all: netlist gds
 
-netlist: $(NETLIST)
+netlist: $(foreach block,$(BLOCKS),build/$(block)/$(block).spice)
 
-$(NETLIST): $(SIZES) design/pixel_fe/pixel_fe.spice.in src/cochargesizer/netlist.py
-	$(PYTHON) -m cochargesizer.netlist --sizes $(SIZES) --out $@ \
-		--prelayout $(dir $@)pixel_fe_prelayout.spice --params $(dir $@)pixel_fe_sizes.spice
+gds: $(foreach block,$(BLOCKS),build/$(block)/$(block).gds)
 
-gds: $(GDS)
+define block_rules
+build/$(1)/$(1).spice: blocks/$(1)/sizes.toml blocks/$(1)/$(1).spice.in src/cochargesizer/netlist.py
+	$$(PYTHON) -m cochargesizer netlist --block blocks/$(1)
 
-$(GDS): $(SIZES) $(NETLIST) layout/pixel_fe.py
-	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/pixel_fe.py \
-		-rd sizes=$(SIZES) -rd netlist=$(NETLIST) -rd out=$@
+build/$(1)/$(1).gds: blocks/$(1)/sizes.toml build/$(1)/$(1).spice blocks/$(1)/layout.py
+	$$(PYTHON) -m cochargesizer layout --block blocks/$(1) --klayout $$(KLAYOUT)
+endef
+$(foreach block,$(BLOCKS),$(eval $(call block_rules,$(block))))
 
 signoff: netlist gds
-	signoff run signoff/pixel_fe.toml
+	$(foreach block,$(BLOCKS),signoff run signoff/$(block).toml &&) true
 
 study:
-	$(PYTHON) study/n2_stage.py
+	$(PYTHON) -m cochargesizer study
 
 # the long S-curve on the extracted netlist of the last sign-off run, outside CI
 TRIALS ?= 200
@@ -47,7 +46,7 @@ EXTRACTED := build/signoff/pixel_fe/netlists/pixel_fe.spice
 
 scurve: netlist
 	test -f $(EXTRACTED) || { echo "no $(EXTRACTED): run make signoff first"; exit 1; }
-	$(PYTHON) -m cochargesizer.noise --every-corner --trials $(TRIALS) --workers $(WORKERS) \
+	$(PYTHON) -m cochargesizer scurve --every-corner --trials $(TRIALS) --workers $(WORKERS) \
 		$(if $(CORNERS),--corners $(CORNERS)) --netlist $(EXTRACTED) --folder runs/scurve
 
 check:

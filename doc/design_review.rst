@@ -180,7 +180,7 @@ Change of structure
      - Case that drove it
      - Covered by
    * - M0 diode-connected and mirrored by M2, IBIAS removed from the ports
-     - The first cut had two integrating nodes, n2 and OUTA, and no defined gain. The study in "Pixel front-end", section "One dominant pole", compared this with a Miller-compensated n2, which rings without its capacitor (28 dB of peaking at ss_cold).
+     - The first cut had two integrating nodes, n2 and OUTA, and no defined gain. The study in "Pixel front-end history", section "Variants of the n2 stage", compared this with a Miller-compensated n2, which rings without its capacitor (28 dB of peaking at ss_cold).
      - goals ``lp_peaking`` and ``lp_midband``; ``study/n2_stage.py``
    * - Cf drawn as two Metal2 wires from ``sizes.toml``
      - The smallest kit MIM capacitor is about 2 fF, and the LVS schematic may hold no ideal element.
@@ -213,4 +213,4 @@ The second review of the plan listed three cases. Each is entered here in brief.
    * - 3
      - OUTD has no defined load, so the delay and threshold do not hold for a real pixel.
      - OUTD drives at most 3 fF, in the port table of "Pixel front-end" and in every transient deck.
-     - ``Cload`` in ``benches/pixel_fe/testbench.spice``; goal ``hd_delay``
+     - ``Cload`` in ``blocks/pixel_fe/benches/testbench.spice``; goal ``hd_delay``

@@ -1,7 +1,7 @@
 """Table of every sign-off figure at its corners for two layouts, from the values.csv of two sign-off runs.
 
 Run from the project's root: python3 study/layout_figures.py OLD.csv NEW.csv [--labels OLD NEW] [--out study/layout_figures.rst].
-Rows of 40 samples, the area and the Cf check are left to the notes, which quote them.
+Rows of 40 samples, the area and the Cf check are left to "Pixel front-end history", which quotes them.
 The table is written whole under a temporary name and renamed; a missing or garbled values.csv fails with its
 reason on stderr and leaves the previous table as it was.
 """
@@ -67,12 +67,16 @@ def moved(old, new, limit_pct=5.0):
     return [key for _, key in sorted(found, reverse=True)]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("old")
-    parser.add_argument("new")
-    parser.add_argument("--labels", nargs=2, default=["previous layout", "new layout"], metavar=("OLD", "NEW"))
-    parser.add_argument("--out", default="study/layout_figures.rst")
+def main(argv=None, prog="python3 study/layout_figures.py"):
+    """The table of two layouts; prog is the program name that its help and errors show."""
+    parser = argparse.ArgumentParser(prog=prog, description="Table of every sign-off figure at its corners for two "
+                                     "layouts, from the values.csv of two sign-off runs, with the figures that moved by "
+                                     "more than 5 % printed.")
+    parser.add_argument("old", help="the values.csv of the sign-off run of the previous layout")
+    parser.add_argument("new", help="the values.csv of the sign-off run of the new layout")
+    parser.add_argument("--labels", nargs=2, default=["previous layout", "new layout"], metavar=("OLD", "NEW"),
+                        help="the headings of the two columns (default: %(default)s)")
+    parser.add_argument("--out", default="study/layout_figures.rst", help="the table to write (default: %(default)s)")
     args = parser.parse_args(argv)
     try:
         old, new = read(args.old), read(args.new)

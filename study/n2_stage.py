@@ -2,7 +2,7 @@
 and the diode variant with the steering pair's well on n5.
 
 Renders each variant's pre-layout netlist from the committed sizes, runs the loop, response and threshold
-benches at tt, ss_cold and ff_hot, and writes the table of the front-end notes' section "One dominant pole".
+benches at tt, ss_cold and ff_hot, and writes the table of "Pixel front-end history", section "Variants of the n2 stage".
 Run from the project's root: python3 study/n2_stage.py [--workers N]. Its figures are pre-layout.
 The table is written whole only when every point has its figures: without ngspice, or with a point that failed,
 the study says why on stderr, exits 1 and leaves the previous table as it was.
@@ -61,8 +61,8 @@ def prepare(name, folder, table, template):
     """A copy of the benches beside the variant's netlists, so that their relative includes find them."""
     if folder.exists():
         shutil.rmtree(folder)
-    shutil.copytree(ROOT / "benches/pixel_fe", folder / "benches/pixel_fe")
-    nets = folder / "build/netlist"
+    shutil.copytree(ROOT / "blocks/pixel_fe/benches", folder / "blocks/pixel_fe/benches")
+    nets = folder / "build/pixel_fe"
     nets.mkdir(parents=True)
     text = netlist.prelayout(netlist.render(template, table), table)
     (nets / "pixel_fe_prelayout.spice").write_text(VARIANTS[name](text, table))
@@ -73,16 +73,20 @@ def run(job):
     name, corner, bench, base = job
     folder = base / name / "runs" / corner.name / bench
     try:
-        return name, corner.name, bench, runner.run(runner.Job(base / name / f"benches/pixel_fe/{bench}.spice", corner, folder, BENCHES[bench])), ""
+        return name, corner.name, bench, runner.run(runner.Job(base / name / f"blocks/pixel_fe/benches/{bench}.spice", corner, folder, BENCHES[bench])), ""
     except (runner.RunError, kit.KitError) as error:
         return name, corner.name, bench, None, str(error) or type(error).__name__
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=4)
-    parser.add_argument("--out", default=str(ROOT / "runs/study_n2"))
-    parser.add_argument("--table", default=str(ROOT / "study/n2_stage.rst"))
+def main(argv=None, prog="python3 study/n2_stage.py"):
+    """The study; prog is the program name that its help and errors show."""
+    parser = argparse.ArgumentParser(prog=prog, description="Study of the n2 node: render each variant's pre-layout "
+                                     f"netlist, run the {', '.join(BENCHES)} benches at {', '.join(CORNERS)} and rewrite "
+                                     "the table, only when every point has its figures.")
+    parser.add_argument("--workers", type=int, default=4, help="ngspice runs at once (default: %(default)s)")
+    parser.add_argument("--out", default=str(ROOT / "runs/study_n2"),
+                        help="the folder for the variants' netlists, benches and runs, emptied first (default: %(default)s)")
+    parser.add_argument("--table", default=str(ROOT / "study/n2_stage.rst"), help="the table to rewrite (default: %(default)s)")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error(f"--workers needs at least 1, not {args.workers}")
@@ -94,8 +98,8 @@ def main(argv=None):
     except kit.KitError as error:
         print(f"n2_stage: {error}; no run started and {args.table} is left as it was", file=sys.stderr)
         return 1
-    table = netlist.read_sizes(ROOT / "design/pixel_fe/sizes.toml")
-    template = (ROOT / "design/pixel_fe/pixel_fe.spice.in").read_text()
+    table = netlist.read_sizes(ROOT / "blocks/pixel_fe/sizes.toml")
+    template = (ROOT / "blocks/pixel_fe/pixel_fe.spice.in").read_text()
     base = Path(args.out)
     for name in VARIANTS:
         prepare(name, base / name, table, template)

@@ -27,8 +27,6 @@ def built_netlists():
     """The netlists that the benches include, rendered once from the committed sizes."""
     from cochargesizer import netlist
 
-    folder = ROOT / "build/netlist"
-    assert netlist.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml"), "--template", str(ROOT / "design/pixel_fe/pixel_fe.spice.in"),
-                         "--out", str(folder / "pixel_fe.spice"), "--params", str(folder / "pixel_fe_sizes.spice"),
-                         "--prelayout", str(folder / "pixel_fe_prelayout.spice")]) == 0
+    folder = ROOT / "build/pixel_fe"
+    assert netlist.main(["--block", str(ROOT / "blocks/pixel_fe"), "--out", str(folder)]) == 0
     return folder

@@ -11,7 +11,7 @@ DRAWN = re.compile(r"pixel_fe: ([\d.]+) x ([\d.]+) um, ([\d.]+) um2")
 
 
 def committed():
-    return netlist.read_sizes(ROOT / "design/pixel_fe/sizes.toml")
+    return netlist.read_sizes(ROOT / "blocks/pixel_fe/sizes.toml")
 
 
 def resized(change):
@@ -40,9 +40,8 @@ SIZE_SETS = {
 def test_estimate_within_15_percent_of_the_drawn_cell(name, tmp_path):
     table = resized(SIZE_SETS[name])
     sizes = write_sizes(table, tmp_path / "sizes.toml")
-    assert netlist.main(["--sizes", str(sizes), "--template", str(ROOT / "design/pixel_fe/pixel_fe.spice.in"), "--out", str(tmp_path / "fe.spice"),
-                         "--params", str(tmp_path / "fe.param"), "--prelayout", str(tmp_path / "fe_pre.spice")]) == 0
-    done = draw(sizes, tmp_path / "fe.spice", tmp_path / "fe.gds")
+    assert netlist.main(["--sizes", str(sizes), "--template", str(ROOT / "blocks/pixel_fe/pixel_fe.spice.in"), "--out", str(tmp_path / "netlists")]) == 0
+    done = draw(sizes, tmp_path / "netlists/pixel_fe.spice", tmp_path / "fe.gds")
     assert done.returncode == 0, done.stderr
     drawn = DRAWN.search(done.stdout)
     assert drawn, done.stdout
@@ -112,7 +111,7 @@ def test_device_missing_from_the_rows_fails():
 
 
 def test_main_prints_the_committed_area(capsys):
-    assert area.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml")]) == 0
+    assert area.main(["--sizes", str(ROOT / "blocks/pixel_fe/sizes.toml")]) == 0
     assert re.search(r"(?m)^area_um2 = [\d.]+$", capsys.readouterr().out)
 
 

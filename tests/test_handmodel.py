@@ -19,12 +19,12 @@ CURRENT_TOLERANCE = 0.08
 
 
 def sizes():
-    return netlist.read_sizes(ROOT / "design/pixel_fe/sizes.toml")
+    return netlist.read_sizes(ROOT / "blocks/pixel_fe/sizes.toml")
 
 
 def stub_bias():
     """The currents and input reference of the bench's own bias stub, so that the model follows any change there."""
-    return handmodel.stub_bias(ROOT / "benches/pixel_fe/bias_stub.spice")
+    return handmodel.stub_bias(ROOT / "blocks/pixel_fe/benches/bias_stub.spice")
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -40,7 +40,7 @@ def deck_figures(tmp_path_factory):
 
     def run(deck, name):
         if (deck, name) not in found:
-            code, text = kit.run_deck(ROOT / f"benches/pixel_fe/{deck}.spice", tmp_path_factory.mktemp(f"{deck}_{name}"), corners[name])
+            code, text = kit.run_deck(ROOT / f"blocks/pixel_fe/benches/{deck}.spice", tmp_path_factory.mktemp(f"{deck}_{name}"), corners[name])
             assert code == 0, text[-2000:]
             found[deck, name] = figures.parse(text)
         return found[deck, name]
@@ -90,7 +90,7 @@ def test_standby_does_not_follow_the_leakage(tmp_path):
     typical = {corner.name: corner for corner in kit.corners(ROOT / "signoff/pixel_fe.limits.toml")}["tt"]
     found = []
     for ileak in ("0.05p", "0.5p"):
-        code, text = kit.run_deck(ROOT / "benches/pixel_fe/quiescent.spice", tmp_path / ileak, replace(typical, params=(("ileak", ileak),)))
+        code, text = kit.run_deck(ROOT / "blocks/pixel_fe/benches/quiescent.spice", tmp_path / ileak, replace(typical, params=(("ileak", ileak),)))
         assert code == 0, text[-2000:]
         found.append(figures.parse(text, ["standby_na"])["standby_na"])
     assert found[0] == pytest.approx(found[1], rel=0.01)
@@ -172,20 +172,20 @@ def test_leakage_moves_only_the_baseline():
 
 
 def test_main_prints_three_corners(capsys):
-    assert handmodel.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml")]) == 0
+    assert handmodel.main(["--sizes", str(ROOT / "blocks/pixel_fe/sizes.toml")]) == 0
     header, *rows = capsys.readouterr().out.splitlines()
     assert header.split() == ["figure", *CORNERS]
     assert {row.split()[0] for row in rows} >= {"vtrip_v", "outa_base_v", "vin_v", "current_na"}
 
 
 def test_main_reports_a_garbled_table(cases, capsys):
-    assert handmodel.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml"), "--table", str(cases / "handmodel_garbled.toml")]) == 1
+    assert handmodel.main(["--sizes", str(ROOT / "blocks/pixel_fe/sizes.toml"), "--table", str(cases / "handmodel_garbled.toml")]) == 1
     assert "error" in capsys.readouterr().err
 
 
 def test_stub_bias_reads_the_stub():
     bias = stub_bias()
-    text = (ROOT / "benches/pixel_fe/bias_stub.spice").read_text()
+    text = (ROOT / "blocks/pixel_fe/benches/bias_stub.spice").read_text()
     assert f"ibiasp={bias.ibiasp * 1e9:g}n" in text and f"k_db={bias.k:g}" in text and f"vin_ref={bias.vin_ref:g}" in text
 
 
@@ -223,7 +223,7 @@ def test_threshold_against_bench(bench_threshold, corner):
 
 def test_gain_against_bench_at_tt(tmp_path):
     typical = {corner.name: corner for corner in kit.corners(ROOT / "signoff/pixel_fe.limits.toml")}["tt"]
-    code, text = kit.run_deck(ROOT / "benches/pixel_fe/gain.spice", tmp_path, typical)
+    code, text = kit.run_deck(ROOT / "blocks/pixel_fe/benches/gain.spice", tmp_path, typical)
     assert code == 0, text[-2000:]
     bench = figures.parse(text, ["gain_mv_per_e"])["gain_mv_per_e"]
     model = handmodel.threshold(sizes(), "tt", stub_bias())["gain_mv_per_e"]
@@ -287,7 +287,7 @@ def test_parallel_noise_follows_the_leakage():
 
 def test_seed_puts_cf_in_its_window(tmp_path):
     out = tmp_path / "seed.toml"
-    assert handmodel.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml"), "--seed-out", str(out)]) == 0
+    assert handmodel.main(["--sizes", str(ROOT / "blocks/pixel_fe/sizes.toml"), "--seed-out", str(out)]) == 0
     seed = netlist.read_sizes(out)
     assert handmodel.CF_RANGE_FF[0] <= seed["feedback"]["cf_ff"] <= handmodel.CF_RANGE_FF[1]
     assert handmodel.dispersion(seed, "tt", stub_bias())["dispersion_floor_e"] <= handmodel.DISPERSION_LIMIT_E

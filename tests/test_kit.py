@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT
 
-from cochargesizer import area, coupling, handmodel, kit, netlist, noise, scurve, static_noise
+from cochargesizer import area, cli, coupling, handmodel, kit, netlist, noise, scurve, static_noise
 
 
 def environment(pdk):
@@ -48,7 +48,8 @@ def test_other_kit_is_refused_by_name(monkeypatch, pdk):
 
 
 @pytest.mark.parametrize("main, argv", [
-    (netlist.main, ["--out", "{tmp}/fe.spice", "--params", "{tmp}/sizes.spice", "--prelayout", "{tmp}/pre.spice"]),
+    (netlist.main, ["--out", "{tmp}/out"]),
+    (cli.main, ["netlist", "--out", "{tmp}/out"]),
     (coupling.main, ["--netlist", str(ROOT / "tests/cases/coupling_magic.spice")]),
     (static_noise.main, ["--folder", "{tmp}/run"]),
     (noise.main, ["--netlist", str(ROOT / "tests/cases/noise_magic.spice"), "--folder", "{tmp}/run", "--corner", "tt"]),
@@ -67,10 +68,10 @@ def test_every_entry_point_refuses_another_kit(monkeypatch, tmp_path, capsys, ma
 
 
 @pytest.mark.parametrize("pdk", ["nokit", "sky130A"])
-def test_netlist_module_refuses_another_kit(tmp_path, pdk):
-    out = tmp_path / "fe.spice"
-    done = subprocess.run([sys.executable, "-m", "cochargesizer.netlist", "--out", str(out), "--params", str(tmp_path / "sizes.spice"),
-                           "--prelayout", str(tmp_path / "pre.spice")], cwd=ROOT, env=environment(pdk), capture_output=True, text=True)
+@pytest.mark.parametrize("module", [["cochargesizer.netlist"], ["cochargesizer", "netlist"]])
+def test_netlist_module_refuses_another_kit(tmp_path, pdk, module):
+    done = subprocess.run([sys.executable, "-m", *module, "--out", str(tmp_path / "out")], cwd=ROOT, env=environment(pdk),
+                          capture_output=True, text=True)
     assert done.returncode != 0
     line = one_line(done.stderr)
     assert pdk in line and "set PDK=ihp-sg13g2" in line, line
@@ -81,7 +82,7 @@ def test_netlist_module_refuses_another_kit(tmp_path, pdk):
 def copy(tmp_path):
     """The parts of the project that make netlist and make gds read, copied, so that the build folder is the copy's."""
     folder = tmp_path / "project"
-    for part in ("src/cochargesizer", "design", "layout"):
+    for part in ("src/cochargesizer", "blocks"):
         shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "Makefile", folder / "Makefile")
     return folder
@@ -111,7 +112,7 @@ def test_make_refuses_another_kit_on_its_command_line(copy):
 def test_make_takes_an_unset_pdk_for_the_kit(copy, pdk):
     done = make(copy, pdk, "netlist")
     assert done.returncode == 0, done.stderr
-    assert sorted(path.name for path in (copy / "build/netlist").iterdir()) == \
+    assert sorted(path.name for path in (copy / "build/pixel_fe").iterdir()) == \
         ["pixel_fe.spice", "pixel_fe_prelayout.spice", "pixel_fe_sizes.spice"]
 
 
@@ -119,8 +120,8 @@ def test_make_stops_on_sizes_without_cf_layer_and_leaves_the_build(copy):
     assert make(copy, "ihp-sg13g2", "netlist", "gds").returncode == 0
     build = {path: path.read_bytes() for path in (copy / "build").rglob("*") if path.is_file()}
     assert len(build) == 4
-    shutil.copy(ROOT / "tests/cases/no_cf_layer.toml", copy / "design/pixel_fe/sizes.toml")
+    shutil.copy(ROOT / "tests/cases/no_cf_layer.toml", copy / "blocks/pixel_fe/sizes.toml")
     done = make(copy, "ihp-sg13g2", "netlist", "gds")
     assert done.returncode != 0
-    assert "design/pixel_fe/sizes.toml: no feedback.layer" in done.stderr
+    assert "blocks/pixel_fe/sizes.toml: no feedback.layer" in done.stderr
     assert {path: path.read_bytes() for path in (copy / "build").rglob("*") if path.is_file()} == build

@@ -17,7 +17,7 @@ def draw(sizes, netlist, out, **changes):
     environment = dict(os.environ, KLAYOUT_PATH=f"{kit_root}/ihp-sg13g2/libs.tech/klayout")
     environment.update(changes)
     environment = {key: value for key, value in environment.items() if value is not None}
-    return subprocess.run([KLAYOUT, "-zz", "-r", str(ROOT / "layout/pixel_fe.py"), "-rd", f"sizes={sizes}", "-rd", f"netlist={netlist}",
+    return subprocess.run([KLAYOUT, "-zz", "-r", str(ROOT / "blocks/pixel_fe/layout.py"), "-rd", f"sizes={sizes}", "-rd", f"netlist={netlist}",
                            "-rd", f"out={out}"], env=environment, capture_output=True, text=True, timeout=300)
 
 
@@ -25,10 +25,10 @@ def draw(sizes, netlist, out, **changes):
 def netlist(tmp_path_factory):
     from cochargesizer import netlist as render
 
-    path = tmp_path_factory.mktemp("netlist") / "pixel_fe.spice"
-    assert render.main(["--sizes", str(ROOT / "design/pixel_fe/sizes.toml"), "--template", str(ROOT / "design/pixel_fe/pixel_fe.spice.in"),
-                        "--out", str(path), "--params", str(path.with_suffix(".param"))]) == 0
-    return path
+    folder = tmp_path_factory.mktemp("netlist")
+    assert render.main(["--sizes", str(ROOT / "blocks/pixel_fe/sizes.toml"), "--template", str(ROOT / "blocks/pixel_fe/pixel_fe.spice.in"),
+                        "--out", str(folder)]) == 0
+    return folder / "pixel_fe.spice"
 
 
 def test_klayout_is_installed():
@@ -41,7 +41,7 @@ def test_missing_sizes_fail(netlist, tmp_path):
 
 
 def test_sizes_that_differ_from_the_netlist_fail(netlist, tmp_path):
-    text = re.sub(r"(\[device\.M1\]\ntype = \"nmos\"\nw = )[\d.]+", r"\g<1>0.45", (ROOT / "design/pixel_fe/sizes.toml").read_text())
+    text = re.sub(r"(\[device\.M1\]\ntype = \"nmos\"\nw = )[\d.]+", r"\g<1>0.45", (ROOT / "blocks/pixel_fe/sizes.toml").read_text())
     assert "w = 0.45" in text
     (tmp_path / "sizes.toml").write_text(text)
     done = draw(tmp_path / "sizes.toml", netlist, tmp_path / "fe.gds")
@@ -49,13 +49,13 @@ def test_sizes_that_differ_from_the_netlist_fail(netlist, tmp_path):
 
 
 def test_draws_the_cell(netlist, tmp_path):
-    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds")
+    done = draw(ROOT / "blocks/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds")
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "fe.gds").stat().st_size > 1000
 
 
 def test_repeats_that_differ_from_the_netlist_fail(netlist, tmp_path):
-    text = (ROOT / "design/pixel_fe/sizes.toml").read_text()
+    text = (ROOT / "blocks/pixel_fe/sizes.toml").read_text()
     block = text.split("[device.Mt]")[1].split("[device")[0]
     (tmp_path / "sizes.toml").write_text(text.replace(block, block.replace("repeats = 2\n", "")))
     done = draw(tmp_path / "sizes.toml", netlist, tmp_path / "fe.gds")
@@ -70,7 +70,7 @@ def one_line(text):
 
 def test_draws_through_a_temporary_name(netlist, tmp_path):
     (tmp_path / "fe.gds").write_bytes(b"previous")
-    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds")
+    done = draw(ROOT / "blocks/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds")
     assert done.returncode == 0, done.stderr
     assert [path.name for path in tmp_path.iterdir()] == ["fe.gds"], "a temporary file is left"
     assert (tmp_path / "fe.gds").read_bytes()[:4] == bytes([0, 6, 0, 2]), "not a GDS file"
@@ -91,7 +91,7 @@ def test_sizes_refused_by_the_netlist_rules_leave_the_gds(netlist, cases, tmp_pa
 
 
 def test_sizes_that_differ_name_both_files(netlist, tmp_path):
-    text = re.sub(r"(\[device\.M1\]\ntype = \"nmos\"\nw = )[\d.]+", r"\g<1>0.45", (ROOT / "design/pixel_fe/sizes.toml").read_text())
+    text = re.sub(r"(\[device\.M1\]\ntype = \"nmos\"\nw = )[\d.]+", r"\g<1>0.45", (ROOT / "blocks/pixel_fe/sizes.toml").read_text())
     (tmp_path / "sizes.toml").write_text(text)
     line = one_line(draw(tmp_path / "sizes.toml", netlist, tmp_path / "fe.gds").stderr)
     assert line.startswith(f"error: {tmp_path / 'sizes.toml'}: M1 differs between {netlist}"), line
@@ -99,7 +99,7 @@ def test_sizes_that_differ_name_both_files(netlist, tmp_path):
 
 def test_empty_kit_folder_names_the_klayout_folder(netlist, tmp_path):
     (tmp_path / "pdk").mkdir()
-    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", PDK_ROOT=str(tmp_path / "pdk"))
+    done = draw(ROOT / "blocks/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", PDK_ROOT=str(tmp_path / "pdk"))
     assert done.returncode != 0
     line = one_line(done.stderr)
     assert f"no KLayout technology folder {tmp_path / 'pdk/ihp-sg13g2/libs.tech/klayout'}" in line, line
@@ -109,14 +109,14 @@ def test_empty_kit_folder_names_the_klayout_folder(netlist, tmp_path):
 def test_kit_folder_without_pycells_names_them(netlist, tmp_path):
     folder = tmp_path / "pdk/ihp-sg13g2/libs.tech/klayout"
     folder.mkdir(parents=True)
-    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", PDK_ROOT=str(tmp_path / "pdk"))
+    done = draw(ROOT / "blocks/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", PDK_ROOT=str(tmp_path / "pdk"))
     assert done.returncode != 0
     line = one_line(done.stderr)
     assert f"the KLayout technology folder {folder} has no python/sg13g2_pycell_lib library" in line, line
 
 
 def test_unset_klayout_path_names_the_klayout_folder(netlist, tmp_path):
-    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", KLAYOUT_PATH=None)
+    done = draw(ROOT / "blocks/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", KLAYOUT_PATH=None)
     assert done.returncode != 0
     line = one_line(done.stderr)
     assert "KLAYOUT_PATH is not set" in line and f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout" in line, line
@@ -124,7 +124,7 @@ def test_unset_klayout_path_names_the_klayout_folder(netlist, tmp_path):
 
 
 def test_another_kit_is_refused(netlist, tmp_path):
-    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", PDK="nokit")
+    done = draw(ROOT / "blocks/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", PDK="nokit")
     assert done.returncode != 0 and "PDK=nokit" in one_line(done.stderr)
     assert not (tmp_path / "fe.gds").exists()
 
@@ -148,7 +148,7 @@ print("RESULT " + json.dumps(result))
 def probe(tmp_path, *lines):
     """Runs lines that set result, with the layout module as layout, in KLayout; returns result, or {'error': ...} when they raised."""
     script = tmp_path / "probe.py"
-    script.write_text(PROBE.format(layout=str(ROOT / "layout/pixel_fe.py"), body="\n".join("    " + line for line in lines)))
+    script.write_text(PROBE.format(layout=str(ROOT / "blocks/pixel_fe/layout.py"), body="\n".join("    " + line for line in lines)))
     done = subprocess.run([KLAYOUT, "-zz", "-r", str(script)], capture_output=True, text=True, timeout=120)
     found = [line[len("RESULT "):] for line in done.stdout.splitlines() if line.startswith("RESULT ")]
     assert done.returncode == 0 and len(found) == 1, done.stdout + done.stderr
@@ -215,7 +215,7 @@ def drawn(netlist, tmp_path_factory):
     """The committed cell, drawn once: its metal3 boxes and labels, its metal4 and metal5 shape counts and its labels."""
     folder = tmp_path_factory.mktemp("drawn")
     out = folder / "fe.gds"
-    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, out)
+    done = draw(ROOT / "blocks/pixel_fe/sizes.toml", netlist, out)
     assert done.returncode == 0, done.stderr
     return probe(folder, "ly = db.Layout()", f"ly.read({str(out)!r})", "top = ly.top_cell()",
                  "shapes = lambda layer, kind: [s for s in top.each_shape(ly.layer(layer, kind))]",

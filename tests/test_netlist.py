@@ -7,11 +7,11 @@ from cochargesizer import coupling, kit, netlist
 
 
 def sizes(root):
-    return netlist.read_sizes(root / "design/pixel_fe/sizes.toml")
+    return netlist.read_sizes(root / "blocks/pixel_fe/sizes.toml")
 
 
 def template(root):
-    return (root / "design/pixel_fe/pixel_fe.spice.in").read_text()
+    return (root / "blocks/pixel_fe/pixel_fe.spice.in").read_text()
 
 
 def test_renders_every_device(root):
@@ -57,9 +57,9 @@ def test_wrong_type_fails(root):
 
 
 def test_main_writes_netlist_and_parameters(root, tmp_path):
-    out, params = tmp_path / "fe.spice", tmp_path / "sizes.spice"
-    assert netlist.main(["--sizes", str(root / "design/pixel_fe/sizes.toml"), "--template", str(root / "design/pixel_fe/pixel_fe.spice.in"),
-                         "--out", str(out), "--params", str(params)]) == 0
+    out, params = tmp_path / "pixel_fe.spice", tmp_path / "pixel_fe_sizes.spice"
+    assert netlist.main(["--sizes", str(root / "blocks/pixel_fe/sizes.toml"), "--template", str(root / "blocks/pixel_fe/pixel_fe.spice.in"),
+                         "--out", str(tmp_path)]) == 0
     m1 = sizes(root)["device"]["M1"]
     assert f".param m1_w={m1['w']:g}u m1_l={m1['l']:g}u" in params.read_text()
     assert f".param cf_design={sizes(root)['feedback']['cf_ff']:g}f" in params.read_text()
@@ -76,14 +76,14 @@ def test_prelayout_adds_feedback_and_wiring(root):
 
 
 def test_missing_feedback_table_fails(root, tmp_path):
-    text = (root / "design/pixel_fe/sizes.toml").read_text().replace("[feedback]", "[feedback_unused]")
+    text = (root / "blocks/pixel_fe/sizes.toml").read_text().replace("[feedback]", "[feedback_unused]")
     (tmp_path / "sizes.toml").write_text(text)
     with pytest.raises(netlist.SizeError, match="feedback"):
         netlist.read_sizes(tmp_path / "sizes.toml")
 
 
 def test_feedback_of_zero_fails(root, tmp_path):
-    text, count = re.subn(r"(?m)^cf_ff = .*$", "cf_ff = 0.0", (root / "design/pixel_fe/sizes.toml").read_text())
+    text, count = re.subn(r"(?m)^cf_ff = .*$", "cf_ff = 0.0", (root / "blocks/pixel_fe/sizes.toml").read_text())
     assert count == 1
     (tmp_path / "sizes.toml").write_text(text)
     with pytest.raises(netlist.SizeError, match="cf_ff"):
@@ -91,8 +91,8 @@ def test_feedback_of_zero_fails(root, tmp_path):
 
 
 def test_main_fails_on_missing_sizes(tmp_path):
-    assert netlist.main(["--sizes", str(tmp_path / "none.toml"), "--out", str(tmp_path / "fe.spice")]) == 1
-    assert not (tmp_path / "fe.spice").exists()
+    assert netlist.main(["--sizes", str(tmp_path / "none.toml"), "--out", str(tmp_path / "out")]) == 1
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_unknown_kit_fails():
@@ -156,7 +156,7 @@ def test_whole_length_on_a_repeated_device_fails(root):
 
 @pytest.mark.parametrize("repeats, message", [(0, "whole number"), (1.5, "whole number"), (True, "whole number")])
 def test_garbled_repeats_fail(root, tmp_path, repeats, message):
-    text = (root / "design/pixel_fe/sizes.toml").read_text().replace("[device.M1]\n", f"[device.M1]\nrepeats = {str(repeats).lower()}\n", 1)
+    text = (root / "blocks/pixel_fe/sizes.toml").read_text().replace("[device.M1]\n", f"[device.M1]\nrepeats = {str(repeats).lower()}\n", 1)
     (tmp_path / "sizes.toml").write_text(text)
     with pytest.raises(netlist.SizeError, match=message):
         netlist.read_sizes(tmp_path / "sizes.toml")
@@ -164,7 +164,7 @@ def test_garbled_repeats_fail(root, tmp_path, repeats, message):
 
 @pytest.mark.parametrize("length, fails", [(0.26, False), (0.258, True)])
 def test_segment_at_the_kit_minimum(root, tmp_path, length, fails):
-    text = (root / "design/pixel_fe/sizes.toml").read_text()
+    text = (root / "blocks/pixel_fe/sizes.toml").read_text()
     text = re.sub(r"(\[device\.M12\]\ntype = \"nmos\"\nw = [\d.]+\nl = )[\d.]+", rf"\g<1>{length}\nrepeats = 2", text)
     assert "repeats = 2" in text.split("[device.M12]")[1].split("[device")[0]
     (tmp_path / "sizes.toml").write_text(text)
@@ -183,13 +183,12 @@ def test_written_sizes_keep_their_repeats(root, tmp_path):
 
 # the whole sizes file is checked before anything is written, and every error names the file
 
-OUTPUTS = ("fe.spice", "fe_prelayout.spice", "fe_sizes.spice")
+OUTPUTS = ("pixel_fe.spice", "pixel_fe_prelayout.spice", "pixel_fe_sizes.spice")
 
 
 def run_main(root, sizes_path, folder):
-    out, prelayout, params = (folder / name for name in OUTPUTS)
-    return netlist.main(["--sizes", str(sizes_path), "--template", str(root / "design/pixel_fe/pixel_fe.spice.in"),
-                         "--out", str(out), "--prelayout", str(prelayout), "--params", str(params)])
+    return netlist.main(["--sizes", str(sizes_path), "--template", str(root / "blocks/pixel_fe/pixel_fe.spice.in"),
+                         "--out", str(folder)])
 
 
 def test_size_error_names_the_file(cases):
@@ -201,8 +200,8 @@ def test_size_error_names_the_file(cases):
 def test_render_error_names_the_sizes_file(root):
     table = sizes(root)
     del table["device"]["M7"]
-    with pytest.raises(netlist.SizeError, match=re.escape("design/pixel_fe/sizes.toml: no size for M7")):
-        netlist.render(template(root), table, "design/pixel_fe/sizes.toml")
+    with pytest.raises(netlist.SizeError, match=re.escape("blocks/pixel_fe/sizes.toml: no size for M7")):
+        netlist.render(template(root), table, "blocks/pixel_fe/sizes.toml")
 
 
 def test_main_names_the_sizes_file(root, cases, tmp_path, capsys):
@@ -233,13 +232,13 @@ def test_main_without_cf_layer_keeps_the_outputs_there(root, cases, tmp_path):
 def test_main_replaces_the_outputs_whole(root, tmp_path):
     for name in OUTPUTS:
         (tmp_path / name).write_text("* previous output\n")
-    assert run_main(root, root / "design/pixel_fe/sizes.toml", tmp_path) == 0
+    assert run_main(root, root / "blocks/pixel_fe/sizes.toml", tmp_path) == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(OUTPUTS), "a temporary file is left"
     assert all("previous" not in (tmp_path / name).read_text() for name in OUTPUTS)
 
 
 def edited(root, tmp_path, old, new):
-    text = (root / "design/pixel_fe/sizes.toml").read_text()
+    text = (root / "blocks/pixel_fe/sizes.toml").read_text()
     assert text.count(old) == 1
     (tmp_path / "sizes.toml").write_text(text.replace(old, new))
     return tmp_path / "sizes.toml"
@@ -283,3 +282,32 @@ def test_cf_against_its_drawn_length(root, tmp_path, off_pct, fails):
 def test_cf_drawn_20_pct_long_fails(cases):
     with pytest.raises(netlist.SizeError, match=re.escape("gives 0.1321 fF by Magic's sidewall rule, +20.1 %, beyond 2 %; 0.11 fF needs length_um = 1.12")):
         netlist.read_sizes(cases / "cf_long.toml")
+
+
+# where the three netlists go: build/NAME under the working folder, or the folder that --out gives
+
+def tree(folder):
+    """Every file under folder, with its bytes and its time of change."""
+    return {path: (path.read_bytes(), path.stat().st_mtime_ns) for path in folder.rglob("*") if path.is_file()}
+
+
+def test_main_writes_into_the_build_folder_of_the_block(root, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert netlist.main(["--block", str(root / "blocks/pixel_fe")]) == 0
+    assert sorted(path.name for path in (tmp_path / "build/pixel_fe").iterdir()) == sorted(OUTPUTS)
+    assert capsys.readouterr().out.splitlines() == [f"wrote build/pixel_fe/{name}" for name in OUTPUTS]
+
+
+def test_out_moves_every_output(root, tmp_path, monkeypatch, capsys):
+    (tmp_path / "work").mkdir()
+    monkeypatch.chdir(tmp_path / "work")
+    before = tree(root / "build")
+    out = tmp_path / "elsewhere"
+    assert netlist.main(["--block", str(root / "blocks/pixel_fe"), "--out", str(out)]) == 0
+    assert sorted(path.name for path in out.iterdir()) == sorted(OUTPUTS)
+    assert (out / "pixel_fe.spice").read_text().startswith("* pixel front-end")
+    assert "Cf OUTA IN" in (out / "pixel_fe_prelayout.spice").read_text()
+    assert ".param cf_design=" in (out / "pixel_fe_sizes.spice").read_text()
+    assert capsys.readouterr().out.splitlines() == [f"wrote {out / name}" for name in OUTPUTS]
+    assert list((tmp_path / "work").iterdir()) == [], "a build folder under the working folder"
+    assert tree(root / "build") == before, "a file of the project's build folder was written"

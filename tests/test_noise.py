@@ -16,7 +16,7 @@ def built(built_netlists):
 # netlists
 
 def test_transistors_of_the_prelayout_netlist():
-    devices = noise.transistors((ROOT / "build/netlist/pixel_fe_prelayout.spice").read_text())
+    devices = noise.transistors((ROOT / "build/pixel_fe/pixel_fe_prelayout.spice").read_text())
     names = {device.name for device in devices}
     assert len(devices) == 17 and {"XM1", "XM5", "XM12", "XMt_1", "XMt_2"} <= names
     m5 = next(device for device in devices if device.name == "XM5")
@@ -42,7 +42,7 @@ def test_netlist_without_transistors_fails(cases):
 
 
 def test_reset_loop_of_the_prelayout_netlist():
-    devices = noise.transistors((ROOT / "build/netlist/pixel_fe_prelayout.spice").read_text())
+    devices = noise.transistors((ROOT / "build/pixel_fe/pixel_fe_prelayout.spice").read_text())
     assert noise.reset_loop(devices) == {"XM5", "XM6", "XM7", "XM12"}
 
 
@@ -116,7 +116,8 @@ def test_missing_header_fails(tmp_path):
 
 # the noise budget on synthetic spectra
 
-CHARGE, CINJ = noise.CHARGE, noise.INJECTION_F
+SHARED = noise.constants(ROOT / "blocks/pixel_fe/benches")
+CHARGE, CINJ = SHARED.charge, SHARED.injection_f
 PER_ELECTRON = 1e-3
 WINDOW = 5e-6
 
@@ -315,7 +316,7 @@ def test_main_without_a_netlist_fails(capsys, monkeypatch):
 
 
 def test_main_with_an_unknown_corner_fails(capsys, tmp_path):
-    assert noise.main(["--netlist", str(ROOT / "build/netlist/pixel_fe_prelayout.spice"), "--folder", str(tmp_path),
+    assert noise.main(["--netlist", str(ROOT / "build/pixel_fe/pixel_fe_prelayout.spice"), "--folder", str(tmp_path),
                        "--corner", "nokit_corner"]) == 1
     assert "no corner nokit_corner" in capsys.readouterr().err
 
@@ -324,14 +325,14 @@ def test_main_without_a_corner_name_fails(capsys, tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param ileak=0.2p\n")
-    assert noise.main(["--netlist", str(ROOT / "build/netlist/pixel_fe_prelayout.spice"), "--folder", str(tmp_path),
+    assert noise.main(["--netlist", str(ROOT / "build/pixel_fe/pixel_fe_prelayout.spice"), "--folder", str(tmp_path),
                        "--header", str(header)]) == 1
     assert "no corner name" in capsys.readouterr().err
 
 
 def test_long_form_with_an_unknown_corner_fails(capsys, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert noise.main(["--every-corner", "--netlist", str(ROOT / "build/netlist/pixel_fe_prelayout.spice"),
+    assert noise.main(["--every-corner", "--netlist", str(ROOT / "build/pixel_fe/pixel_fe_prelayout.spice"),
                        "--folder", str(tmp_path), "--corners", "tt", "nokit_corner"]) == 1
     assert "no corner nokit_corner" in capsys.readouterr().err
 
@@ -370,12 +371,12 @@ def test_transient_gain_against_the_gain_bench_and_q_over_cf(tmp_path, monkeypat
     corner = corners["ff_hot"]
     header = noise.header_lines(None, corner)
     per_electron, decision_s = noise.transient_gain(tmp_path / "rise", header, prelayout, 200.0, WINDOW)
-    code, text = kit.run_deck(ROOT / "benches/pixel_fe/gain.spice", tmp_path / "gain", corner)
+    code, text = kit.run_deck(ROOT / "blocks/pixel_fe/benches/gain.spice", tmp_path / "gain", corner)
     assert code == 0, text[-500:]
     bench_v = 1e-3 * figures.parse(text, ["gain_mv_per_e"])["gain_mv_per_e"]
     assert per_electron == pytest.approx(bench_v, rel=0.03)
 
-    cf = kit.read_toml(ROOT / "design/pixel_fe/sizes.toml")["feedback"]["cf_ff"] * 1e-15
+    cf = kit.read_toml(ROOT / "blocks/pixel_fe/sizes.toml")["feedback"]["cf_ff"] * 1e-15
     assert 0.6 * CHARGE / cf < per_electron < CHARGE / cf
     point = noise.operating(tmp_path / "ac", header, prelayout, noise.transistors(prelayout.read_text()))
     assert per_electron < 0.7 * max(point.gain) * CHARGE / CINJ
@@ -386,8 +387,8 @@ def test_transient_gain_against_the_gain_bench_and_q_over_cf(tmp_path, monkeypat
 
 def test_reset_loop_against_the_hand_model(typical):
     # the hand model puts the loop's corner at ileak/(n UT 2 pi Cf) and its noise term at N C_in n UT/(2 A q)
-    sizes = netlist.read_sizes(ROOT / "design/pixel_fe/sizes.toml")
-    hand = handmodel.enc(sizes, "tt", handmodel.stub_bias(ROOT / "benches/pixel_fe/bias_stub.spice"))
+    sizes = netlist.read_sizes(ROOT / "blocks/pixel_fe/sizes.toml")
+    hand = handmodel.enc(sizes, "tt", handmodel.stub_bias(ROOT / "blocks/pixel_fe/benches/bias_stub.spice"))
     point = typical["point"]
     found = noise.budget(point, WINDOW, typical["per_electron"], 0.0)
     assert found.loop_corner_hz == pytest.approx(1e3 * hand["loop_corner_khz"], rel=0.2)

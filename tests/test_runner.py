@@ -5,7 +5,7 @@ from conftest import ROOT
 from cochargesizer import runner
 from cochargesizer.runner import Job, RunError
 
-QUIESCENT = ROOT / "benches/pixel_fe/quiescent.spice"
+QUIESCENT = ROOT / "blocks/pixel_fe/benches/quiescent.spice"
 WANTED = ("vin_v", "current_na", "standby_na")
 
 

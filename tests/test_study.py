@@ -44,7 +44,7 @@ def leftovers(path):
 
 def fixed_figures(job):
     """Figures that tell each variant and corner apart, as runner.run returns them."""
-    name, bench = job.deck.parents[2].name, job.deck.stem
+    name, bench = job.deck.parents[3].name, job.deck.stem
     assert job.wanted == n2_stage.BENCHES[bench]
     i, j = list(n2_stage.VARIANTS).index(name), n2_stage.CORNERS.index(job.corner.name)
     figures = {"peaking_db": 0.04 + i, "midband_ratio": 1.11 + j / 100, "delay_ns": 100 + 10 * i + j, "threshold_e": 300 + i}
@@ -81,7 +81,7 @@ def test_study_with_a_failed_point_fails_and_keeps_the_table(committed, study, c
     before = table.read_bytes()
 
     def run(job):
-        if (job.deck.parents[2].name, job.corner.name, job.deck.stem) == ("miller_2f", "ss_cold", "response"):
+        if (job.deck.parents[3].name, job.corner.name, job.deck.stem) == ("miller_2f", "ss_cold", "response"):
             raise error
         return fixed_figures(job)
 
@@ -113,7 +113,7 @@ def test_only_the_listed_refusal_stands_in_the_table(committed, study, point, pa
     before = table.read_bytes()
 
     def run(job):
-        if (job.deck.parents[2].name, job.corner.name, job.deck.stem) == point:
+        if (job.deck.parents[3].name, job.corner.name, job.deck.stem) == point:
             raise runner.RunError("Error: the response is nowhere real between 100 Hz and 10 MHz, so it has no band centre")
         return fixed_figures(job)
 
@@ -128,7 +128,7 @@ def test_listed_point_with_another_error_fails(committed, study):
     table = committed("n2_stage.rst")
 
     def run(job):
-        if (job.deck.parents[2].name, job.corner.name, job.deck.stem) == ("miller_0f", "tt", "loop"):
+        if (job.deck.parents[3].name, job.corner.name, job.deck.stem) == ("miller_0f", "tt", "loop"):
             raise runner.RunError("ngspice ran past 10 minutes")
         return fixed_figures(job)
 

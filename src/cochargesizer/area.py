@@ -1,9 +1,9 @@
-"""Cell area of the front-end from sizes.toml, following the rows that layout/pixel_fe.py draws."""
+"""Cell area of the front-end from its sizes, following the rows that its layout generator draws."""
 
 import argparse
 import sys
 
-from . import kit, netlist
+from . import block, kit, netlist
 
 # activ beyond the channel on both sides, with a contact row on each diffusion
 PADS_UM = 0.68
@@ -68,9 +68,11 @@ def estimate(table):
     return width, height, width * height
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cochargesizer-area")
-    parser.add_argument("--sizes", default="design/pixel_fe/sizes.toml")
+def main(argv=None, prog="python3 -m cochargesizer.area"):
+    """The area estimate; prog is the program name that its help and errors show."""
+    parser = argparse.ArgumentParser(prog=prog, description="Estimate the cell's width, height and area from its sizes, "
+                                     "row by row as the layout generator draws them, without drawing it.")
+    parser.add_argument("--sizes", default=str(block.Block.at().sizes), help="the sizes file (default: %(default)s)")
     args = parser.parse_args(argv)
     try:
         kit.check_environment()

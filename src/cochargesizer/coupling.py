@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import figures, kit
+from . import block, figures, kit
 
 LAYER = re.compile(r"metal(\d)")
 GEOMETRY = ("length_um", "spacing_um", "width_um")
@@ -158,11 +158,16 @@ def check(sizes_path, netlist_path, tolerance_pct=5.0):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cochargesizer-coupling")
-    parser.add_argument("--sizes", default="design/pixel_fe/sizes.toml")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--tolerance", type=float, default=5.0)
+def main(argv=None, prog="python3 -m cochargesizer.coupling"):
+    """The Cf check; prog is the program name that its help and errors show."""
+    parser = argparse.ArgumentParser(prog=prog, description="Check Cf, the IN to OUTA coupling of the extracted netlist, "
+                                     "against cf_ff of the sizes file and against the hand estimate of the drawn wires; "
+                                     "signoff runs it as the coupling bench.")
+    parser.add_argument("--sizes", default=str(block.Block.at().sizes), help="the sizes file whose [feedback] gives Cf (default: %(default)s)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="the extracted netlist (default: $SIGNOFF_NETLIST, which signoff sets for its benches)")
+    parser.add_argument("--tolerance", type=float, default=5.0,
+                        help="the largest distance of the extracted Cf from cf_ff, in %% (default: %(default)s)")
     args = parser.parse_args(argv)
     try:
         kit.check_environment()

@@ -9,14 +9,14 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import coupling, figures, files, kit, netlist
+from . import block, coupling, figures, files, kit, netlist
 
 DATA = Path(__file__).parent / "data"
 DECK = DATA / "weak_inversion.spice"
 TABLE = DATA / "weak_inversion.toml"
-SIZES = "design/pixel_fe/sizes.toml"
-LIMITS = "signoff/pixel_fe.limits.toml"
-STUB = "benches/pixel_fe/bias_stub.spice"
+FRONT_END = block.Block.at()
+LIMITS = str(FRONT_END.limits)
+STUB = str(FRONT_END.stub)
 COMMAND = "python3 -m cochargesizer.handmodel --characterise"
 SHOWN = ("ss_cold", "tt", "ff_hot")
 
@@ -566,15 +566,24 @@ def seed(sizes, bias=Bias(), table=TABLE, corner="tt"):
     return chosen
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cochargesizer-handmodel")
-    parser.add_argument("--characterise", action="store_true", help=f"rerun {DECK.name} at every corner and rewrite the table")
-    parser.add_argument("--sizes", default=SIZES)
-    parser.add_argument("--limits", default=LIMITS)
-    parser.add_argument("--table", default=str(TABLE))
-    parser.add_argument("--stub", default=STUB, help="the bias stub whose currents and input reference the model takes")
+def main(argv=None, prog="python3 -m cochargesizer.handmodel"):
+    """The hand model; prog is the program name that its help and errors show."""
+    parser = argparse.ArgumentParser(prog=prog, description="Print the hand model's quiescent levels, threshold, dispersion "
+                                     f"and ENC of the block's sizes at {', '.join(SHOWN)}, from the weak-inversion fits "
+                                     "of the kit's devices; optionally write seed sizes or refit the devices.")
+    parser.add_argument("--characterise", action="store_true",
+                        help=f"rerun {DECK.name} at every corner of the limits file and rewrite the table of fits, instead of printing the model")
+    parser.add_argument("--block", default=block.DEFAULT, help="the block's folder (default: %(default)s)")
+    parser.add_argument("--sizes", help="the sizes file (default: sizes.toml in the block's folder)")
+    parser.add_argument("--limits", help="the locked limits file (default: signoff/NAME.limits.toml)")
+    parser.add_argument("--table", default=str(TABLE), help="the table of weak-inversion fits that the model reads and "
+                                                           "--characterise writes (default: %(default)s)")
+    parser.add_argument("--stub", help="the bias stub whose currents and input reference the model takes "
+                                       "(default: benches/bias_stub.spice in the block's folder)")
     parser.add_argument("--seed-out", help="write seed sizes, with Cf chosen for 170 e- at tt, to this file")
     args = parser.parse_args(argv)
+    chosen = block.Block.at(args.block)
+    args.sizes, args.limits, args.stub = args.sizes or chosen.sizes, args.limits or chosen.limits, args.stub or chosen.stub
     try:
         kit.check_environment()
         if args.characterise:

@@ -6,13 +6,13 @@ import re
 import sys
 from pathlib import Path
 
-from . import coupling, files, kit
+from . import block, coupling, files, kit
 
 FIELD = re.compile(r"\{(\w+)\.(w|l|segment)\}")
 INSTANCE = re.compile(r"(?im)^x(\w+)\s.*\s(sg13_\w+)\s")
 REPEAT = re.compile(r"(\w+?)_(\d+)")
 
-# Cf as layout/pixel_fe.py draws it: two parallel Metal2 wires of its standard width
+# Cf as the front-end's layout draws it: two parallel Metal2 wires of its standard width
 CF_LAYER = "metal2"
 CF_WIDTH_UM = 0.2
 # cf_ff against the hand estimate of the drawn wires. The committed sizes are 0.06 % apart; the extracted Cf has
@@ -65,7 +65,7 @@ def read_sizes(path):
 
 
 def check_feedback(feedback, path):
-    """Cf as layout/pixel_fe.py draws it, two parallel wires of the standard width on CF_LAYER, whose hand
+    """Cf as the front-end's layout draws it, two parallel wires of the standard width on CF_LAYER, whose hand
     estimate by Magic's sidewall rule is within CF_TOLERANCE_PCT of cf_ff."""
     if "layer" not in feedback:
         raise SizeError(f"{path}: no feedback.layer; the layout draws Cf only on {CF_LAYER}: add layer = \"{CF_LAYER}\"")
@@ -170,26 +170,41 @@ def parameters(table):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cochargesizer-netlist")
-    parser.add_argument("--sizes", default="design/pixel_fe/sizes.toml")
-    parser.add_argument("--template", default="design/pixel_fe/pixel_fe.spice.in")
-    parser.add_argument("--out", default="build/netlist/pixel_fe.spice")
-    parser.add_argument("--params", default="build/netlist/pixel_fe_sizes.spice")
-    parser.add_argument("--prelayout", default="build/netlist/pixel_fe_prelayout.spice")
+def arguments(parser):
+    """The netlist step's options, shared with the cochargesizer command."""
+    parser.add_argument("--block", default=block.DEFAULT, help="the block's folder (default: %(default)s)")
+    parser.add_argument("--sizes", help="the sizes file (default: sizes.toml in the block's folder)")
+    parser.add_argument("--template", help="the netlist template (default: NAME.spice.in in the block's folder)")
+    parser.add_argument("--out", help="the folder for the three netlists NAME.spice, NAME_prelayout.spice and "
+                                      "NAME_sizes.spice (default: build/NAME)")
+    return parser
+
+
+def main(argv=None, prog="python3 -m cochargesizer.netlist"):
+    """The netlist step; prog is the program name that its help and errors show."""
+    parser = arguments(argparse.ArgumentParser(prog=prog, description="Render the block's sizes into its LVS netlist, "
+                                               "its pre-layout netlist with Cf and the wiring estimate, and the sizes as .param lines."))
     args = parser.parse_args(argv)
+    chosen = block.Block.at(args.block)
+    sizes, template = args.sizes or chosen.sizes, args.template or chosen.template
+    outputs = chosen.outputs()
+    if args.out:
+        outputs = {key: Path(args.out) / path.name for key, path in outputs.items()}
     try:
         kit.check_environment()
-        table = read_sizes(args.sizes)
-        text = render(Path(args.template).read_text(), table, args.sizes, args.template)
+        table = read_sizes(sizes)
+        text = render(Path(template).read_text(), table, sizes, template)
         # every output is made before any is written, and each is renamed into place whole
-        outputs = ((args.out, text), (args.prelayout, prelayout(text, table)), (args.params, parameters(table)))
-        for path, content in outputs:
-            files.replace(path, content)
+        made = {"netlist": text, "prelayout": prelayout(text, table), "params": parameters(table)}
+        for key, content in made.items():
+            files.replace(outputs[key], content)
     except (SizeError, kit.KitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for key in made:
+        print(f"wrote {outputs[key]}")
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -13,15 +13,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures, kit, scurve
+from . import block, figures, kit, scurve
 
-CHARGE = 1.602177e-19
-BENCHES = Path("benches/pixel_fe")
-TESTBENCH = BENCHES / "testbench.spice"
-THRESHOLD = BENCHES / "threshold.spice"
-CELL = "pixel_fe"
+# the block whose benches and cell the decks use; main's --block sets it
+BLOCK = block.Block.at()
 INSTANCE = "xdut"
-INJECTION_F = 240e-18
 
 # trrandom holds each Gaussian sample for one step. ngspice's trnoise draws differently on every run whatever
 # the seed, so it cannot serve a bench with fixed seeds. A trrandom source keeps its last sample into the next
@@ -48,19 +44,48 @@ SUPPLIES = ("vdd", "vss", "0", "gnd")
 TRANSISTOR = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.IGNORECASE)
 
 
-# the operating-point window of the project's decks, which fails a latched loop
-WINDOW = [
-    "let vdd_v = v(vdd)",
-    "if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)",
-    "  echo \"Error: operating point outside its window (latched loop)\"",
-    "  print v(in) v(outa) v(outd)",
-    "  quit 1",
-    "end",
-]
-
-
 class NoiseError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Constants:
+    """What the decks share with the benches: Cinj in F, the electron charge in C, and the control lines of
+    rest.spice, which run op, fail a latched loop and keep the plot's name in rest."""
+
+    injection_f: float
+    charge: float
+    rest: tuple
+
+
+def constants(benches=None):
+    """The shared constants, read from constants.spice and rest.spice in the block's benches."""
+    benches = Path(benches or BLOCK.benches)
+    texts = {}
+    for name in ("constants.spice", "rest.spice"):
+        try:
+            texts[name] = (benches / name).read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise NoiseError(f"{benches / name}: {error}") from None
+
+    params = {}
+    for line in texts["constants.spice"].splitlines():
+        if line.lower().startswith(".param"):
+            params.update((name.lower(), value) for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    values = {}
+    for name in ("cinj", "q"):
+        values[name] = figures.spice_value(params.get(name, ""))
+        if values[name] is None or not values[name] > 0:
+            raise NoiseError(f"{benches / 'constants.spice'}: no .param {name} of a positive number")
+
+    control = re.search(r"(?ims)^\.control[ \t]*$(.*?)^\.endc[ \t]*$", texts["rest.spice"])
+    lines = [line.rstrip() for line in control[1].splitlines()] if control else []
+    lines = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    commands = [line.strip() for line in lines]
+    if commands[:1] != ["op"] or "quit 1" not in commands or "set rest = $curplot" not in commands:
+        raise NoiseError(f"{benches / 'rest.spice'}: no control block that runs op, checks the window with quit 1 "
+                         "and sets rest")
+    return Constants(values["cinj"], values["q"], tuple(lines))
 
 
 @dataclass(frozen=True)
@@ -76,8 +101,9 @@ class Transistor:
         return f"n.{instance}.{self.name.lower()}.n{self.model.lower()}"
 
 
-def subcircuit(text, cell=CELL):
-    """The lines of one .subckt block, with continuation lines joined."""
+def subcircuit(text, cell=None):
+    """The lines of one .subckt block, with continuation lines joined; by default the block's own cell."""
+    cell = cell or BLOCK.name
     joined = re.sub(r"\n\+", " ", text)
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", joined)
     if not match:
@@ -85,7 +111,8 @@ def subcircuit(text, cell=CELL):
     return match[0].splitlines()
 
 
-def transistors(text, cell=CELL):
+def transistors(text, cell=None):
+    cell = cell or BLOCK.name
     found = [Transistor(*match.groups()) for line in subcircuit(text, cell) if (match := TRANSISTOR.match(line.strip()))]
     if not found:
         raise NoiseError(f"no sg13_lv transistor in .subckt {cell}")
@@ -114,9 +141,10 @@ def random_source(node, step_s=STEP_S):
     return [f"V{node} {node} 0 dc 0 trrandom(2 {step_s:g} 0 1 0)"]
 
 
-def noisy_netlist(text, sigmas, cell=CELL, step_s=STEP_S):
+def noisy_netlist(text, sigmas, cell=None, step_s=STEP_S):
     """The netlist with a white noise current across drain and source of every named transistor, sigmas
     being rms currents of one step in A. Each is a unit trrandom sample scaled by the global node noise_on."""
+    cell = cell or BLOCK.name
     joined = re.sub(r"\n\+", " ", text)
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?(?=^\.ends\b)", joined)
     if not match:
@@ -148,12 +176,13 @@ def seeded(header, seed):
 
 def testbench(netlist):
     """The project's testbench with the given netlist in place of the pre-layout one."""
-    text = TESTBENCH.read_text()
-    include = re.compile(r"(?im)^\.include\s+\S*pixel_fe_prelayout\.spice\s*$")
+    bench = BLOCK.benches / "testbench.spice"
+    text = bench.read_text()
+    include = re.compile(rf"(?im)^\.include\s+\S*{re.escape(BLOCK.name)}_prelayout\.spice\s*$")
     if not include.search(text):
-        raise NoiseError(f"{TESTBENCH} has no .include of the pre-layout netlist to replace")
+        raise NoiseError(f"{bench} has no .include of the pre-layout netlist to replace")
     text = include.sub(f".include {Path(netlist).resolve()}", text)
-    return kit.absolute_includes(text, TESTBENCH.parent.resolve())
+    return kit.absolute_includes(text, bench.parent.resolve())
 
 
 def header_lines(header=None, corner=None):
@@ -197,9 +226,10 @@ def run(folder, path, minutes=30):
 
 def noiseless(folder, header, netlist):
     bench = testbench(netlist)
-    text = THRESHOLD.read_text()
+    threshold = BLOCK.benches / "threshold.spice"
+    text = threshold.read_text()
     text = re.sub(r"(?im)^\.include\s+testbench\.spice\s*$", lambda _: bench, text)
-    body = kit.absolute_includes(text, THRESHOLD.parent.resolve()).splitlines()[1:]
+    body = kit.absolute_includes(text, threshold.parent.resolve()).splitlines()[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
     path = write(folder, "noiseless.spice", "noiseless threshold", header, body)
     return figures.parse(run(folder, path), ["threshold_e"])["threshold_e"]
@@ -208,13 +238,13 @@ def noiseless(folder, header, netlist):
 def transient_gain(folder, header, netlist, charge_e, window_s):
     """OUTA's rise per electron in V for a noiseless injection of charge_e, and the time after the injection at
     which OUTA peaks, which is when a trial at that charge is decided."""
+    shared = constants()
     stop = INJECT_AT_S + window_s
-    volts = charge_e * CHARGE / INJECTION_F
+    volts = charge_e * shared.charge / shared.injection_f
     body = testbench(netlist).splitlines() + [
         f"Vpulse pulse 0 pwl(0 0 {INJECT_AT_S:g} 0 {INJECT_AT_S + 1e-9:g} {-volts:.6g})",
         ".control",
-        "op",
-        *WINDOW,
+        *shared.rest,
         f"tran {STEP_S:g} {stop:g}",
         f"meas tran outa_base find v(outa) at={INJECT_AT_S:g}",
         f"meas tran outa_peak max v(outa) from={INJECT_AT_S:g} to={stop:g}",
@@ -259,8 +289,7 @@ def operating(folder, header, netlist, devices):
     body = testbench(netlist).splitlines() + [
         "Vpulse pulse 0 dc 0 ac 1",
         ".control",
-        "op",
-        *WINDOW,
+        *constants().rest,
         "print vdd_v",
         *ops,
         f"noise v(outa) Vpulse dec 20 {NOISE_FROM_HZ:g} {NOISE_TO_HZ:g} 1",
@@ -415,7 +444,8 @@ def budget(point, window_s, per_electron_v, built_v2):
     frequency = point.frequency
 
     # the sensor leakage's shot noise reaches OUTA through Cinj's transfer over j*2*pi*f*Cinj
-    shot = [2 * CHARGE * point.ileak * (gain / (2 * math.pi * f * INJECTION_F)) ** 2
+    shared = constants()
+    shot = [2 * shared.charge * point.ileak * (gain / (2 * math.pi * f * shared.injection_f)) ** 2
             for f, gain in zip(frequency, point.gain)]
     sources = [white + part for white, part in zip(point.white, shot)]
     corner = loop_corner(frequency, point.gain)
@@ -457,7 +487,7 @@ def noisy_testbench(folder, netlist, devices, point, step_s=STEP_S):
 
 def trial_testbench(folder, netlist, devices, point, step_s=STEP_S):
     """The noisy testbench with the shot noise of the sensor leakage at IN, as every trial runs it."""
-    shot = math.sqrt(2 * CHARGE * point.ileak / (2 * step_s))
+    shot = math.sqrt(2 * constants().charge * point.ileak / (2 * step_s))
     return noisy_testbench(folder, netlist, devices, point, step_s) + [
         *random_source("random_shot", step_s),
         f"Bshot in 0 I = {shot:.6g} * v(noise_on) * v(random_shot)",
@@ -469,9 +499,7 @@ def decisions(folder, header, netlist, devices, point, at_s, count, step_s=STEP_
     body = trial_testbench(folder, netlist, devices, point, step_s) + [
         "Vpulse pulse 0 dc 0",
         ".control",
-        "op",
-        *WINDOW,
-        "set rest = $curplot",
+        *constants().rest,
         "let trial = 0",
         f"while trial lt {count}",
         f"  tran {step_s:g} {at_s + 2 * step_s:g}",
@@ -510,19 +538,18 @@ def variance(samples):
 
 def trials(folder, header, netlist, devices, point, charge, offsets, window_s, step_s=STEP_S):
     """Hits at one charge, one trial per offset, every trial from the operating point."""
+    shared = constants()
     stop = INJECT_AT_S + window_s
     body = trial_testbench(folder, netlist, devices, point, step_s) + [
         f"Vpulse pulse 0 pwl(0 0 {INJECT_AT_S:g} 0 {INJECT_AT_S + 1e-9:g} 0)",
         ".control",
-        "op",
-        *WINDOW,
-        "set rest = $curplot",
+        *shared.rest,
         "let half = v(vdd) / 2",
         "set half = \"$&half\"",
         "let hits = 0",
     ]
     for offset in offsets:
-        volts = (charge + offset) * CHARGE / INJECTION_F
+        volts = (charge + offset) * shared.charge / shared.injection_f
         body += [f"alter @vpulse[pwl] = [ 0 0 {INJECT_AT_S:g} 0 {INJECT_AT_S + 1e-9:g} {-volts:.6g} ]",
                  f"tran {step_s:g} {stop:g}",
                  "let low = vecmin(v(outd))",
@@ -659,19 +686,31 @@ def long_form(netlist, folder, trials_each, limits, workers=2, names=None):
     return results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cochargesizer.noise")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", help="a corner of the limits file, in place of a header")
-    parser.add_argument("--limits", default="signoff/pixel_fe.limits.toml")
-    parser.add_argument("--trials", type=int, default=TRIALS, help="trials at each charge")
-    parser.add_argument("--seed", type=int, help="the seed of the run; by default the corner's own")
-    parser.add_argument("--every-corner", action="store_true", help="run each corner of the limits file in its own folder and plot the curves")
-    parser.add_argument("--corners", nargs="+", help="with --every-corner, only these corners")
-    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one charge each")
+def main(argv=None, prog="python3 -m cochargesizer.noise"):
+    """The S-curve bench; prog is the program name that its help and errors show."""
+    parser = argparse.ArgumentParser(prog=prog, description="The S-curve of the netlist from noisy transient trials: "
+                                     "the short form at one corner, as the sign-off's scurve bench runs it, prints the "
+                                     "hits at each charge and the fitted threshold and ENC; --every-corner runs the long "
+                                     "form over the corners of the limits file and draws the curves into FOLDER/scurves.svg.")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="the netlist of the cell (default: $SIGNOFF_NETLIST, which signoff sets for its benches)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="the corner's model lines, from signoff (default: $SIGNOFF_HEADER, which signoff sets; "
+                             "--corner replaces it)")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the folder for the decks and logs of the run (default: $SIGNOFF_DIR, which signoff sets)")
+    parser.add_argument("--corner", help="a corner of the limits file, whose model lines take the place of --header (default: the corner of --header)")
+    parser.add_argument("--block", default=block.DEFAULT, help="the block's folder, whose benches and cell the decks use (default: %(default)s)")
+    parser.add_argument("--limits", help="the locked limits file whose corners --corner and --every-corner read (default: signoff/NAME.limits.toml)")
+    parser.add_argument("--trials", type=int, default=TRIALS, help="trials at each charge (default: %(default)s)")
+    parser.add_argument("--seed", type=int, help="the seed of the run (default: the corner's own)")
+    parser.add_argument("--every-corner", action="store_true", help="the long form: run each corner of the limits file in its own subfolder of --folder and plot the curves")
+    parser.add_argument("--corners", nargs="+", help="with --every-corner, only these corners (default: every corner of the limits file)")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once, one charge each (default: %(default)s)")
     args = parser.parse_args(argv)
+    global BLOCK
+    BLOCK = block.Block.at(args.block)
+    args.limits = args.limits or str(BLOCK.limits)
     try:
         kit.check_environment()
     except kit.KitError as error:

@@ -1,13 +1,14 @@
 """Batch ngspice runs: one folder and one thread a run, corners from the locked limits, a pool of a given size."""
 
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import figures, kit
+from . import block, figures, kit
 
-LIMITS = "signoff/pixel_fe.limits.toml"
+LIMITS = str(block.Block.at().limits)
 
 
 class RunError(Exception):
@@ -60,3 +61,8 @@ def run_all(jobs, workers=2, minutes=10):
         raise RunError("two jobs share a run folder")
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(lambda job: run(job, minutes), jobs))
+
+
+if __name__ == "__main__":
+    # a library of the other steps, not a step of its own
+    sys.exit("cochargesizer.runner is a library of batch ngspice runs and has no command; run `cochargesizer --help` for the steps")

@@ -294,9 +294,11 @@ def svg(curves, path, width=640, height=400):
     return Path(path)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m cochargesizer.scurve")
-    parser.add_argument("file", help="lines of 'charge hits trials', charge in electrons")
+def main(argv=None, prog="python3 -m cochargesizer.scurve"):
+    """The fit of a file of hit counts; prog is the program name that its help and errors show."""
+    parser = argparse.ArgumentParser(prog=prog, description="Fit an error function to the hit counts of an S-curve by "
+                                     "binomial maximum likelihood and print its threshold, ENC and the error of the ENC.")
+    parser.add_argument("file", help="a file of lines 'charge hits trials', the charge in electrons")
     args = parser.parse_args(argv)
     try:
         kit.check_environment()

@@ -7,13 +7,11 @@ import resource
 import sys
 from pathlib import Path
 
-from . import figures, kit, noise
+from . import block, figures, kit, noise
 from .noise import STEP_S, NoiseError
 
 BAND_FROM_HZ, BAND_TO_HZ = 1e4, 1e7
 LIMIT_PCT = 20.0
-NETLIST = Path("build/netlist/pixel_fe_prelayout.spice")
-STUB = Path("benches/pixel_fe/bias_stub.spice")
 STUB_INSTANCE = "xbias"
 
 # five half-overlapping segments of 2^16 steps (655 us each at 10 ns) after the settling start
@@ -120,7 +118,7 @@ def rest_noise(folder, header, netlist, low_hz=BAND_FROM_HZ, high_hz=BAND_TO_HZ)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     probes = [device.probe() for device in noise.transistors(Path(netlist).read_text())]
-    probes += [device.probe(STUB_INSTANCE) for device in noise.transistors(STUB.read_text(), "bias_stub")]
+    probes += [device.probe(STUB_INSTANCE) for device in noise.transistors(noise.BLOCK.stub.read_text(), "bias_stub")]
     body = noise.testbench(netlist).splitlines() + [
         "Vpulse pulse 0 dc 0 ac 1",
         ".control",
@@ -177,7 +175,7 @@ def rest_transient(folder, header, netlist, step_s=STEP_S, stop_s=None):
     return read_trace(folder / "outa.txt", step_s)
 
 
-def compare(folder, header, netlist=NETLIST, seed=1):
+def compare(folder, header, netlist, seed=1):
     """Band rms of OUTA at rest in mV from the transient and from .noise, with the CPU time of each."""
     folder = Path(folder)
     header = noise.seeded(header, seed)
@@ -201,14 +199,21 @@ def compare(folder, header, netlist=NETLIST, seed=1):
             "noise_cpu_s": noise_cpu, "transient_cpu_s": transient_cpu}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cochargesizer.static_noise")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", required=True)
-    parser.add_argument("--netlist", default=str(NETLIST))
-    parser.add_argument("--limits", default="signoff/pixel_fe.limits.toml")
-    parser.add_argument("--seed", type=int, default=1)
+def main(argv=None, prog="python3 -m cochargesizer.static_noise"):
+    """The check of the noise sources at rest; prog is the program name that its help and errors show."""
+    parser = argparse.ArgumentParser(prog=prog, description="Compare OUTA's noise at rest in the noisy transient with "
+                                     f".noise, in the band {BAND_FROM_HZ / 1e3:g} kHz to {BAND_TO_HZ / 1e6:g} MHz at one corner; they must "
+                                     f"agree within {LIMIT_PCT:g} %.")
+    parser.add_argument("--block", default=block.DEFAULT, help="the block's folder (default: %(default)s)")
+    parser.add_argument("--corner", default="tt", help="a corner of the limits file (default: %(default)s)")
+    parser.add_argument("--folder", required=True, help="the folder for the decks and logs of the run")
+    parser.add_argument("--netlist", help="the netlist with Cf (default: build/NAME/NAME_prelayout.spice)")
+    parser.add_argument("--limits", help="the locked limits file (default: signoff/NAME.limits.toml)")
+    parser.add_argument("--seed", type=int, default=1, help="the seed of the transient's noise (default: %(default)s)")
     args = parser.parse_args(argv)
+    noise.BLOCK = block.Block.at(args.block)
+    args.netlist = args.netlist or str(noise.BLOCK.outputs()["prelayout"])
+    args.limits = args.limits or str(noise.BLOCK.limits)
     try:
         kit.check_environment()
         corner = {entry.name: entry for entry in kit.corners(args.limits)}.get(args.corner)

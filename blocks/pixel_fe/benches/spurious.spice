@@ -1,5 +1,6 @@
 * pixel_fe spurious current: what the front-end sources into IN with the reset steered off
 .include testbench.spice
+.include rest.spice
 Vpulse pulse 0 0
 Vforce force 0 0.7
 Rforce force in 1e18
@@ -7,13 +8,11 @@ Vlow low 0 0
 Rlow low outa 1e18
 
 .control
-op
-let vdd_v = v(vdd)
-if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)
-  echo "Error: operating point outside its window (latched loop)"
-  print v(in) v(outa) v(outd)
+if $?rest = 0
+  echo "Error: the deck does not include rest.spice, so it has no operating point at rest"
   quit 1
 end
+
 let vin_op_v = v(in)
 set vin_op = "$&vin_op_v"
 

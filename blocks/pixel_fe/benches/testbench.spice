@@ -1,6 +1,7 @@
 * one front-end with its bias stub, sensor, injection capacitor and discriminator load
 .param vdd=1.2 ileak=0.2p hit_window=5u
-.include ../../build/netlist/pixel_fe_prelayout.spice
+.include constants.spice
+.include ../../../build/pixel_fe/pixel_fe_prelayout.spice
 .include bias_stub.spice
 
 Vsupply vdd 0 {vdd}
@@ -11,7 +12,7 @@ Xdut in pulse outa outd ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb 
 * sensor: 2 fF and its leakage, which flows out of IN
 Csensor in 0 2f
 Ileak in 0 {ileak}
-Cinj pulse in 240a
+Cinj pulse in {cinj}
 
 * OUTD drives one sg13g2_inv_1 and its wire
 Cload outd 0 3f

@@ -1,21 +1,19 @@
 * pixel_fe hit window: noiseless injections of 100 e- and 250 e-, each a hit if OUTD falls below VDD/2 within the window
 .include testbench.spice
+.include rest.spice
 Vpulse pulse 0 pwl(0 0 1u 0 1.001u -0.1)
 Vwindow window 0 {hit_window}
 
 .control
-op
-let vdd_v = v(vdd)
-if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)
-  echo "Error: operating point outside its window (latched loop)"
-  print v(in) v(outa) v(outd)
+if $?rest = 0
+  echo "Error: the deck does not include rest.spice, so it has no operating point at rest"
   quit 1
 end
-set rest = $curplot
+
 let stop = 1.001u + v(window)
 set stop = "$&stop"
 
-let step_v = 100 * 1.602177e-19 / 240e-18
+let step_v = 100 * q / cinj
 alter @vpulse[pwl] = [ 0 0 1u 0 1.001u -$&step_v ]
 tran 5n $stop
 let outd_min = vecmin(v(outd))
@@ -26,7 +24,7 @@ if $outd_min lt vdd_v / 2
   let fires_100 = 1
 end
 
-let step_v = 250 * 1.602177e-19 / 240e-18
+let step_v = 250 * q / cinj
 alter @vpulse[pwl] = [ 0 0 1u 0 1.001u -$&step_v ]
 tran 5n $stop
 let outd_min = vecmin(v(outd))

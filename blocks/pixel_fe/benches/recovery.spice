@@ -1,5 +1,6 @@
 * pixel_fe recovery: 600 e- and then 200 e- after 50, 100 and 200 us
 .include testbench.spice
+.include rest.spice
 .param first_e=600 second_e=200
 Vpulse pulse 0 pwl(0 0 1u 0 1.001u -0.1)
 Vwindow window 0 {hit_window}
@@ -7,20 +8,17 @@ Vfirst first 0 {first_e}
 Vsecond second 0 {second_e}
 
 .control
-op
-let vdd_v = v(vdd)
-if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)
-  echo "Error: operating point outside its window (latched loop)"
-  print v(in) v(outa) v(outd)
+if $?rest = 0
+  echo "Error: the deck does not include rest.spice, so it has no operating point at rest"
   quit 1
 end
+
 let base_v = v(outa)
 let half_v = vdd_v / 2
 set base = "$&base_v"
 set half = "$&half_v"
-set rest = $curplot
-let first_v = v(first) * 1.602177e-19 / 240e-18
-let both_v = (v(first) + v(second)) * 1.602177e-19 / 240e-18
+let first_v = v(first) * q / cinj
+let both_v = (v(first) + v(second)) * q / cinj
 set first_step = "$&first_v"
 set both_step = "$&both_v"
 

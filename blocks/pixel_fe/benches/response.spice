@@ -1,17 +1,16 @@
 * pixel_fe response: 600 e- injected, delay from the injection to OUTD falling through VDD/2
 .include testbench.spice
-.param charge_e=600 step_v={charge_e * 1.602177e-19 / 240e-18}
+.include rest.spice
+.param charge_e=600 step_v={charge_e * q / cinj}
 Vpulse pulse 0 pwl(0 0 1u 0 1.001u {-step_v})
 Vwindow window 0 {hit_window}
 
 .control
-op
-let vdd_v = v(vdd)
-if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)
-  echo "Error: operating point outside its window (latched loop)"
-  print v(in) v(outa) v(outd)
+if $?rest = 0
+  echo "Error: the deck does not include rest.spice, so it has no operating point at rest"
   quit 1
 end
+
 let stop = 1.001u + v(window)
 set stop = "$&stop"
 let half_v = vdd_v / 2

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 # KLayout's own python does not read PYTHONPATH, so the project's package is found beside this file
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
 from cochargesizer import files, kit, netlist as sizes_file  # noqa: E402
 
 LIBRARY = "SG13_dev"  # the kit's PCell library, loaded by the macros of its KLayout technology folder

@@ -1,18 +1,17 @@
 * pixel_fe equilibrium: net current into IN with the loop opened by a source on IN
 .include testbench.spice
+.include rest.spice
 Vpulse pulse 0 0
 Vforce force 0 0.7
 Rforce force in 1e18
 
 .control
-* with the 1e18 ohm link the source is detached, so this is the closed loop at rest
-op
-let vdd_v = v(vdd)
-if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)
-  echo "Error: operating point outside its window (latched loop)"
-  print v(in) v(outa) v(outd)
+if $?rest = 0
+  echo "Error: the deck does not include rest.spice, so it has no operating point at rest"
   quit 1
 end
+
+* with the 1e18 ohm link the source is detached, so the operating point is the closed loop at rest
 let vin_op_v = v(in)
 print vin_op_v
 

@@ -1,6 +1,6 @@
 * bias stub: the periphery of one column, standing in for the bias generator
 * kit transistors copy the pixel's devices, series repeats included; the currents and the input reference are ideal
-.include ../../build/netlist/pixel_fe_sizes.spice
+.include ../../../build/pixel_fe/pixel_fe_sizes.spice
 .param ibiasp=19n ibiasn=1n idb=1.4n ireset=10p k_db=10 vin_ref=0.71
 .param ibranch={(ibiasp - ibiasn) * (m0_w / m0_l) / (m2_w / m2_l)}
 

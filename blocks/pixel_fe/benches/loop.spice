@@ -1,17 +1,16 @@
 * pixel_fe loop: AC from PULSE to OUTA with the loop closed
 .include testbench.spice
+.include rest.spice
 Vpulse pulse 0 dc 0 ac 1
 Vcf cf 0 {cf_design}
 
 .control
-op
-let vdd_v = v(vdd)
-if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)
-  echo "Error: operating point outside its window (latched loop)"
-  print v(in) v(outa) v(outd)
+if $?rest = 0
+  echo "Error: the deck does not include rest.spice, so it has no operating point at rest"
   quit 1
 end
-let ideal = 240e-18 / v(cf)
+
+let ideal = cinj / v(cf)
 set ideal = "$&ideal"
 
 * the band centre is where the response, inverting, is real, between the reset corner and the amplifier's roll-off

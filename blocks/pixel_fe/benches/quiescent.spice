@@ -1,5 +1,6 @@
 * pixel_fe quiescent: supply current, input capacitance, headroom and trip level at rest
 .include testbench.spice
+.include rest.spice
 Vpulse pulse 0 0
 Iprobe 0 in dc 0 ac 1
 Iprobe_outa 0 outa dc 0 ac 0
@@ -8,14 +9,11 @@ Rtrip trip outa 1e18
 Btemp celsius 0 v=temper
 
 .control
-op
-let vdd_v = v(vdd)
-if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)
-  echo "Error: operating point outside its window (latched loop)"
-  print v(in) v(outa) v(outd)
+if $?rest = 0
+  echo "Error: the deck does not include rest.spice, so it has no operating point at rest"
   quit 1
 end
-set rest = $curplot
+
 let half_v = vdd_v / 2
 set half = "$&half_v"
 set top = "$&vdd_v"
@@ -56,7 +54,7 @@ dc vtrip 0.3 $top 1m
 meas dc trip_v when v(outd)=$half fall=1
 let vdd_minus_trip_v = $top - trip_v
 * Mt and M4 in weak inversion saturate at about 4 UT each
-let vsat_mt_m4_v = 8 * 1.380649e-23 * $kelvin / 1.602177e-19
+let vsat_mt_m4_v = 8 * 1.380649e-23 * $kelvin / q
 let trip_margin_v = vdd_minus_trip_v - vsat_mt_m4_v
 print vdd_minus_trip_v vsat_mt_m4_v trip_margin_v
 alter rtrip = 1e18

@@ -1,5 +1,6 @@
 * pixel_fe hit delay: OUTD delay for the noiseless threshold plus one ENC, which the hit window must cover
 .include testbench.spice
+.include rest.spice
 .param enc_e=25
 Vpulse pulse 0 pwl(0 0 1u 0 1.001u -0.1)
 Vwindow window 0 {hit_window}
@@ -13,7 +14,7 @@ set half = "$&half_v"
 
 * one ENC above the threshold within the hit window
 let charge_e = high_e + v(enc)
-let step_v = charge_e * 1.602177e-19 / 240e-18
+let step_v = charge_e * q / cinj
 alter @vpulse[pwl] = [ 0 0 1u 0 1.001u -$&step_v ]
 tran 5n $stop
 let fall_s = -1

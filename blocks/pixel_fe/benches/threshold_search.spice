@@ -1,14 +1,11 @@
 * noiseless bisection on the injected charge within the window set by Vwindow, a hit being OUTD below VDD/2;
 * leaves threshold_e, the last charge that fired in high_e, and fails when the search ends at either bound
 .control
-op
-let vdd_v = v(vdd)
-if (v(in) lt 0.4) | (v(in) gt vdd_v - 0.15) | (v(outa) lt 0.3) | (v(outa) gt vdd_v - 0.08) | (v(outd) lt vdd_v / 2)
-  echo "Error: operating point outside its window (latched loop)"
-  print v(in) v(outa) v(outd)
+if $?rest = 0
+  echo "Error: the deck does not include rest.spice, so it has no operating point at rest"
   quit 1
 end
-set rest = $curplot
+
 let stop = 1.001u + v(window)
 set stop = "$&stop"
 
@@ -20,7 +17,7 @@ let missed = 0
 let trial = 0
 while trial lt 10
   let mid_e = (low_e + high_e) / 2
-  let step_v = mid_e * 1.602177e-19 / 240e-18
+  let step_v = mid_e * q / cinj
   alter @vpulse[pwl] = [ 0 0 1u 0 1.001u -$&step_v ]
   tran 5n $stop
   let outd_min = vecmin(v(outd))

@@ -4,28 +4,50 @@ CochargeSizer sizes nano-amp in-pixel analog blocks on IHP SG13G2. It renders on
 
 ## Set-up
 
-The machine provides ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command. The project builds only on ihp-sg13g2: a `PDK` that names another kit (a login shell may set one) is refused by make and by every module in one line, so set `PDK=ihp-sg13g2` or leave it unset.
+The machine provides ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit and the `signoff` command. `PDK_ROOT` names the folder that holds the kit's folder `ihp-sg13g2`: on this machine `PDK_ROOT=/opt/pdk`, which make and `.ci/run` take when it is unset. The project builds only on ihp-sg13g2: a `PDK` that names another kit (a login shell may set one) is refused by make and by every subcommand in one line, so set `PDK=ihp-sg13g2` or leave it unset.
+
+The project needs Python 3.11 or newer (`requires-python = ">=3.11"` in `pyproject.toml`; it reads TOML with the standard library's `tomllib`); `python3` on this machine is 3.11. `python3 -m venv .venv && .venv/bin/pip install -e ".[test]"` installs it with pytest and puts the `cochargesizer` command in `.venv/bin`. Without installing, `PYTHONPATH=src python3 -m cochargesizer` is the same command, which is how make runs it.
+
+`make check PYTHON=.venv/bin/python` runs the tests. They run ngspice and KLayout, and take about 7 to 8 minutes on 4 cores: `time taskset -c 4-7 .venv/bin/python -m pytest -q tests` took 7 min 43 s and 8 min 28 s of wall time in two runs on 2026-12-23. In CI, on 2 cores, they took 7 minutes (420 s, `doc/ci_budget.rst`).
 
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | the main job: makes a virtual environment, runs the tests, builds the netlist and the layout from source and runs `signoff run signoff/pixel_fe.toml` |
 | `python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make check PYTHON=.venv/bin/python` | the tests alone |
 
-`make netlist` writes `build/netlist/pixel_fe.spice` (the LVS schematic) and `build/netlist/pixel_fe_prelayout.spice` (the same with Cf and the wiring estimate) from `design/pixel_fe/sizes.toml`, and `make gds` draws `build/gds/pixel_fe.gds` from the same file. The sizes file is checked whole before anything is written, with Cf's drawn length held within 2 % of `cf_ff` by Magic's sidewall rule, and every netlist, table and GDS is renamed into place only once it is complete, so a failed step leaves the previous output as it was. `make signoff` runs the sign-off on both. `make study` reruns the study of the n2 node and rewrites its table in `study/n2_stage.rst`. `make scurve TRIALS=200 CORNERS="tt ff_hot" WORKERS=8` runs the long S-curve, 200 trials a charge, on the extracted netlist of the last sign-off run, with up to WORKERS ngspice runs at once, and draws the curves into `runs/scurve/scurves.svg`.
+Every step is a subcommand of `cochargesizer`, and `cochargesizer SUBCOMMAND --help` describes its options and their defaults. Each runs from the project's root, on the block `blocks/pixel_fe` unless `--block` names another, and refuses another kit.
+
+| Subcommand | What it does |
+|---|---|
+| `cochargesizer netlist [--out DIR]` | renders `sizes.toml` of the block into its LVS netlist `NAME.spice`, its pre-layout netlist `NAME_prelayout.spice` with Cf and the wiring estimate, and its sizes as `.param` lines in `NAME_sizes.spice`, all three in `build/NAME/` or the folder `--out` gives, and prints what it wrote |
+| `cochargesizer layout` | draws `build/NAME/NAME.gds` with the block's KLayout generator `layout.py`, from the sizes and the LVS netlist |
+| `cochargesizer handmodel` | prints the hand model's quiescent levels, threshold, dispersion and ENC at ss_cold, tt and ff_hot from the weak-inversion fits of the kit's devices; `--seed-out FILE` writes seed sizes, `--characterise` refits the devices |
+| `cochargesizer area` | estimates the cell's width, height and area from its sizes, without drawing it |
+| `cochargesizer scurve` | the S-curve from noisy transient trials. The short form runs one corner, as the sign-off's scurve bench runs it (`python3 -m cochargesizer.noise`, with `--netlist`, `--header` and `--folder` from signoff), or `--corner NAME` with `--netlist` and `--folder`; `--every-corner` runs the long form over the corners of the limits file (`--corners` picks some) and draws the curves into `FOLDER/scurves.svg` |
+| `cochargesizer scurve-fit FILE` | fits an S-curve to a file of `charge hits trials` lines and prints the threshold, the ENC and the error of the ENC |
+| `cochargesizer static-noise --folder DIR` | compares OUTA's noise at rest in the noisy transient with `.noise` at one corner |
+| `cochargesizer coupling --netlist FILE` | checks Cf, the extracted IN to OUTA coupling, against `cf_ff` of the sizes file; the sign-off runs it as its coupling bench |
+| `cochargesizer study` | reruns the study of the n2 node (`study/n2_stage.py`) and rewrites its table in `study/n2_stage.rst` |
+
+Every module also runs on its own as `python3 -m cochargesizer.MODULE`, and the study as `python3 study/n2_stage.py`; `python3 study/layout_figures.py OLD.csv NEW.csv` tabulates the figures of two sign-off runs.
+
+`make netlist` writes `build/pixel_fe/pixel_fe.spice` (the LVS schematic), `build/pixel_fe/pixel_fe_prelayout.spice` (the same with Cf and the wiring estimate) and `build/pixel_fe/pixel_fe_sizes.spice` from `blocks/pixel_fe/sizes.toml` by `cochargesizer netlist`, and `make gds` draws `build/pixel_fe/pixel_fe.gds` from the same file by `cochargesizer layout`. The sizes file is checked whole before anything is written, with Cf's drawn length held within 2 % of `cf_ff` by Magic's sidewall rule, and every netlist, table and GDS is renamed into place only once it is complete, so a failed step leaves the previous output as it was. `make signoff` runs the sign-off on both. `make study` runs `cochargesizer study`. `make scurve TRIALS=200 CORNERS="tt ff_hot" WORKERS=8` runs the long S-curve by `cochargesizer scurve --every-corner`, 200 trials a charge, on the extracted netlist of the last sign-off run, with up to WORKERS ngspice runs at once, and draws the curves into `runs/scurve/scurves.svg`.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which runs the kit's DRC and LVS, extracts the layout and simulates the benches in `benches/pixel_fe/` on the extracted netlist at every corner of `signoff/pixel_fe.limits.toml`. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. Items that are not met yet are listed, each with its reason, in `signoff/pending`, which CI prints.
+The project needs the machine's `signoff` command, which runs the kit's DRC and LVS, extracts the layout and simulates the benches in `blocks/pixel_fe/benches/` on the extracted netlist at every corner of `signoff/pixel_fe.limits.toml`. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. Items that are not met yet are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
+Every block has its sources in `blocks/NAME/`, its outputs in `build/NAME/` and its sign-off in `signoff/NAME.toml`.
+
 | Path | Contents |
 |---|---|
-| `src/cochargesizer/` | kit access, netlist rendering, figure parsing, the Cf check on the extracted netlist (`coupling`), the hand model of the levels (`handmodel`), the area estimate (`area`), the batch ngspice runner (`runner`) |
-| `design/pixel_fe/` | `sizes.toml` and the netlist template |
-| `layout/` | the KLayout Python generator |
-| `benches/pixel_fe/` | ngspice testbenches (quiescent, equilibrium, gain, hit window, loop, threshold and threshold at twice the hit window, hit delay, response, recovery, spurious current), the threshold search that three of them include, and the bias stub |
-| `study/` | the study of the n2 node and its generated table |
+| `src/cochargesizer/` | the `cochargesizer` command (`cli`), kit access, the block's paths (`block`), netlist rendering, the layout step, figure parsing, the Cf check on the extracted netlist (`coupling`), the hand model of the levels (`handmodel`), the area estimate (`area`), the S-curve (`noise`, `scurve`), the batch ngspice runner (`runner`) |
+| `blocks/pixel_fe/` | the front-end: `sizes.toml`, the netlist template `pixel_fe.spice.in`, the KLayout generator `layout.py` and the design note `pixel_fe.rst` |
+| `blocks/pixel_fe/benches/` | ngspice testbenches (quiescent, equilibrium, gain, hit window, loop, threshold and threshold at twice the hit window, hit delay, response, recovery, spurious current), the threshold search that three of them include, and the bias stub |
+| `build/pixel_fe/` | the netlists and the GDS that `make netlist gds` writes; not committed |
+| `study/` | the study of the n2 node and its generated table, and the figures of two layouts |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests and their inputs in `tests/cases/` |
-| `doc/` | design notes, the review table and the CI budget |
+| `doc/` | the review table and the CI budget |
