@@ -249,3 +249,11 @@ def test_metal4_is_free_metal5_holds_only_pulse_and_every_port_is_labelled(drawn
     assert drawn["metal5"] == 1 and drawn["pulse"] == ["PULSE"], drawn
     ports = re.search(r'^ports = "([^"]+)"', (ROOT / "signoff/pixel_fe.toml").read_text(), re.M).group(1).split()
     assert sorted(ports) == drawn["labels"], f"ports {sorted(ports)} against labels {drawn['labels']}"
+
+
+def test_layout_draws_without_a_locale(netlist, tmp_path):
+    # CI runs with an empty environment, where KLayout's python reads files as ASCII, and the kit's
+    # extraction rules that the Cf check reads hold UTF-8 bytes
+    plain = {key: None for key in os.environ if key.startswith(("LANG", "LC_"))}
+    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", **plain)
+    assert done.returncode == 0, done.stdout + done.stderr

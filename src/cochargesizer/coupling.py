@@ -39,7 +39,7 @@ def statements(text):
 def read_coupling(netlist_path, first="IN", second="OUTA"):
     """The sum in fF of every capacitor between the two nets, in either order."""
     try:
-        text = Path(netlist_path).read_text()
+        text = Path(netlist_path).read_text(encoding="utf-8")
     except FileNotFoundError:
         raise CouplingError(f"{netlist_path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
@@ -83,7 +83,7 @@ def sidewall_coefficient(layer="metal2"):
         raise CouplingError(f"unknown layer {layer!r}: expected metal1 to metal7")
     path = extraction_rules()
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise CouplingError(f"{path}: {error}") from None
 

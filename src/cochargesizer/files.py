@@ -24,4 +24,4 @@ def replace_by(path, write):
 
 
 def replace(path, text):
-    return replace_by(path, lambda temporary: Path(temporary).write_text(text))
+    return replace_by(path, lambda temporary: Path(temporary).write_text(text, encoding="utf-8"))

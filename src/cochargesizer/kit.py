@@ -79,7 +79,7 @@ def prepare_folder(folder, kit=KIT):
 def read_toml(path, error=KitError, hint=""):
     """A TOML file as a table; a missing or unreadable file raises error, a missing one with the hint."""
     try:
-        return tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise error(f"{path}: no such file{hint}") from None
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as failure:
