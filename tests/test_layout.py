@@ -255,5 +255,5 @@ def test_layout_draws_without_a_locale(netlist, tmp_path):
     # CI runs with an empty environment, where KLayout's python reads files as ASCII, and the kit's
     # extraction rules that the Cf check reads hold UTF-8 bytes
     plain = {key: None for key in os.environ if key.startswith(("LANG", "LC_"))}
-    done = draw(ROOT / "design/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", **plain)
+    done = draw(ROOT / "blocks/pixel_fe/sizes.toml", netlist, tmp_path / "fe.gds", **plain)
     assert done.returncode == 0, done.stdout + done.stderr

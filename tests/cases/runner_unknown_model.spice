@@ -1,5 +1,5 @@
 * a deck whose only device names a model that no library defines
-.include ../../benches/pixel_fe/testbench.spice
+.include ../../blocks/pixel_fe/benches/testbench.spice
 Xstray in 0 no_such_model w=1u l=1u
 
 .control
