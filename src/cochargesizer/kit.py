@@ -8,9 +8,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-MIN_WIDTH_UM = 0.15
-MIN_LENGTH_UM = 0.13
+# the device types of a sizes file: the kit model, its least width and its least length in um, from the kit's PCell rules
+TYPES = {"nmos": ("sg13_lv_nmos", 0.15, 0.13), "pmos": ("sg13_lv_pmos", 0.15, 0.13),
+         "hv_nmos": ("sg13_hv_nmos", 0.30, 0.45)}
+MODELS = tuple(model for model, _, _ in TYPES.values())
+MIN_WIDTH_UM = TYPES["nmos"][1]
+MIN_LENGTH_UM = TYPES["nmos"][2]
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
@@ -53,9 +56,9 @@ def models_folder(kit=KIT):
     return root(kit) / "libs.tech" / "ngspice" / "models"
 
 
-def corner_sections(kit=KIT):
-    """The section names of cornerMOSlv.lib, such as mos_tt and mos_ss_mismatch."""
-    text = (models_folder(kit) / "cornerMOSlv.lib").read_text()
+def corner_sections(kit=KIT, library="cornerMOSlv.lib"):
+    """The section names of a corner library of the kit's MOS models, such as mos_tt and mos_ss_mismatch."""
+    text = (models_folder(kit) / library).read_text()
     return re.findall(r"(?im)^\.lib\s+(\w+)\s*$", text)
 
 
@@ -63,9 +66,12 @@ def corner_lines(process, mismatch=False, kit=KIT):
     if process not in PROCESSES:
         raise KitError(f"unknown process corner {process!r}")
     section = f"mos_{process}" + ("_mismatch" if mismatch else "")
-    if section not in corner_sections(kit):
-        raise KitError(f"cornerMOSlv.lib has no section {section}")
-    return [f".lib {models_folder(kit) / 'cornerMOSlv.lib'} {section}"]
+    lines = []
+    for library in ("cornerMOSlv.lib", "cornerMOShv.lib"):
+        if section not in corner_sections(kit, library):
+            raise KitError(f"{library} has no section {section}")
+        lines.append(f".lib {models_folder(kit) / library} {section}")
+    return lines
 
 
 def prepare_folder(folder, kit=KIT):

@@ -39,9 +39,10 @@ def read_sizes(path):
     for name, device in devices.items():
         if not isinstance(device, dict):
             raise SizeError(f"{path}: device.{name} must be a table")
-        if device.get("type") not in ("nmos", "pmos"):
-            raise SizeError(f"{path}: {name}: type must be nmos or pmos")
-        for key, least in (("w", kit.MIN_WIDTH_UM), ("l", kit.MIN_LENGTH_UM)):
+        if device.get("type") not in kit.TYPES:
+            raise SizeError(f"{path}: {name}: type must be one of {', '.join(kit.TYPES)}")
+        _, least_w, least_l = kit.TYPES[device["type"]]
+        for key, least in (("w", least_w), ("l", least_l)):
             value = device.get(key)
             if not number(value):
                 raise SizeError(f"{path}: {name}: {key} must be a number of um")
@@ -50,8 +51,8 @@ def read_sizes(path):
         repeats = device.get("repeats", 1)
         if not isinstance(repeats, int) or isinstance(repeats, bool) or repeats < 1:
             raise SizeError(f"{path}: {name}: repeats must be a whole number of at least 1")
-        if device["l"] / repeats < kit.MIN_LENGTH_UM - 1e-9:
-            raise SizeError(f"{path}: {name}: {repeats} repeats of {device['l']} um give segments below the kit's {kit.MIN_LENGTH_UM} um")
+        if device["l"] / repeats < least_l - 1e-9:
+            raise SizeError(f"{path}: {name}: {repeats} repeats of {device['l']} um give segments below the kit's {least_l} um")
     for group, keys in (("feedback", ("cf_ff", "length_um", "spacing_um", "width_um")), ("wiring", ("in_ff", "outa_ff"))):
         entry = table.get(group)
         if not isinstance(entry, dict):
@@ -122,7 +123,7 @@ def render(template, table, sizes="sizes.toml", source="the template"):
         raise SizeError(f"{sizes}: {', '.join(unused)}: {source} has no such device")
     for name, model in instances:
         owner = device_of(name, devices)
-        if model != f"sg13_lv_{devices[owner]['type']}":
+        if model != kit.TYPES[devices[owner]["type"]][0]:
             raise SizeError(f"{sizes}: {owner}: a {devices[owner]['type']} here, but {name} is a {model} in {source}")
         if model not in kit.MODELS:
             raise SizeError(f"{source}: {name}: {model} is not a kit device of this tool")

@@ -41,7 +41,7 @@ WHITE = ("idid", "ididedge", "igig", "igs", "igd", "ibd", "ibs", "rbulk", "rdrai
 GATE = ("igig", "igs", "igd")
 SUPPLIES = ("vdd", "vss", "0", "gnd")
 
-TRANSISTOR = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.IGNORECASE)
+TRANSISTOR = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_[lh]v_[np]mos)\b", re.IGNORECASE)
 
 
 class NoiseError(Exception):
@@ -115,7 +115,7 @@ def transistors(text, cell=None):
     cell = cell or BLOCK.name
     found = [Transistor(*match.groups()) for line in subcircuit(text, cell) if (match := TRANSISTOR.match(line.strip()))]
     if not found:
-        raise NoiseError(f"no sg13_lv transistor in .subckt {cell}")
+        raise NoiseError(f"no kit transistor in .subckt {cell}")
     return found
 
 

@@ -6,8 +6,8 @@
 
 Vsupply vdd 0 {vdd}
 Vcell vdd_cell 0 {vdd}
-Xbias ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd 0 bias_stub
-Xdut in pulse outa outd ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd_cell 0 pixel_fe
+Xbias ibias ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd 0 bias_stub
+Xdut in pulse outa outd ibias ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd_cell 0 pixel_fe
 
 * sensor: 2 fF and its leakage, which flows out of IN
 Csensor in 0 2f
@@ -19,4 +19,4 @@ Cload outd 0 3f
 
 * the default gmin of 1e-12 S would carry a picoampere at 1 V
 .option gmin=1e-15
-.nodeset v(in)=0.67 v(outa)=0.7 v(xdut.n2)=0.15 v(xdut.n4)=1.05
+.nodeset v(in)=0.67 v(outa)=0.7 v(xdut.n2)=0.15 v(xdut.n4)=1.05 v(xdut.nf)=0.25
