@@ -2,9 +2,9 @@
 * kit transistors copy the pixel's devices, series repeats included; IBIAS, IDB, IRESET, the input reference
 * and the threshold step are ideal, and IBIASN and the folding current are mirrored from IBIAS
 .include ../../../build/pixel_fe/pixel_fe_sizes.spice
-.param ibias=6n fold=2.35 idb=1.4n ireset=10p vin_ref=0.71 vth_step=0.2
+.param ibias=4.2n idb=1.4n ireset=10p vin_ref=0.72 vth_step=0.14 icasn=2n
 * the folding current, IBIASN at one tenth of IBIAS, and the current that M3 passes into Md when M2 carries the rest
-.param ibiasp={fold * ibias} ibiasn={ibias / 10}
+.param ibiasp={3 * ibias} ibiasn={ibias / 10}
 .param ishift={(ibiasp - ibiasn) * (md_w / md_l) / (m2_w / m2_l)}
 
 .subckt bias_stub IBIAS IBIASN IDB IBIASP IRESET VSHIFT VCASD VCASP VCASN VCASB VDD VSS
@@ -31,18 +31,25 @@ XPd_8 NPd NPd VDD VDD sg13_lv_pmos w=0.3u l=8u ng=1
 XPd_9 NPd NPd VDD VDD sg13_lv_pmos w=0.3u l=8u ng=1
 XPd_10 NPd NPd VDD VDD sg13_lv_pmos w=0.3u l=8u ng=1
 XPn NR8d NPd VDD VDD sg13_lv_pmos w=0.3u l=8u ng=1
-XR8_1 NR8d IBIASN NR8 VSS sg13_lv_nmos w={m8_w} l={m8_segment} ng=1
+XR9c NR8d VCASN NR8s VSS sg13_lv_nmos w={m9_w} l={m9_l} ng=1
+XR8_1 NR8s IBIASN NR8 VSS sg13_lv_nmos w={m8_w} l={m8_segment} ng=1
 XR8_2 NR8 IBIASN VSS VSS sg13_lv_nmos w={m8_w} l={m8_segment} ng=1
-* the copy of M8 takes its gate from a follower below its drain, because its own gate voltage, 33 mV at ff_hot,
-* would leave a diode-connected copy short of saturation
-XF8 VDD NR8d IBIASN VSS sg13_lv_nmos w=0.3u l=1u ng=1
+* the copy of M8 sits under a copy of M9, so at M8's VDS, and takes its gate from a follower below the
+* cascode's drain, because its own gate voltage (about 40 mV at ff_hot) is below the cascode's source; a thick-oxide follower gives the shift that a thin-oxide one loses at ff_hot
+XF8 VDD NR8d IBIASN VSS sg13_hv_nmos w=0.3u l=4u ng=1
 IF8 IBIASN VSS {ibiasn}
 
-* folding current: a copy of M0 fold times as wide at the IBIAS gate, under a cascode at the reference, into a copy of Mt
-XQp_1 NQp0 IBIAS NQp1 VSS sg13_lv_nmos w={fold * m0_w} l={m0_segment} ng=1
-XQp_2 NQp1 IBIAS NQp2 VSS sg13_lv_nmos w={fold * m0_w} l={m0_segment} ng=1
-XQp_3 NQp2 IBIAS VSS VSS sg13_lv_nmos w={fold * m0_w} l={m0_segment} ng=1
-XQpc IBIASP VREF NQp0 VSS sg13_lv_nmos w={fold * m1_w} l={m1_l} ng=1
+* folding current: three copies of M0 side by side at the IBIAS gate, under a cascode at the reference, into a copy of Mt
+XQpa_1 NQp0 IBIAS NQpa1 VSS sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XQpa_2 NQpa1 IBIAS NQpa2 VSS sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XQpa_3 NQpa2 IBIAS VSS VSS sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XQpb_1 NQp0 IBIAS NQpb1 VSS sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XQpb_2 NQpb1 IBIAS NQpb2 VSS sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XQpb_3 NQpb2 IBIAS VSS VSS sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XQpc_1 NQp0 IBIAS NQpc1 VSS sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XQpc_2 NQpc1 IBIAS NQpc2 VSS sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XQpc_3 NQpc2 IBIAS VSS VSS sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XQpc IBIASP VREF NQp0 VSS sg13_lv_nmos w={3 * m1_w} l={m1_l} ng=1
 XRt_1 IBIASP IBIASP NRt VDD sg13_lv_pmos w={mt_w} l={mt_segment} ng=1
 XRt_2 NRt IBIASP VDD VDD sg13_lv_pmos w={mt_w} l={mt_segment} ng=1
 
@@ -79,5 +86,5 @@ XR4 VCASP VCASP VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
 IR4 VCASP VSS {ibiasp}
 XR9 VCASN VCASN NR9 VSS sg13_lv_nmos w=0.3u l=40u ng=1
 XR9b NR9 NR9 VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1
-IR9 VDD VCASN {ibiasn}
+IR9 VDD VCASN {icasn}
 .ends bias_stub

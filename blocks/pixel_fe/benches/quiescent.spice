@@ -24,7 +24,7 @@ let current_na = -i(vcell) * 1e9
 let vin_v = v(in)
 let outa_base_v = v(outa)
 let vcasb_v = v(vcasb)
-let vds_m0_v = v(xdut.n2)
+let vds_m0_v = v(xdut.n1)
 let vsd_m3_v = v(xdut.n1) - v(xdut.n2)
 let vsd_m6_v = vdd_v - v(xdut.n5)
 let vds_m8_v = v(xdut.n8)
