@@ -78,7 +78,7 @@ def test_noise_reads_the_shared_constants(printed):
 def test_noise_window_fails_a_latched_loop(tmp_path, monkeypatch, cases, typical, built_netlists):
     monkeypatch.chdir(ROOT)
     body = noise.testbench(built_netlists / "pixel_fe_prelayout.spice").splitlines() + [
-        *(cases / "latched_in.spice").read_text().splitlines(),
+        *(cases / "latched_in_high.spice").read_text().splitlines(),
         "Vpulse pulse 0 0",
         ".control",
         *noise.constants().rest,

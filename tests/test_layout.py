@@ -223,7 +223,10 @@ def drawn(netlist, tmp_path_factory):
                  "          'metal3_labels': {s.dtext.string: s.dtext.y for s in shapes(30, 25) if s.is_text()},",
                  "          'metal4': len(shapes(50, 0)), 'metal5': len(shapes(67, 0)),",
                  "          'pulse': [s.dtext.string for s in shapes(67, 25) if s.is_text()],",
-                 "          'labels': sorted({s.dtext.string for layer in (8, 10, 30, 67) for s in shapes(layer, 25) if s.is_text()})}")
+                 "          'labels': sorted({s.dtext.string for layer in (8, 10, 30, 67) for s in shapes(layer, 25) if s.is_text()})}",
+                 "region = lambda layer: db.Region(top.begin_shapes_rec(ly.layer(layer, 0))).merged()",
+                 "oxide, gates = region(44), region(1) & region(5)",
+                 "result.update(oxide=oxide.count(), thick_gates=gates.interacting(oxide).count())")
 
 
 def test_drawn_lines_lie_on_the_track_grid(drawn):
@@ -249,6 +252,21 @@ def test_metal4_is_free_metal5_holds_only_pulse_and_every_port_is_labelled(drawn
     assert drawn["metal5"] == 1 and drawn["pulse"] == ["PULSE"], drawn
     ports = re.search(r'^ports = "([^"]+)"', (ROOT / "signoff/pixel_fe.toml").read_text(), re.M).group(1).split()
     assert sorted(ports) == drawn["labels"], f"ports {sorted(ports)} against labels {drawn['labels']}"
+
+
+def test_thick_oxide_is_one_region_over_the_thick_devices_alone(drawn):
+    from cochargesizer import kit, netlist as render
+
+    devices = render.read_sizes(ROOT / "blocks/pixel_fe/sizes.toml")["device"].values()
+    thick = sum(int(device.get("repeats", 1)) for device in devices if kit.TYPES[device["type"]][0].startswith("sg13_hv_"))
+    assert thick and drawn["oxide"] == 1, drawn["oxide"]
+    assert drawn["thick_gates"] == thick, f"{drawn['thick_gates']} gates under ThickGateOx, {thick} thick devices"
+
+
+def test_every_device_type_has_a_pcell(tmp_path):
+    from cochargesizer import kit
+
+    assert probe(tmp_path, "result = sorted(layout.PCELLS)") == sorted(kit.TYPES)
 
 
 def test_layout_draws_without_a_locale(netlist, tmp_path):

@@ -50,7 +50,7 @@ def test_unknown_model_raises(corners, cases, tmp_path):
 
 
 def test_latched_operating_point_raises(corners, cases, tmp_path):
-    extra = tuple((cases / "latched_in.spice").read_text().splitlines())
+    extra = tuple((cases / "latched_in_high.spice").read_text().splitlines())
     with pytest.raises(RunError, match="exited with 1"):
         runner.run(Job(QUIESCENT, corners["tt"], tmp_path / "run", WANTED, extra=extra))
 

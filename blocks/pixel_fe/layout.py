@@ -11,11 +11,12 @@ from cochargesizer import files, kit, netlist as sizes_file  # noqa: E402
 
 LIBRARY = "SG13_dev"  # the kit's PCell library, loaded by the macros of its KLayout technology folder
 PYCELLS = Path("python") / "sg13g2_pycell_lib"
+PCELLS = {"nmos": "nmos", "pmos": "pmos", "hv_nmos": "nmosHV"}
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "metal5": (67, 0),
+    "metal5": (67, 0), "thickox": (44, 0),
 }
 LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal5": (67, 25)}
 
@@ -39,10 +40,20 @@ BRIDGE_INSET = 0.3    # bridge contact centre to the gate's poly edge, clear of 
 PITCH = 0.45          # metal3 tracks, counted from the VSS rail
 RAIL_REACH = (RAIL - CUT) / 2 - 0.005  # rail centre to a tie's via2 centre
 M2_AREA = 0.144       # metal2 minimum area, um2
+METAL_GAP = 0.18      # metal1 spacing
+OXIDE_ACTIV = 0.27    # thick oxide to thin activ
+OXIDE_GATE = 0.34     # thick oxide to a thin gate
+OXIDE_WELL = 0.62     # nwell to n+ activ inside thick oxide
+OXIDE_GAP = 0.44      # between the thick-oxide pair, room for their shared gate contact
+GRID = 0.005
 
 
 class LayoutError(Exception):
     pass
+
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 def read_sizes(path):
@@ -88,7 +99,9 @@ def merged(sizes, netlist, sizes_path="the sizes", netlist_path="the netlist"):
     for instance, name in expected.items():
         kind, width, length, repeats = sizes[name]
         found = netlist[instance]
-        if found["model"] != f"sg13_lv_{kind}" or abs(found["w"] - width) > 1e-6 or abs(found["l"] - length / repeats) > 1e-6:
+        if kind not in PCELLS:
+            raise LayoutError(f"{sizes_path}: {instance}: no PCell is known for the type {kind}")
+        if found["model"] != kit.TYPES[kind][0] or abs(found["w"] - width) > 1e-6 or abs(found["l"] - length / repeats) > 1e-6:
             raise LayoutError(f"{sizes_path}: {instance} differs between {netlist_path} ({found['model']} {found['w']}/{found['l']}) "
                               f"and the sizes ({kind} {width}/{length} in {repeats}); rerun make netlist")
         devices.setdefault(name, []).append(dict(found, kind=kind, name=instance))
@@ -182,7 +195,7 @@ class Drawing:
         self.rect("activ", left, bottom, right, top)
         self.rect("metal1", left, bottom, right, top)
         count = int((right - left - 0.14 + 0.18) // 0.34)
-        start = (left + right) / 2 - (count * 0.34 - 0.18) / 2
+        start = snap((left + right) / 2 - (count * 0.34 - 0.18) / 2)
         for n in range(count):
             self.rect("cont", start + n * 0.34, bottom + 0.07, start + n * 0.34 + 0.16, top - 0.07)
         if p_type:
@@ -196,9 +209,9 @@ class Device:
     def __init__(self, drawing, name, spec, turned=False, left=None):
         layout = drawing.layout
         self.drawing, self.name, self.nets = drawing, name, spec["nets"]
-        self.cell = layout.create_cell(spec["kind"], LIBRARY, {"w": f"{spec['w']:g}u", "l": f"{spec['l']:g}u", "ng": "1"})
+        self.cell = layout.create_cell(PCELLS[spec["kind"]], LIBRARY, {"w": f"{spec['w']:g}u", "l": f"{spec['l']:g}u", "ng": "1"})
         if self.cell is None:
-            raise LayoutError(f"the PCell library {LIBRARY} has no device {spec['kind']}")
+            raise LayoutError(f"the PCell library {LIBRARY} has no device {PCELLS[spec['kind']]}")
         self.turn = db.DCplxTrans(1, 90 if turned else 0, False, 0, 0)
 
         def region(layer):
@@ -211,6 +224,8 @@ class Device:
         self.turn = db.DCplxTrans(-start.x, -start.y) * self.turn
         self.activ, self.poly = box(region("activ")), box(region("poly"))
         self.channel = box(region("activ") & region("poly"))
+        oxide = region("thickox")
+        self.oxide = None if oxide.is_empty() else box(oxide)
         pads = region("metal1").merged()
         self.pads = sorted((box(db.Region(pad)) for pad in pads.each()), key=lambda pad: (pad.left, pad.bottom))
         first = "s" if left is None or self.nets["s"] == left else "d"
@@ -221,6 +236,8 @@ class Device:
         self.drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DCplxTrans(shift) * self.turn))
         self.activ, self.poly, self.channel = (box.moved(shift) for box in (self.activ, self.poly, self.channel))
         self.pads = [pad.moved(shift) for pad in self.pads]
+        if self.oxide is not None:
+            self.oxide = self.oxide.moved(shift)
         return self
 
     def pad(self, net):
@@ -235,9 +252,9 @@ class Device:
     def gate_top(self):
         return self.channel.top + GATE_POLY
 
-    def gate(self, side, at, reach=0.0):
-        """Poly contact on side n, s, e or w of the channel, centred at 'at' along it, moved out by reach. Returns its metal1 pad."""
-        channel, near, far = self.channel, 0.15 + reach, 0.31 + reach
+    def gate(self, side, at):
+        """Poly contact on side n, s, e or w of the channel, centred at 'at' along it. Returns its metal1 pad."""
+        channel, near, far = self.channel, 0.15, 0.31
         if side == "n":
             cont = db.DBox(at - 0.08, channel.top + near, at + 0.08, channel.top + far)
             metal = db.DBox(at - 0.15, cont.bottom, at + 0.15, cont.bottom + 0.3)
@@ -252,11 +269,6 @@ class Device:
             metal = db.DBox(cont.right - 0.3, at - 0.15, cont.right, at + 0.15)
         self.drawing.box("cont", cont)
         self.drawing.box("poly", cont.enlarged(0.07, 0.07))
-        if reach:
-            self.drawing.box("poly", db.DBox(self.poly.left, cont.center().y, self.poly.right, channel.bottom) if side == "s" else
-                             db.DBox(self.poly.left, channel.top, self.poly.right, cont.center().y) if side == "n" else
-                             db.DBox(cont.center().x, self.poly.bottom, channel.left, self.poly.top) if side == "w" else
-                             db.DBox(channel.right, self.poly.bottom, cont.center().x, self.poly.top))
         self.drawing.box("metal1", metal)
         return metal.center()
 
@@ -319,11 +331,11 @@ class Series:
     def at(self, net):
         return self.pad(net).center()
 
-    def gate(self, side, at, reach=0.0):
+    def gate(self, side, at):
         """One poly contact on a bridge beyond the activ that ties each repeat's gate to the next, since the
         activ is taller than a narrow channel at its contacts. The contact sits next to a shared diffusion,
         on the side nearest to at."""
-        if side != "n" or reach:
+        if side != "n":
             raise ValueError(f"{self.name}: series repeats take their gate contact on the n side, on the bridge")
         low = self.activ.top + BRIDGE_GAP
         if not self.bridged:
@@ -368,38 +380,44 @@ def assign_tracks(homes, outa_home, vss_y, vdd_track):
 
 
 ARRANGEMENT = {
-    "M0": {"left": "n2"},
-    "M2": {"left": "n4"},
+    "M0": {"left": "n1"},
+    "Md": {"left": "VSS"},
+    "M2": {"left": "VSS"},
     "M3": {"turned": True, "left": "n2"},
     "M1c": {"left": "n0"},
     "M5": {"left": "IN"},
-    "M7": {"left": "VSS"},
+    "M7": {"left": "nf"},
     "M11": {"left": "VDD"},
-    "M12": {"left": "nk"},
     "M10": {"left": "VSS"},
+    "Mf": {"left": "VSS"},
+    "Mc": {"left": "VSS"},
 }
+
+
+def clear_of(low, high, preferred, others, gap):
+    """The point from low to high nearest to preferred that keeps gap from every other, or preferred when none does."""
+    spots = [preferred] + [other + side * gap for other in others for side in (-1, 1)]
+    fits = [x for x in spots if low <= x <= high and all(abs(x - other) >= gap - 1e-9 for other in others)]
+    return min(fits, key=lambda x: abs(x - preferred)) if fits else preferred
 
 
 def build(devices, feedback):
     draw = Drawing("pixel_fe")
     part = {name: Device(draw, name, segments[0], **ARRANGEMENT.get(name, {})) if len(segments) == 1 else
             Series(draw, name, segments, **ARRANGEMENT.get(name, {})) for name, segments in devices.items()}
-    m0, m2, m10, m3 = (part[name] for name in ("M0", "M2", "M10", "M3"))
+    m0, md, m2, m10, m3 = (part[name] for name in ("M0", "Md", "M2", "M10", "M3"))
     m1, m1c, m8, m9 = (part[name] for name in ("M1", "M1c", "M8", "M9"))
     m5, m7, m6 = (part[name] for name in ("M5", "M7", "M6"))
     mt, m4, m11 = (part[name] for name in ("Mt", "M4", "M11"))
-    m12 = part["M12"]
+    mf, mc = part["Mf"], part["Mc"]
 
     # the follower gate sits under the steering drain, so IN is one short riser
     in_x = m5.pad("IN").center().x
     shift_left = in_x - m1.poly.center().x + m1.pad("n1").left - 0.07
 
-    # substrate tie and the bottom row, gates up
+    # substrate tie and the bottom row's height, gates up
     tie_bottom = 0.0
-    row2_top = tie_bottom + TAP + PSD_TIE + PSD_GATE + max(device.activ.height() for device in (m0, m2, m10))
-    m0.place(shift_left, row2_top - m0.activ.height())
-    m2.place(m0.activ.right + ACTIV_GAP, row2_top - m2.activ.height())
-    m10.place(m2.activ.right + ACTIV_GAP, row2_top - m10.activ.height())
+    row2_top = tie_bottom + TAP + PSD_TIE + PSD_GATE + max(device.activ.height() for device in (md, m2, m10))
 
     # level shifter in its own well, tied to its source from above
     shift_well = row2_top + WELL
@@ -407,17 +425,26 @@ def build(devices, feedback):
     shift_tie = m3.activ.top + POLY_GAP + PSD_TIE
     shift_top = shift_tie + TAP + TIE_WELL
 
-    # input row: follower, its cascode, folded-cascode sink
-    row1 = max(shift_top + WELL, shift_tie + TAP + POLY_GAP + GATE_METAL)
+    # input row, high enough for Mf under Mc to clear the bottom row
+    mc_offset = (m1.activ.height() - mc.activ.height()) / 2
+    mf_drop = OXIDE_GAP + mf.activ.height() + (mf.activ.bottom - mf.oxide.bottom)
+    row1 = max(shift_top + WELL, shift_tie + TAP + POLY_GAP + GATE_METAL, row2_top + OXIDE_GATE + mf_drop - mc_offset)
     m1.place(in_x - m1.poly.center().x, row1)
-    m12.place(m1.activ.left - ACTIV_GAP - m12.activ.width(), row1 + (m1.activ.height() - m12.activ.height()) / 2)
     m1c.place(m1.activ.right + ACTIV_GAP, row1)
     m8.place(m1c.activ.right + 0.27, row1)
     m9.place(m8.activ.right + ACTIV_GAP, row1)
     row1_top = max(device.activ.top for device in (m1, m1c, m8, m9))
 
+    # thick-oxide pair left of the follower: Mc beside it, Mf under Mc, both flush right
+    reach = mc.oxide.right - mc.activ.right
+    pair_right = min(m3.activ.left - WELL - OXIDE_WELL, m1.activ.left - OXIDE_ACTIV - reach, m1.channel.left - OXIDE_GATE - reach)
+    mc.place(pair_right - mc.activ.width(), row1 + mc_offset)
+    mf.place(pair_right - mf.activ.width(), mc.activ.bottom - OXIDE_GAP - mf.activ.height())
+    oxide = mf.oxide + mc.oxide
+    draw.box("thickox", oxide)
+
     # reset strips, each with its gate contact on top
-    well_bottom = max(row1_top + WELL, shift_top + WELL_GAP)
+    well_bottom = max(row1_top + WELL, shift_top + WELL_GAP, mc.activ.top + OXIDE_WELL)
     y = well_bottom + WELL
     for strip in (m5, m7, m6):
         strip.place(0.0, y)
@@ -430,6 +457,17 @@ def build(devices, feedback):
     mt.place(m4.activ.left - ACTIV_GAP - mt.activ.width(), row4)
     vdd_tie = max(max(device.activ.top for device in (m11, m4)) + POLY_GAP, mt.gate_top() + POLY_GAP + 0.1) + PSD_TIE
 
+    # bottom row under the tail: the n4 riser of M2 lands straight on the Mt pad it feeds
+    m2.place(mt.pad("n4").center().x - m2.pad("n4").center().x, row2_top - m2.activ.height())
+    md.place(m2.activ.left - ACTIV_GAP - md.activ.width(), row2_top - md.activ.height())
+    # M10 reaches past the strips, so the OUTD riser passes beside them and M11's gate, not over them
+    outd_x = m5.activ.right + 0.2
+    m10.place(max(m2.activ.right + ACTIV_GAP, outd_x - m10.pad("OUTD").center().x), row2_top - m10.activ.height())
+
+    # follower sink below the tie, its gate bridges facing the tie
+    m0_top = tie_bottom - METAL_GAP - BRIDGE - BRIDGE_GAP
+    m0.place(m3.activ.left, m0_top - m0.activ.height())
+
     # the VDD rail takes the first track within reach of its tie, raising the tie when none is
     vss_y = tie_bottom + TAP / 2
     vdd_track = math.ceil((vdd_tie + TAP / 2 - RAIL_REACH - vss_y) / PITCH - 1e-6)
@@ -437,8 +475,8 @@ def build(devices, feedback):
     vdd_tie = max(vdd_tie, vdd_y - RAIL_REACH - TAP / 2)
     well_top = vdd_tie + TAP + TIE_WELL
 
-    left = min(m3.activ.left - WELL, m12.activ.left - 0.5)
-    right = max(m5.activ.right, m10.activ.right) + WELL
+    left = min(m3.activ.left - WELL, oxide.left, md.activ.left, m0.activ.left)
+    right = max(m5.activ.right, m10.activ.right, m0.activ.right) + WELL
 
     # wells and implants
     draw.rect("nwell", left, well_bottom, right, well_top)
@@ -452,15 +490,18 @@ def build(devices, feedback):
     draw.hull("metal1", m3.pad("n1"), shift_tie_box)
     pad = m11.pad("VDD")
     draw.rect("metal1", pad.left, pad.bottom, pad.right, vdd_tie_box.top)
-    for device in (m0, m2, m10):
+    for device in (md, m2, m10, mf):
         pad = device.pad("VSS")
         draw.rect("metal1", pad.left, vss_tie.top, pad.right, pad.bottom)
+    pad = m0.pad("VSS")
+    draw.rect("metal1", pad.left, pad.top, pad.right, vss_tie.bottom)
     for pad in (m6.pad("VDD"), mt.pad("VDD")):
         draw.rect("metal1", pad.left, pad.top, pad.right, vdd_tie_box.bottom)
 
     # gate contacts
     gates = {
-        "M0": m0.gate("n", m0.poly.left + 1.25),
+        "M0": m0.gate("n", m0.poly.center().x),
+        "Md": md.gate("n", md.poly.right - 0.5),
         "M2": m2.gate("n", m2.poly.left + 1.1),
         "M10": m10.gate("n", m10.poly.center().x),
         "M3": m3.gate("e", m3.channel.center().y),
@@ -472,15 +513,25 @@ def build(devices, feedback):
         "M7": m7.gate("n", m7.poly.right - 0.4),
         "Mt": mt.gate("n", mt.poly.left + 1.5),
         "M4": m4.gate("s", m4.poly.left + 0.25),
-        "M11": m11.gate("s", m11.poly.left + 0.3),
-        "M12": m12.gate("s", m12.poly.center().x, reach=0.25),
     }
+    # M11's drop onto the OUTA line keeps clear of the drops from M4 and M9
+    spot = clear_of(m11.poly.left + 0.3, m11.poly.right - 0.3, m11.poly.left + 0.3, (m4.at("OUTA").x, m9.at("OUTA").x), 0.6)
+    gates["M11"] = m11.gate("s", spot)
     # the IRESET riser runs down between the M8 source strap and the M5 and M7 gate risers
-    gates["M6"] = m6.gate("n", (m8.at("VSS").x + gates["M5"].x) / 2)
+    gates["M6"] = m6.gate("n", snap((m8.at("VSS").x + gates["M5"].x) / 2))
+
+    # Mf and Mc share one poly contact in the gap between them
+    span = (max(mf.channel.left, mc.channel.left), min(mf.channel.right, mc.channel.right))
+    shared = db.DPoint(snap(sum(span) / 2), (mf.activ.top + mc.activ.bottom) / 2)
+    draw.rect("poly", span[0], mf.activ.top, span[1], mc.activ.bottom)
+    draw.square("cont", shared.x, shared.y, 0.16)
+    draw.square("metal1", shared.x, shared.y, 0.3)
 
     # bias lines on metal3 tracks
     homes = {part[name].nets["g"]: gates[name] for name in ("M3", "M1c", "M8", "M5", "M6", "Mt", "M10", "M9", "M4")}
-    tracks = assign_tracks(homes, m7.channel.center().y, vss_y, vdd_track)
+    # OUTA is sought far enough over the M5 gate that the VCASB riser below it and the OUTA riser keep apart
+    outa_home = max(m7.channel.center().y, gates["M5"].y + 2 * END + 0.21 + PITCH / 2)
+    tracks = assign_tracks(homes, outa_home, vss_y, vdd_track)
     for net, point in homes.items():
         y = vss_y + tracks[net] * PITCH
         draw.jog(point.x, point.y, y)
@@ -488,9 +539,20 @@ def build(devices, feedback):
         draw.label("metal3", net, left + 0.3, y)
     outa_y = vss_y + tracks["OUTA"] * PITCH
 
+    # IBIAS runs over M0, two tracks below the VSS rail
+    ibias_y = vss_y - 2 * PITCH
+    draw.jog(gates["M0"].x, gates["M0"].y, ibias_y)
+    draw.line(ibias_y, left, right)
+    draw.label("metal3", "IBIAS", left + 0.3, ibias_y)
+
     # n1
     pad = m1.pad("n1")
     draw.rect("metal1", pad.left, shift_tie_box.bottom, pad.right, pad.bottom)
+    pad = m0.pad("n1")
+    riser = pad.center().x
+    draw.via1(riser, pad.center().y, landing=True)
+    draw.via1(riser, shift_tie_box.center().y)
+    draw.strap(riser, pad.center().y, shift_tie_box.center().y)
 
     # n0 and n8
     pad = m1.pad("n0")
@@ -499,12 +561,12 @@ def build(devices, feedback):
 
     # n2
     drain = m3.pad("n2")
-    pad = m0.pad("n2")
+    pad = md.pad("n2")
     draw.rect("metal1", pad.left, pad.top, pad.right, drain.bottom + 0.1)
     point = gates["M2"]
     draw.rect("metal1", point.x - 0.15, point.y, point.x + 0.15, drain.bottom + 0.1)
-    point = gates["M0"]
-    draw.rect("metal1", pad.left, point.y - 0.15, point.x + 0.15, point.y + 0.15)
+    point = gates["Md"]
+    draw.rect("metal1", point.x - 0.15, point.y - 0.15, pad.right, point.y + 0.15)
 
     # n5
     draw.hull("metal1", m5.pad("n5"), m6.pad("n5"))
@@ -516,13 +578,22 @@ def build(devices, feedback):
     draw.rect("metal1", pad.left, point.y, pad.right, pad.bottom)
     draw.label("metal1", "IN", pad.center().x, (point.y + pad.bottom) / 2)
 
-    # M12's drain joins the follower's gate pad on a metal1 bridge above the input row; its source stays open
-    drain = m12.pad("IN")
+    # Mc's drain joins the follower's gate pad on a metal1 bridge above the input row
+    drain = mc.pad("IN")
     bridge = db.DBox(drain.left, point.y - 0.1, point.x, point.y + 0.15)
     draw.box("metal1", bridge)
     draw.rect("metal1", drain.left, drain.top - 0.05, drain.right, bridge.top)
-    source = m12.pad("nk")
-    draw.rect("metal1", source.left - 0.06, source.bottom, source.right, source.top + 0.2)
+
+    # nf: the M7 drain comes down on metal2 to the shared gate, which a strap over Mf's channel ties to its drain
+    drain = m7.pad("nf")
+    draw.rect("metal1", shared.x - 0.105, drain.bottom, drain.right, drain.top)
+    draw.via1(shared.x, drain.center().y)
+    draw.via1(shared.x, shared.y)
+    draw.strap(shared.x, shared.y, drain.center().y)
+    draw.rect("metal1", shared.x - 0.15, mf.activ.top - 0.2, mf.pad("nf").right, mf.activ.top + 0.1)
+
+    # sources of the pair
+    draw.hull("metal1", mf.pad("VSS"), mc.pad("VSS"))
 
     # n4
     sink, joint = m2.at("n4"), mt.pad("n4")
@@ -566,17 +637,6 @@ def build(devices, feedback):
     draw.line(vdd_y, left, right, RAIL)
     draw.label("metal3", "VSS", left + 0.3, vss_y)
     draw.label("metal3", "VDD", left + 0.3, vdd_y)
-
-    # M7 drain goes down the left edge to keep metal2 off the IN riser
-    pad = m7.pad("VSS")
-    edge = left + 0.2
-    draw.rect("metal1", edge - 0.105, pad.bottom, pad.right, pad.top)
-    draw.via1(edge, pad.center().y)
-    draw.stack(edge, vss_y)
-    draw.strap(edge, vss_y, pad.center().y)
-    point12 = gates["M12"]
-    draw.via1(point12.x, point12.y, landing=True)
-    draw.rect("metal2", edge - WIRE / 2, point12.y - WIRE / 2, point12.x, point12.y + WIRE / 2)
     point = m8.at("VSS")
     draw.via1(point.x, point.y, landing=True)
     draw.stack(point.x, vss_y)
@@ -585,7 +645,7 @@ def build(devices, feedback):
     draw.via1(pad.center().x, pad.top - 0.17, landing=True)
     draw.stack(pad.center().x, vdd_y)
     draw.strap(pad.center().x, pad.top - 0.17, vdd_y)
-    for tie, taken in ((vss_tie, (edge, point.x)), (vdd_tie_box, (pad.center().x, gates["Mt"].x))):
+    for tie, taken in ((vss_tie, (point.x, riser, gates["M0"].x)), (vdd_tie_box, (pad.center().x, gates["Mt"].x))):
         x = tie.left + 0.3
         while x < tie.right - 0.3:
             if all(abs(x - other) > 0.8 for other in taken):

@@ -1,2 +1,2 @@
-* a spurious picoampere sourced into IN, more than the leakage that the loop relies on
+* a spurious picoampere sourced into IN, more than the leakage; the uncompensated loop latched on it
 Ispurious 0 in 1p

@@ -18,22 +18,12 @@ print vin_op_v
 alter rforce = 1k
 dc vforce 0.3 1.0 2m
 let net = i(vforce)
-let points = length(net)
-let crossings = 0
-let falling_crossings = 0
-let vin_cross_v = 0
-let index = 1
-while index lt points
-  if (net[index - 1] gt 0) & (net[index] le 0) | (net[index - 1] lt 0) & (net[index] ge 0)
-    let crossings = crossings + 1
-    let fraction = net[index - 1] / (net[index - 1] - net[index])
-    let vin_cross_v = v(in)[index - 1] + fraction * (v(in)[index] - v(in)[index - 1])
-  end
-  if (net[index - 1] gt 0) & (net[index] le 0)
-    let falling_crossings = falling_crossings + 1
-  end
-  let index = index + 1
-end
+let swept = v(in)
+.endc
+.include crossings.spice
+
+.control
+let vin_cross_v = cross_v
 let top_net_pa = net[points - 1] * 1e12
 let top_sink_ratio = -net[points - 1] / @ileak[dc]
 print crossings falling_crossings vin_cross_v top_net_pa top_sink_ratio

@@ -8,6 +8,24 @@ Vtrip trip 0 0.7
 Rtrip trip outa 1e18
 Btemp celsius 0 v=temper
 
+* copies of M0, M8 and M7 and of the junctions on nf, held at the pixel's node voltages after the first op
+VcM0 cm0 0 0.4
+XcM0_1 cm0 ibias cm0a 0 sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XcM0_2 cm0a ibias cm0b 0 sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+XcM0_3 cm0b ibias 0 0 sg13_lv_nmos w={m0_w} l={m0_segment} ng=1
+VcM8 cm8 0 0.2
+XcM8_1 cm8 ibiasn cm8s 0 sg13_lv_nmos w={m8_w} l={m8_segment} ng=1
+XcM8_2 cm8s ibiasn 0 0 sg13_lv_nmos w={m8_w} l={m8_segment} ng=1
+VcN5 cn5 0 1
+VcOUTA couta 0 0.7
+VcNF cnf 0 0.2
+XcM7 cnf couta cn5 vdd sg13_lv_pmos w={m7_w} l={m7_l} ng=1
+* the junction copies have source, drain and gate on nf, so their channels carry nothing
+VcJ cj 0 0.2
+XcJf cj cj cj 0 sg13_hv_nmos w={mf_w} l={mf_l} ng=1
+XcJc cj cj cj 0 sg13_hv_nmos w={mc_w} l={mc_l} ng=1
+XcJ7 cj cj cj vdd sg13_lv_pmos w={m7_w} l={m7_l} ng=1
+
 .control
 if $?rest = 0
   echo "Error: the deck does not include rest.spice, so it has no operating point at rest"
@@ -33,6 +51,23 @@ let vsd_m4_v = v(xdut.n4) - v(outa)
 let vsd_m5_v = v(xdut.n5) - v(in)
 let vdg_m1_v = v(xdut.n0) - v(in)
 let vgd_m5_v = v(vcasb) - v(in)
+
+* IBIASN against IBIAS's device, and nf's junction and gate current against its charging current, from the copies
+alter vcm0 = v(xdut.n1)
+alter vcm8 = v(xdut.n8)
+alter vcn5 = v(xdut.n5)
+alter vcouta = v(outa)
+alter vcnf = v(xdut.nf)
+alter vcj = v(xdut.nf)
+op
+let ibias_na = -i(vcm0) * 1e9
+let ibiasn_na = -i(vcm8) * 1e9
+let ibiasn_ratio = ibiasn_na / ibias_na
+let nf_charge_pa = i(vcnf) * 1e12
+let nf_leak_pa = abs(i(vcj)) * 1e12
+let nf_leak_ratio = nf_leak_pa / nf_charge_pa
+print ibias_na ibiasn_na ibiasn_ratio nf_charge_pa nf_leak_pa nf_leak_ratio
+setplot $rest
 print current_na vin_v outa_base_v vcasb_v vds_m0_v vsd_m3_v vsd_m6_v vds_m8_v vsd_mt_v vsd_m4_v vsd_m5_v vdg_m1_v vgd_m5_v
 
 * input capacitance from the admittance of IN at 1 MHz, where the reset loop is far too slow to act

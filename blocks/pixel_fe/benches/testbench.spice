@@ -1,5 +1,5 @@
 * one front-end with its bias stub, sensor, injection capacitor and discriminator load
-.param vdd=1.2 ileak=0.2p hit_window=5u
+.param vdd=1.2 ileak=0.2p hit_window=5u cf_delta=0 csensor=2f
 .include constants.spice
 .include ../../../build/pixel_fe/pixel_fe_prelayout.spice
 .include bias_stub.spice
@@ -9,10 +9,13 @@ Vcell vdd_cell 0 {vdd}
 Xbias ibias ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd 0 bias_stub
 Xdut in pulse outa outd ibias ibiasn idb ibiasp ireset vshift vcasd vcasp vcasn vcasb vdd_cell 0 pixel_fe
 
-* sensor: 2 fF and its leakage, which flows out of IN
-Csensor in 0 2f
+* sensor: 2 fF by default and its leakage, which flows out of IN
+Csensor in 0 {csensor}
 Ileak in 0 {ileak}
 Cinj pulse in {cinj}
+
+* Cf moved by a fraction of its design value, for the spread of the drawn coupling
+Cdelta outa in {cf_delta * cf_design}
 
 * OUTD drives one sg13g2_inv_1 and its wire
 Cload outd 0 3f
