@@ -37,6 +37,7 @@ signoff: netlist gds
 
 study:
 	$(PYTHON) -m cochargesizer study
+	$(PYTHON) study/threshold_range.py --workers $(WORKERS)
 
 # the long S-curve on the extracted netlist of the last sign-off run, outside CI
 TRIALS ?= 200

@@ -21,22 +21,22 @@ from cochargesizer import files, kit, netlist, runner  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BENCHES = {"loop": ("peaking_db", "midband_ratio"), "response": ("delay_ns",), "threshold": ("threshold_e",)}
-DIODE = "XM0 n2 n2 VSS VSS"
-SOURCE = "XM0 n2 nb0 VSS VSS"
+DIODE = "XMd n2 n2 VSS VSS"
+SOURCE = "XMd n2 nb0 VSS VSS"
 
 # the ringing miller stage without Cc is nowhere real at tt, so its loop bench refuses it; that refusal is a finding
 EXPECTED = {("miller_0f", "tt", "loop"): "no band centre"}
 
 
 def miller(cc_ff):
-    """M0 as a current source from a copy of itself at the stub's branch current, and Cc from OUTA to n2."""
+    """Md as a current source from a copy of itself at the stub's current into n2, and Cc from OUTA to n2."""
     def change(text, table):
         if DIODE not in text:
-            raise SystemExit("the template no longer holds the diode-connected M0 that this study replaces")
-        m0 = table["device"]["M0"]
-        lines = ["* study only: M0's gate line, a copy of M0 at the branch current, and the Miller capacitor",
-                 f"XB0 nb0 nb0 VSS VSS sg13_lv_nmos w={m0['w']:g}u l={m0['l']:g}u ng=1",
-                 "IB0 VDD nb0 {ibranch}"]
+            raise SystemExit("the template no longer holds the diode Md that this study replaces")
+        md = table["device"]["Md"]
+        lines = ["* study only: Md's gate line, a copy of Md at the current into n2, and the Miller capacitor",
+                 f"XB0 nb0 nb0 VSS VSS sg13_lv_nmos w={md['w']:g}u l={md['l']:g}u ng=1",
+                 "IB0 VDD nb0 {ishift}"]
         if cc_ff:
             lines.append(f"Cc OUTA n2 {cc_ff:g}f")
         head, end, tail = text.replace(DIODE, SOURCE).rpartition(".ends")
@@ -46,7 +46,7 @@ def miller(cc_ff):
 
 def pair_well_on_n5(text, table):
     """The diode variant with the steering pair's well on n5 instead of VDD."""
-    for device in ("XM5 IN VCASB n5", "XM7 VSS OUTA n5"):
+    for device in ("XM5 IN VCASB n5", "XM7 nf OUTA n5"):
         if f"{device} VDD " not in text:
             raise SystemExit(f"the template no longer holds {device} in the VDD well")
         text = text.replace(f"{device} VDD ", f"{device} n5 ")

@@ -15,11 +15,12 @@ def committed():
 
 
 def resized(change):
-    """The committed sizes with every device's w and l passed through change(key, value)."""
+    """The committed sizes with every device's w and l passed through change(key, value, least), least being
+    the kit's least width of the device's type."""
     table = committed()
     for size in table["device"].values():
         for key in ("w", "l"):
-            size[key] = change(key, size[key])
+            size[key] = change(key, size[key], kit.TYPES[size["type"]][1])
     return table
 
 
@@ -28,9 +29,9 @@ def write_sizes(table, path):
 
 
 SIZE_SETS = {
-    "committed": lambda key, value: value,
-    "lengths doubled": lambda key, value: 2 * value if key == "l" else value,
-    "widths halved": lambda key, value: max(kit.MIN_WIDTH_UM, round(value / 2, 3)) if key == "w" else value,
+    "committed": lambda key, value, least: value,
+    "lengths doubled": lambda key, value, least: 2 * value if key == "l" else value,
+    "widths halved": lambda key, value, least: max(least, round(value / 2, 3)) if key == "w" else value,
 }
 
 
@@ -57,14 +58,23 @@ def test_long_sink_row_sets_the_width():
     table = committed()
     table["device"]["M10"]["l"] = 30.0
     width, _, _ = area.estimate(table)
-    assert width == pytest.approx(area.MARGIN_WIDTH_UM + 4.68 + 4.68 + 30.68 + 2 * area.ROW_GAP_UM)
+    pair = area.run_length(table["device"]["Mc"])
+    assert width == pytest.approx(area.MARGIN_WIDTH_UM + pair + 3.68 + 3.68 + 30.68 + 2 * area.ROW_GAP_UM)
 
 
 def test_long_reset_strip_sets_the_width():
     table = committed()
     table["device"]["M6"]["l"] = 30.0
     width, _, _ = area.estimate(table)
-    assert width == pytest.approx(area.MARGIN_WIDTH_UM + 30.74)
+    assert width == pytest.approx(area.MARGIN_WIDTH_UM + area.run_length(table["device"]["Mc"]) + 30.74)
+
+
+def test_tall_diode_under_the_pair_raises_the_input_row():
+    table = committed()
+    base = area.estimate(table)[1]
+    shifter = area.SHIFTER_STACK_UM + area.run_length(table["device"]["M3"])
+    table["device"]["Mf"]["w"] = 4.0
+    assert area.estimate(table)[1] == pytest.approx(base + area.PAIR_STACK_UM + 4.0 - shifter)
 
 
 def test_widest_input_device_sets_the_row_height():
@@ -96,17 +106,19 @@ def test_width_just_below_the_kit_minimum_fails(tmp_path, capsys):
     assert "below the kit's 0.15 um" in capsys.readouterr().err
 
 
-def test_length_just_below_the_kit_minimum_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name, length, least", [("M1", 0.129, "0.13"), ("Mc", 0.449, "0.45")])
+def test_length_just_below_the_kit_minimum_fails(tmp_path, capsys, name, length, least):
     table = committed()
-    table["device"]["M12"]["l"] = 0.129
+    table["device"][name]["l"] = length
     assert area.main(["--sizes", str(write_sizes(table, tmp_path / "sizes.toml"))]) == 1
-    assert "below the kit's 0.13 um" in capsys.readouterr().err
+    assert f"below the kit's {least} um" in capsys.readouterr().err
 
 
-def test_device_missing_from_the_rows_fails():
+@pytest.mark.parametrize("name", ["M7", "Mf", "M0"])
+def test_device_missing_from_the_rows_fails(name):
     table = committed()
-    del table["device"]["M7"]
-    with pytest.raises(area.AreaError, match="M7"):
+    del table["device"][name]
+    with pytest.raises(area.AreaError, match=name):
         area.estimate(table)
 
 

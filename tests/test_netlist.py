@@ -162,17 +162,18 @@ def test_garbled_repeats_fail(root, tmp_path, repeats, message):
         netlist.read_sizes(tmp_path / "sizes.toml")
 
 
-@pytest.mark.parametrize("length, fails", [(0.26, False), (0.258, True)])
-def test_segment_at_the_kit_minimum(root, tmp_path, length, fails):
+@pytest.mark.parametrize("name, kind, length, fails", [("M1", "nmos", 0.26, False), ("M1", "nmos", 0.258, True),
+                                                     ("Mc", "hv_nmos", 0.9, False), ("Mc", "hv_nmos", 0.898, True)])
+def test_segment_at_the_kit_minimum(root, tmp_path, name, kind, length, fails):
     text = (root / "blocks/pixel_fe/sizes.toml").read_text()
-    text = re.sub(r"(\[device\.M12\]\ntype = \"nmos\"\nw = [\d.]+\nl = )[\d.]+", rf"\g<1>{length}\nrepeats = 2", text)
-    assert "repeats = 2" in text.split("[device.M12]")[1].split("[device")[0]
+    text = re.sub(rf"(\[device\.{name}\]\ntype = \"{kind}\"\nw = [\d.]+\nl = )[\d.]+", rf"\g<1>{length}\nrepeats = 2", text)
+    assert "repeats = 2" in text.split(f"[device.{name}]")[1].split("[device")[0]
     (tmp_path / "sizes.toml").write_text(text)
     if fails:
         with pytest.raises(netlist.SizeError, match="segments below the kit"):
             netlist.read_sizes(tmp_path / "sizes.toml")
     else:
-        assert netlist.read_sizes(tmp_path / "sizes.toml")["device"]["M12"]["repeats"] == 2
+        assert netlist.read_sizes(tmp_path / "sizes.toml")["device"][name]["repeats"] == 2
 
 
 def test_written_sizes_keep_their_repeats(root, tmp_path):

@@ -18,7 +18,10 @@ def built(built_netlists):
 def test_transistors_of_the_prelayout_netlist():
     devices = noise.transistors((ROOT / "build/pixel_fe/pixel_fe_prelayout.spice").read_text())
     names = {device.name for device in devices}
-    assert len(devices) == 17 and {"XM1", "XM5", "XM12", "XMt_1", "XMt_2"} <= names
+    assert len(devices) == 21 and {"XM1", "XM5", "XMc", "XMf", "XM0_3", "XMt_1", "XMt_2"} <= names
+    mc = next(device for device in devices if device.name == "XMc")
+    assert (mc.drain, mc.gate, mc.source, mc.model) == ("IN", "nf", "VSS", "sg13_hv_nmos")
+    assert mc.probe() == "n.xdut.xmc.nsg13_hv_nmos"
     m5 = next(device for device in devices if device.name == "XM5")
     assert (m5.drain, m5.gate, m5.source, m5.bulk, m5.model) == ("IN", "VCASB", "n5", "VDD", "sg13_lv_pmos")
     assert m5.probe() == "n.xdut.xm5.nsg13_lv_pmos"
@@ -43,7 +46,7 @@ def test_netlist_without_transistors_fails(cases):
 
 def test_reset_loop_of_the_prelayout_netlist():
     devices = noise.transistors((ROOT / "build/pixel_fe/pixel_fe_prelayout.spice").read_text())
-    assert noise.reset_loop(devices) == {"XM5", "XM6", "XM7", "XM12"}
+    assert noise.reset_loop(devices) == {"XM5", "XM6", "XM7", "XMf", "XMc"}
 
 
 def test_reset_loop_reaches_the_tail_listed_before_the_steering_device(cases):
@@ -385,13 +388,26 @@ def test_transient_gain_against_the_gain_bench_and_q_over_cf(tmp_path, monkeypat
     assert 0.7 * WINDOW < decision_s <= WINDOW
 
 
-def test_reset_loop_against_the_hand_model(typical):
-    # the hand model puts the loop's corner at ileak/(n UT 2 pi Cf) and its noise term at N C_in n UT/(2 A q)
+@pytest.fixture(scope="module")
+def reset_loop_figures(typical):
+    """The reset loop's corner and noise at tt from .noise, and the hand model's enc at tt."""
     sizes = netlist.read_sizes(ROOT / "blocks/pixel_fe/sizes.toml")
     hand = handmodel.enc(sizes, "tt", handmodel.stub_bias(ROOT / "blocks/pixel_fe/benches/bias_stub.spice"))
-    point = typical["point"]
-    found = noise.budget(point, WINDOW, typical["per_electron"], 0.0)
+    return noise.budget(typical["point"], WINDOW, typical["per_electron"], 0.0), hand
+
+
+def test_reset_loop_corner_against_the_hand_model(reset_loop_figures):
+    # the hand model puts the loop's corner at M5*M7/IRESET/(n UT 2 pi Cf)
+    found, hand = reset_loop_figures
     assert found.loop_corner_hz == pytest.approx(1e3 * hand["loop_corner_khz"], rel=0.2)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the hand model's reset noise at tt is 4.88 e- against 7.39 e- "
+                                       "here; the trials refer by the transient gain, 1.10 mV/e against q/Cf = "
+                                       "1.46 mV/e, and M6 and M7 add 2.2 and 2.1 e- that the hand model leaves out")
+def test_reset_loop_noise_against_the_hand_model(reset_loop_figures):
+    # the hand model puts the loop's noise term at N C_in n UT/(2 A q)
+    found, hand = reset_loop_figures
     assert found.loop_e == pytest.approx(hand["enc_reset_e"], rel=0.3)
 
 

@@ -16,15 +16,21 @@ SHARED_PAD_UM = 0.38
 ROW_GAP_UM = 0.21
 SINK_GAP_UM = 0.27
 LOAD_GAP_UM = 0.45
-MARGIN_WIDTH_UM = 1.83
-MARGIN_HEIGHT_UM = 6.23
+MARGIN_WIDTH_UM = 0.48
+MARGIN_HEIGHT_UM = 5.44
+
+# from the bottom row to the input row: the turned level shifter in its well, or Mf under Mc where that is taller
+SHIFTER_STACK_UM = 1.76
+PAIR_STACK_UM = 1.05
 
 ROWS = {
-    "sinks": ("M0", "M2", "M10"),
-    "input": ("M12", "M1", "M1c", "M8", "M9"),
+    "sinks": ("Md", "M2", "M10"),
+    "input": ("M1", "M1c", "M8", "M9"),
     "strips": ("M5", "M7", "M6"),
     "loads": ("Mt", "M4", "M11"),
+    "follower sink": ("M0",),
 }
+PAIR = ("Mc", "Mf")
 
 
 class AreaError(Exception):
@@ -43,26 +49,31 @@ def run_height(size):
 def estimate(table):
     """(width, height, area) in um and um2 for sizes as netlist.read_sizes returns them."""
     devices = table["device"]
-    missing = sorted(({name for row in ROWS.values() for name in row} | {"M3"}) - set(devices))
+    missing = sorted(({name for row in ROWS.values() for name in row} | {"M3", *PAIR}) - set(devices))
     if missing:
         raise AreaError(f"sizes.toml has no size for {', '.join(missing)}")
 
     def row_length(names, gaps):
         return sum(run_length(devices[name]) for name in names) + sum(gaps)
 
+    # the thick-oxide pair stands left of the follower, and the widest other row sets the rest
     lengths = {
         "sinks": row_length(ROWS["sinks"], (ROW_GAP_UM, ROW_GAP_UM)),
-        "input": row_length(ROWS["input"], (ROW_GAP_UM, ROW_GAP_UM, SINK_GAP_UM, ROW_GAP_UM)),
+        "input": row_length(ROWS["input"], (ROW_GAP_UM, SINK_GAP_UM, ROW_GAP_UM)),
         "strips": max(run_length(devices[name]) for name in ROWS["strips"]),
         "loads": row_length(ROWS["loads"], (ROW_GAP_UM, LOAD_GAP_UM)),
+        "follower sink": run_length(devices["M0"]),
         "shifter": devices["M3"]["w"],
     }
-    width = MARGIN_WIDTH_UM + max(lengths.values())
+    pair = max(run_length(devices[name]) for name in PAIR)
+    width = MARGIN_WIDTH_UM + pair + max(lengths.values())
 
     # the level shifter lies turned, so its length counts in height
-    height = (MARGIN_HEIGHT_UM + run_length(devices["M3"])
+    stack = max(SHIFTER_STACK_UM + run_length(devices["M3"]), PAIR_STACK_UM + run_height(devices["Mf"]))
+    height = (MARGIN_HEIGHT_UM + stack
+              + run_height(devices["M0"])
               + max(run_height(devices[name]) for name in ROWS["sinks"])
-              + max(run_height(devices[name]) for name in ROWS["input"])
+              + max(run_height(devices[name]) for name in ("Mc", *ROWS["input"]))
               + sum(run_height(devices[name]) for name in ROWS["strips"])
               + max(run_height(devices[name]) for name in ROWS["loads"]))
     return width, height, width * height

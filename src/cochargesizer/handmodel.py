@@ -1,12 +1,14 @@
 """Hand model of the front-end's quiescent levels, from weak-inversion fits of the kit's devices."""
 
 import argparse
+import ast
 import copy
 import math
+import operator
 import re
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import block, coupling, figures, files, kit, netlist
@@ -24,7 +26,8 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602177e-19
 UNIT_CURRENT = 1e-9
 LOW_E, HIGH_E = 20.0, 620.0
-ROW = re.compile(r"([np])(\d+(?:p\d+)?)x(\d+(?:p\d+)?)_lo_v")
+ROW = re.compile(r"([nph])(\d+(?:p\d+)?)x(\d+(?:p\d+)?)_lo_v")
+KINDS = {"n": "nmos", "p": "pmos", "h": "hv_nmos"}
 ROW_KEYS = ("w_um", "l_um", "n", "v0_v")
 
 
@@ -42,29 +45,61 @@ class SearchBound(HandModelError):
 
 @dataclass(frozen=True)
 class Bias:
-    """Currents of the bias stub in amperes and its input reference in volts. An ileak of None takes the corner's."""
+    """Currents of the bias stub in amperes and its levels in volts. An ileak of None takes the corner's."""
 
+    ibias: float = 4.2e-9
     idb: float = 1.4e-9
-    k: float = 10
     ireset: float = 10e-12
     ileak: float | None = None
-    vin_ref: float = 0.71
-    ibiasp: float = 19e-9
-    ibiasn: float = 1e-9
+    vin_ref: float = 0.72
+    vth_step: float = 0.14
+    ibiasp: float = 12.6e-9
+    ibiasn: float = 0.42e-9
+
+
+STUB_PARAMS = ("ibias", "idb", "ireset", "vin_ref", "vth_step", "ibiasp", "ibiasn")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[+-]?\d+)?[a-z]*)", re.IGNORECASE)
 
 
 def stub_bias(path=STUB):
-    """The currents and the input reference that the bench's bias stub sets in its .param lines."""
+    """The currents and levels that the bench's bias stub sets in its .param lines, as numbers or as
+    expressions of its other parameters."""
     path = Path(path)
     if not path.is_file():
         raise HandModelError(f"{path}: no such bias stub")
-    text = path.read_text()
-    params = dict(re.findall(r"(\w+)=([^\s{}]+)", " ".join(re.findall(r"(?im)^\.param\s+(.*)$", text))))
-    keys = {"idb": "idb", "k": "k_db", "ireset": "ireset", "vin_ref": "vin_ref", "ibiasp": "ibiasp", "ibiasn": "ibiasn"}
-    missing = [name for name in keys.values() if name not in params]
+    text = " ".join(re.findall(r"(?im)^\.param\s+(.*)$", path.read_text()))
+    params = {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", text)}
+    missing = [name for name in STUB_PARAMS if name not in params]
     if missing:
         raise HandModelError(f"{path}: no .param {', '.join(missing)}")
-    return Bias(**{field: spice_number(params[name]) for field, name in keys.items()})
+    return Bias(**{name: stub_value(name, params, path) for name in STUB_PARAMS})
+
+
+def stub_value(name, params, path, within=()):
+    text = params[name]
+    if not text.startswith("{"):
+        return spice_number(text)
+    if name in within:
+        raise HandModelError(f"{path}: .param {name} depends on itself")
+    refused = HandModelError(f"{path}: .param {name}={text} is not arithmetic on numbers and the stub's own parameters")
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in params:
+            return stub_value(node.id.lower(), params, path, (*within, name))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        raise refused
+
+    try:
+        tree = ast.parse(SPICE_NUMBER.sub(lambda match: repr(spice_number(match[1])), text[1:-1]), mode="eval")
+        return value(tree.body)
+    except (SyntaxError, ZeroDivisionError):
+        raise refused from None
 
 
 def spice_number(text):
@@ -127,7 +162,7 @@ def fit_row(values, tag):
            "v0_v": low - slope * ut * math.log(i_low / (UNIT_CURRENT * width / length))}
     if f"{tag}_copy" in values:
         row["drain_per_v"] = (values[f"{tag}_copy"] - 1) / (values["copy_v"] - low - values["offset_v"])
-    return "nmos" if kind == "n" else "pmos", row
+    return KINDS[kind], row
 
 
 def toml_value(value):
@@ -149,7 +184,7 @@ def characterise(out_path=TABLE, limits=LIMITS, folder=None):
                 raise HandModelError(f"{DECK.name} failed at {corner.name}")
             values["ut_v"] = thermal_voltage(corner.temp)
             offset = values["offset_v"]
-            rows = {"nmos": [], "pmos": []}
+            rows = {kind: [] for kind in KINDS.values()}
             for name in values:
                 if ROW.fullmatch(name):
                     kind, row = fit_row(values, name.removesuffix("_lo_v"))
@@ -182,7 +217,8 @@ def read_table(path=TABLE):
         for key in ("vdd_v", "temp_c", "ileak_a"):
             if not isinstance(entry.get(key), (int, float)):
                 raise HandModelError(f"{path}: corner {name} has no {key}")
-        for kind in ("nmos", "pmos"):
+        # the thick-oxide rows are only needed by sizes that use the type
+        for kind in [kind for kind in KINDS.values() if kind in entry or kind in ("nmos", "pmos")]:
             rows = entry.get(kind)
             if not isinstance(rows, list) or not rows:
                 raise HandModelError(f"{path}: corner {name} has no {kind} rows")
@@ -199,7 +235,7 @@ def device(sizes, entry, name, current, ut, offset):
     size = sizes.get("device", {}).get(name)
     if not isinstance(size, dict) or not {"type", "w", "l"} <= set(size):
         raise HandModelError(f"sizes have no device {name}")
-    rows = [row for row in entry[size["type"]] if math.isclose(row["l_um"], size["l"], rel_tol=1e-6)]
+    rows = [row for row in entry.get(size["type"], []) if math.isclose(row["l_um"], size["l"], rel_tol=1e-6)]
     if not rows:
         raise HandModelError(f"no {size['type']} fit at L = {size['l']:g} um for {name}; add it to {DECK.name} and rerun `{COMMAND}`")
 
@@ -235,110 +271,162 @@ def context(sizes, corner, bias=Bias(), table=TABLE):
     return Context(sizes, entry, table["offset_v"], thermal_voltage(entry["temp_c"]), ileak)
 
 
+def squares(sizes, name):
+    size = sizes.get("device", {}).get(name)
+    if not isinstance(size, dict) or not {"w", "l"} <= set(size):
+        raise HandModelError(f"sizes have no device {name}")
+    return size["w"] / size["l"]
+
+
 def levels(sizes, corner, bias=Bias(), table=TABLE, where=None):
-    """Quiescent levels in volts and currents in nA at the named corner, for sizes as netlist.read_sizes reads them."""
+    """Quiescent levels in volts and currents in nA (pA in the reset loop) at the named corner, for sizes as
+    netlist.read_sizes reads them."""
     where = where or context(sizes, corner, bias, table)
     vdd, ut, ileak, part = where.entry["vdd_v"], where.ut, where.ileak, where.part
 
-    # input branch
+    # bias lines
+    # The stub's copies of M0 sit near n1, which the follower's replica sets, so every current taken from
+    # IBIAS grows by M0's drain rise from its diode to there.
+    shift = (bias.ibiasp - bias.ibiasn) * squares(sizes, "Md") / squares(sizes, "M2")
+    m1, m0 = part("M1", bias.ibias + shift), part("M0", bias.ibias)
+    vn1 = (bias.vin_ref - m1.law_gate(bias.ibias + shift)) / m1.fit["n"]
+    scale = m0.current(m0.gate(bias.ibias), vn1) / bias.ibias
+    sink, tail, cascode_sink = bias.ibias * scale, bias.ibiasp * scale, bias.ibiasn * scale
+    folded = tail - cascode_sink
+
+    # level shifter
     # n4 is taken 4 UT below VDD, where the VCASP replica holds it. M2's drain dependence at that voltage
-    # keeps the branch well below the stub's replica current.
-    folded = bias.ibiasp - bias.ibiasn
-    m0, m2 = part("M0", folded), part("M2", folded)
-    replica = folded * m0.squares / m2.squares
+    # leaves Md well below the current that the stub gives M3's replica.
+    md, m2 = part("Md", shift), part("M2", folded)
     vgs2 = m2.gate(folded, vdd - 4 * ut)
-    branch = m0.current(vgs2, vgs2)
-    if branch <= 0:
-        raise HandModelError(f"M0 carries no current at {corner}, with {vgs2:.3f} V on its gate")
+    shifted = md.current(vgs2, vgs2)
+    if shifted <= 0:
+        raise HandModelError(f"Md carries no current at {corner}, with {vgs2:.3f} V on its gate")
+    follower = sink + shifted
 
     # input level against the replicas
-    # M1's bulk is at VSS, so the shift of M3 at its source costs n1 times as much at its gate.
-    m1, m3 = part("M1", branch), part("M3", branch)
-    vin = bias.vin_ref + m1.fit["n"] * (1 + m3.fit["n"]) * ut * math.log(branch / replica)
+    # M1's bulk is at VSS, so a shift at its source costs n1 times as much at its gate. M3 carries Md's
+    # current against the stub's, and M1 the same plus M0's.
+    m3 = part("M3", shifted)
+    source = m3.fit["n"] * ut * math.log(shifted / shift)
+    vin = bias.vin_ref + m1.fit["n"] * (source + ut * math.log(follower / (sink + shift)))
 
-    # baseline replica and trip, OUTD at VDD/2
-    m11, m10 = part("M11", bias.k * bias.idb), part("M10", bias.idb)
-    vcasb = vdd - m11.gate(bias.k * bias.idb)
+    # trip, OUTD at VDD/2, and the baseline a threshold step below the stub's copy of M11 at IDB
+    m11, m10 = part("M11", bias.idb), part("M10", bias.idb)
     vgs10 = m10.gate(bias.idb)
     vsg11 = m11.gate(m10.current(vgs10, vdd / 2), vdd / 2)
+    vcasb = vdd - m11.gate(bias.idb) - bias.vth_step
 
-    # steering pair
-    m5, m7 = part("M5", ileak), part("M7", bias.ireset - ileak)
-    outa = vcasb + m5.law_gate(ileak) - m7.law_gate(bias.ireset - ileak)
+    # steering pair and the compensation mirror
+    # Mc copies a share beta of the dump current from Mf, so M5 carries the leakage and that share. beta is
+    # found at a first guess of the dump current and again at the current that it gives.
+    share = bias.ireset - ileak
+    mf, mc = part("Mf", share), part("Mc", share * squares(sizes, "Mc") / squares(sizes, "Mf"))
+    for _ in range(2):
+        vnf = mf.gate(share)
+        beta = mc.current(vnf, vin) / share
+        share = (bias.ireset - ileak) / (1 + beta)
+    dump, steer = share, bias.ireset - share
+    m5, m7 = part("M5", steer), part("M7", dump)
+    outa = vcasb + m5.law_gate(steer) - m7.law_gate(dump)
 
     # supply current
     # M10 holds OUTD low only through its own drain, so the standby is IDB times M10's drain rise at VDD
     standby = m10.current(vgs10, vdd)
-    total = branch + bias.ibiasp + standby + bias.ireset
+    total = follower + tail + standby + bias.ireset
     return {"vdd_v": vdd, "vtrip_v": vdd - vsg11, "vdd_minus_trip_v": vsg11, "vcasb_v": vcasb,
             "outa_base_v": outa, "vin_v": vin, "vgd_m5_v": vcasb - vin, "vsat_mt_m4_v": 8 * ut,
-            "trip_margin_v": vsg11 - 8 * ut, "branch_na": branch * 1e9, "standby_na": standby * 1e9, "current_na": total * 1e9}
+            "trip_margin_v": vsg11 - 8 * ut, "nf_v": vnf, "beta": beta, "ibias_na": sink * 1e9,
+            "shift_na": shifted * 1e9, "tail_na": tail * 1e9, "folded_na": folded * 1e9,
+            "ibiasn_ratio": cascode_sink / sink, "steer_pa": steer * 1e12, "nf_charge_pa": dump * 1e12,
+            "standby_na": standby * 1e9, "current_na": total * 1e9}
 
 
 # response to a hit
 
 # the operating-point oxide capacitance of the kit's lv devices (cox of a 0.15 um by 14 um pMOS over its area)
 COX_FF_PER_UM2 = 16.4
-# drain junction and overlap per um of width, a hand figure that puts M12 near its 0.28 fF at IN
+# drain junction and overlap per um of width, a hand figure (0.28 fF for a 0.3 um nMOS drain on IN)
 EDGE_FF_PER_UM = 0.9
 # gate overlap of an lv pMOS per um of width, from the model card's lov (25 nm) over toxovo (1.97 nm)
 OVERLAP_FF_PER_UM = 0.44
+# thick-oxide nMOS, from the model card's toxo (7.43 nm), and its lov (64 nm) over toxovo
+HV_COX_FF_PER_UM2 = 4.65
+HV_OVERLAP_FF_PER_UM = 0.30
 SENSOR_FF, INJECTION_FF, OUTD_LOAD_FF = 2.0, 0.24, 3.0
 
 
 def capacitances(sizes):
-    """C_in, C_OUTA, C_OUTD and C_n5 in fF from their parts. Gates in weak inversion count a quarter of
+    """C_in, C_OUTA, C_OUTD, C_n5 and C_nf in fF from their parts. Gates in weak inversion count a quarter of
     their oxide, M11 at rest half of it, and the follower's gate a third, because its source follows it.
     n5 sees no oxide of M5 or M7, whose channels are off or in weak inversion, only their junctions and
-    M7's gate overlap, which couples it to OUTA."""
-    needed = ("M1", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12")
+    M7's gate overlap, which couples it to OUTA. nf sees the gates of Mf and Mc, the overlaps that do not
+    tie it to itself, and the drains of M7 and Mf."""
+    needed = ("M1", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "Mf", "Mc")
     if missing := [name for name in needed if name not in sizes.get("device", {})]:
         raise HandModelError(f"sizes have no device {', '.join(missing)}")
 
-    def gate(name, share):
+    def gate(name, share, cox=COX_FF_PER_UM2):
         size = sizes["device"][name]
-        return share * COX_FF_PER_UM2 * size["w"] * size["l"]
+        return share * cox * size["w"] * size["l"]
 
     def edge(*names):
         return EDGE_FF_PER_UM * sum(sizes["device"][name]["w"] for name in names)
 
     cf = sizes["feedback"]["cf_ff"]
-    c_in = SENSOR_FF + INJECTION_FF + sizes["wiring"]["in_ff"] + cf + gate("M1", 1 / 3) + edge("M5", "M12")
+    c_in = SENSOR_FF + INJECTION_FF + sizes["wiring"]["in_ff"] + cf + gate("M1", 1 / 3) + edge("M5", "Mc")
     c_outa = sizes["wiring"]["outa_ff"] + cf + gate("M11", 0.5) + gate("M7", 0.25) + edge("M4", "M9")
     c_outd = OUTD_LOAD_FF + edge("M11", "M10")
     c_n5 = edge("M5", "M6", "M7")
     c_n5_outa = OVERLAP_FF_PER_UM * sizes["device"]["M7"]["w"]
-    return {"c_in_ff": c_in, "c_outa_ff": c_outa, "c_outd_ff": c_outd, "c_n5_ff": c_n5, "c_n5_outa_ff": c_n5_outa, "cf_ff": cf}
+    c_nf = (gate("Mf", 0.25, HV_COX_FF_PER_UM2) + gate("Mc", 0.25, HV_COX_FF_PER_UM2) + edge("M7", "Mf")
+            + HV_OVERLAP_FF_PER_UM * (sizes["device"]["Mf"]["w"] + 2 * sizes["device"]["Mc"]["w"]))
+    return {"c_in_ff": c_in, "c_outa_ff": c_outa, "c_outd_ff": c_outd, "c_n5_ff": c_n5, "c_n5_outa_ff": c_n5_outa,
+            "c_nf_ff": c_nf, "cf_ff": cf}
 
 
 def amplifier(sizes, corner, bias, where):
     """The levels, and the amplifier's capacitances, transconductances and time constant at one corner."""
     found = levels(sizes, corner, bias, where=where)
     caps = {key: value * 1e-15 for key, value in capacitances(sizes).items()}
-    branch = found["branch_na"] * 1e-9
-    m1, m3 = where.part("M1", branch), where.part("M3", branch)
-    devices = sizes["device"]
-    mirror = devices["M2"]["w"] / devices["M2"]["l"] / (devices["M0"]["w"] / devices["M0"]["l"])
+    part, ut = where.part, where.ut
+    sink, shifted, folded = (found[key] * 1e-9 for key in ("ibias_na", "shift_na", "folded_na"))
+    steer, dump = found["steer_pa"] * 1e-12, found["nf_charge_pa"] * 1e-12
 
-    # M1's source follows IN by 1/n1, and M3 turns n1 into the branch current that the mirror multiplies
-    branch_gm = branch / (m1.fit["n"] * m3.fit["n"] * where.ut)
+    # M1's source follows IN by 1/n1 less what M3 draws from it, and M3 turns n1 into Md's current
+    follower_gm = (sink + shifted) / (part("M1", sink + shifted).fit["n"] * ut)
+    source_g = (sink + shifted) / ut
+    shifter_gm = shifted / (part("M3", shifted).fit["n"] * ut)
+    branch_gm = shifter_gm * follower_gm / (source_g + shifter_gm)
+
+    # the mirror gains the ratio of the currents that it carries, not of its squares, because M2's drain sits
+    # far above Md's
+    mirror = folded / part("M2", folded).fit["n"] / (shifted / part("Md", shifted).fit["n"])
     tau = caps["c_outa_ff"] * (caps["c_in_ff"] + caps["cf_ff"]) / (mirror * branch_gm * caps["cf_ff"])
-    return found, {"caps": caps, "branch_a": branch, "branch_gm": branch_gm, "mirror": mirror, "tau_s": tau,
-                   "n_pair": where.part("M5", where.ileak).fit["n"]}
+    n_mirror = (part("Mf", dump).fit["n"], part("Mc", found["beta"] * dump).fit["n"])
+    return found, {"caps": caps, "sink_a": sink, "shift_a": shifted, "follower_gm": follower_gm, "source_g": source_g,
+                   "shifter_gm": shifter_gm, "branch_gm": branch_gm, "mirror": mirror, "tau_s": tau, "steer_a": steer,
+                   "dump_a": dump, "n_pair": part("M5", steer).fit["n"], "beta": found["beta"], "n_mirror": n_mirror}
 
 
-def reset_loop(caps, tau, ileak, ireset, n_pair, ut, ceiling=math.inf):
-    """One time step of the charge at IN, OUTA and n5 under the steering pair, as a function of
-    (charge, outa, n5, step). OUTA follows the charge with the amplifier's time constant up to its ceiling,
-    and n5 carries the junctions and M7's overlap to OUTA."""
+def reset_loop(caps, tau, ileak, ireset, n_pair, ut, ceiling=math.inf, beta=0.0, n_mirror=(1.0, 1.0)):
+    """One time step of the charge at IN and of OUTA, n5 and nf, each from its rest, under the steering pair,
+    as a function of (charge, outa, n5, nf, step). OUTA follows the charge with the amplifier's time constant
+    up to its ceiling, and n5 carries the junctions and M7's overlap to OUTA. Mc sinks beta times the dump
+    current from IN, but only as fast as nf follows the dump current into Mf."""
     coupled = caps["c_n5_outa_ff"]
+    dump = (ireset - ileak) / (1 + beta)
+    steer = ireset - dump
+    n_mf, n_mc = n_mirror
 
-    def step(charge, outa, n5, step_s):
-        into_in = ileak * math.exp(n5 / (n_pair * ut))
-        to_vss = (ireset - ileak) * math.exp((n5 - outa) / (n_pair * ut))
+    def step(charge, outa, n5, nf, step_s):
+        into_in = steer * math.exp(n5 / (n_pair * ut))
+        to_nf = dump * math.exp((n5 - outa) / (n_pair * ut))
+        sunk = beta * dump * math.exp(nf / (n_mc * ut))
         rise = (min(charge / caps["cf_ff"], ceiling) - outa) / tau * step_s
-        n5 += ((ireset - into_in - to_vss) * step_s + coupled * rise) / (caps["c_n5_ff"] + coupled)
-        return charge - (into_in - ileak) * step_s, outa + rise, n5
+        n5 += ((ireset - into_in - to_nf) * step_s + coupled * rise) / (caps["c_n5_ff"] + coupled)
+        nf += (to_nf - dump * math.exp(nf / (n_mf * ut))) * step_s / caps["c_nf_ff"]
+        return charge - (into_in - ileak - sunk) * step_s, outa + rise, n5, nf
 
     return step
 
@@ -349,27 +437,26 @@ def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-
 
     OUTA follows the charge left at IN with the amplifier's time constant. The steering pair moves the
     tail current into IN only as fast as n5 can follow OUTA, and OUTD falls once M11 carries less than M10.
-    offset_v moves the trip away from the baseline, and the scales change M10's current and IRESET, for the
-    mismatch estimate.
+    offset_v moves the trip away from the baseline, and the scales change M10's current and the pixel's
+    IRESET against their copies in the stub, for the mismatch estimate.
     """
     where = context(sizes, corner, bias, table)
-    found, amp = amplifier(sizes, corner, bias, where)
+    pixel = replace(bias, ireset=bias.ireset * reset_scale)
+    found, amp = amplifier(sizes, corner, pixel, where)
     ut, ileak, part, caps, tau = where.ut, where.ileak, where.part, amp["caps"], amp["tau_s"]
-    n_pair = amp["n_pair"]
     m11, m10 = part("M11", bias.idb), part("M10", bias.idb)
     vgs10 = m10.gate(bias.idb)
-    ireset = bias.ireset * reset_scale
-    dv_th = found["vtrip_v"] - found["outa_base_v"] + offset_v + n_pair * ut * math.log((ireset - ileak) / (bias.ireset - ileak))
+    dv_th = found["vtrip_v"] - found["outa_base_v"] + offset_v
     vdd = found["vdd_v"]
-    loop = reset_loop(caps, tau, ileak, ireset, n_pair, ut)
+    loop = reset_loop(caps, tau, ileak, pixel.ireset, amp["n_pair"], ut, beta=amp["beta"], n_mirror=amp["n_mirror"])
 
     def fires(electrons):
-        charge, outa, n5, outd, time = electrons * CHARGE, 0.0, 0.0, vdd, 0.0
+        charge, outa, n5, nf, outd, time = electrons * CHARGE, 0.0, 0.0, 0.0, vdd, 0.0
         while time < window_s:
             sink = m10.current(vgs10, max(outd, 1e-6))
             load = sink * math.exp(min((dv_th - outa) / (m11.fit["n"] * ut), 50.0))
             sink *= sink_scale
-            charge, outa, n5 = loop(charge, outa, n5, step_s)
+            charge, outa, n5, nf = loop(charge, outa, n5, nf, step_s)
             outd = min(max(outd + (min(load, 1e-6) - sink) / caps["c_outd_ff"] * step_s, 0.0), vdd)
             if outd < vdd / 2:
                 return True
@@ -391,30 +478,32 @@ def threshold(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6, step_s=2e-
     if False not in outcomes:
         raise SearchBound("lower", f"{corner}: every charge down to {LOW_E:g} e- fires within {window_s * 1e6:g} us")
     return {"threshold_e": (low + high) / 2, "dv_th_v": dv_th, "tau_us": tau * 1e6, "gain_mv_per_e": CHARGE / caps["cf_ff"] * 1e3,
-            "c_in_ff": caps["c_in_ff"] * 1e15, "c_outa_ff": caps["c_outa_ff"] * 1e15}
+            "c_in_ff": caps["c_in_ff"] * 1e15, "c_outa_ff": caps["c_outa_ff"] * 1e15, "c_nf_ff": caps["c_nf_ff"] * 1e15}
 
 
 def recovery(sizes, corner, bias=Bias(), table=TABLE, electrons=600, span_s=200e-6, step_s=2e-9):
     """OUTA's undershoot below its baseline in mV after a big hit, from the loop of the behavioural threshold.
 
     OUTA follows the charge at IN up to its ceiling 3 UT below VDD, where Mt and M4 leave saturation. The
-    steering pair then sends IRESET into IN until OUTA is back, and n5 lags it by its own capacitance, so
-    IN is discharged past its baseline.
+    steering pair then sends IRESET into IN until OUTA is back. n5 lags it by its own capacitance, and Mc's
+    sink, which fell with nf while M7 was off, comes back only as fast as nf recharges, so IN is discharged
+    past its baseline.
     """
     where = context(sizes, corner, bias, table)
     found, amp = amplifier(sizes, corner, bias, where)
     ut, ileak = where.ut, where.ileak
     ceiling = found["vdd_v"] - 3 * ut - found["outa_base_v"]
-    loop = reset_loop(amp["caps"], amp["tau_s"], ileak, bias.ireset, amp["n_pair"], ut, ceiling)
-    charge, outa, n5, peak, low = electrons * CHARGE, 0.0, 0.0, 0.0, 0.0
+    loop = reset_loop(amp["caps"], amp["tau_s"], ileak, bias.ireset, amp["n_pair"], ut, ceiling,
+                      amp["beta"], amp["n_mirror"])
+    charge, outa, n5, nf, peak, low = electrons * CHARGE, 0.0, 0.0, 0.0, 0.0, 0.0
     for _ in range(round(span_s / step_s)):
-        charge, outa, n5 = loop(charge, outa, n5, step_s)
+        charge, outa, n5, nf = loop(charge, outa, n5, nf, step_s)
         peak, low = max(peak, outa), min(low, outa)
     return {"undershoot_mv": -low * 1e3, "peak_mv": peak * 1e3}
 
 
 # Pelgrom coefficients of the kit's mismatch models (mV*um for the threshold, um for the width)
-AVT_MV_UM = {"nmos": 3.9, "pmos": 2.2}
+AVT_MV_UM = {"nmos": 3.9, "pmos": 2.2, "hv_nmos": 7.0}
 WIDTH_SIGMA_UM = 0.004
 GAIN_FLOOR_MV_PER_E = 0.45
 
@@ -423,10 +512,13 @@ def dispersion(sizes, corner, bias=Bias(), table=TABLE):
     """Sigma of the noiseless threshold in electrons over mismatch, from the behavioural threshold's slopes.
 
     Each pixel device that sets the threshold is paired with its copy in the periphery: the steering pair
-    (M5, M7) and M11 against the VCASB copy move the trip from the baseline, M10 against the IDB copy
-    scales M10's current, and M6 against the IRESET copy scales IRESET.
+    (M5, M7) and M11 against the stub's copy of M11 move the trip from the baseline. Mf and Mc move the
+    baseline too, through the part of M5's current that Mc's sink makes up. M10 against the IDB copy scales
+    M10's current, and M6 against the IRESET copy scales IRESET.
     """
-    ut = context(sizes, corner, bias, table).ut
+    where = context(sizes, corner, bias, table)
+    found = levels(sizes, corner, bias, where=where)
+    ut = where.ut
     devices = sizes["device"]
 
     def sigma_vt(name):
@@ -439,6 +531,14 @@ def dispersion(sizes, corner, bias=Bias(), table=TABLE):
     n = 1.3
     offset = math.sqrt(sigma_vt("M5") ** 2 + sigma_vt("M7") ** 2 + 2 * sigma_vt("M11") ** 2
                        + (n * ut) ** 2 * (sigma_width("M5") ** 2 + sigma_width("M7") ** 2 + 2 * sigma_width("M11") ** 2))
+
+    # Mc's sink, a part of M5's current, moves by 1/(n_mc*UT) per volt of Mc against Mf, and the baseline
+    # by n_pair*UT per unit of M5's current
+    steer = found["steer_pa"] * 1e-12
+    covered = found["beta"] * found["nf_charge_pa"] * 1e-12 / steer
+    n_ratio = where.part("M5", steer).fit["n"] / where.part("Mc", covered * steer).fit["n"]
+    mirror = covered * math.hypot(n_ratio * math.hypot(sigma_vt("Mf"), sigma_vt("Mc")),
+                                  n * ut * math.hypot(sigma_width("Mf"), sigma_width("Mc")))
     sink = math.hypot(math.sqrt(2) * sigma_vt("M10") / (n * ut), math.sqrt(2) * sigma_width("M10"))
     reset = math.hypot(math.sqrt(2) * sigma_vt("M6") / (n * ut), math.sqrt(2) * sigma_width("M6"))
 
@@ -448,12 +548,13 @@ def dispersion(sizes, corner, bias=Bias(), table=TABLE):
     base = at()
     slopes = {"offset": (at(offset_v=5e-3) - base) / 5e-3, "sink": (at(sink_scale=1.1) - base) / 0.1,
               "reset": (at(reset_scale=1.1) - base) / 0.1}
-    parts = {"offset": slopes["offset"] * offset, "sink": slopes["sink"] * sink, "reset": slopes["reset"] * reset}
+    parts = {"offset": slopes["offset"] * offset, "mirror": slopes["offset"] * mirror, "sink": slopes["sink"] * sink,
+             "reset": slopes["reset"] * reset}
     total = math.sqrt(sum(part ** 2 for part in parts.values()))
 
     # the plan quotes the estimate at the budget's gain floor, where a millivolt costs more electrons
     floor = total * CHARGE / (sizes["feedback"]["cf_ff"] * 1e-15) * 1e3 / GAIN_FLOOR_MV_PER_E
-    return {"dispersion_e": total, "dispersion_floor_e": floor, "offset_mv": offset * 1e3,
+    return {"dispersion_e": total, "dispersion_floor_e": floor, "offset_mv": offset * 1e3, "mirror_mv": mirror * 1e3,
             **{f"{name}_e": abs(part) for name, part in parts.items()}}
 
 
@@ -465,23 +566,30 @@ FLICKER_V2_UM2 = {"nmos": 2.0e-10, "pmos": 5.7e-10}
 
 
 def enc(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6):
-    """Equivalent noise charge in electrons from the shot and 1/f noise of the amplifier and the shot noise of the leakage.
+    """Equivalent noise charge in electrons from the shot and 1/f noise of the amplifier and the shot noise of
+    the currents on IN.
 
     The shaping is taken as CR-RC with the amplifier's time constant as peaking time, so that
     ENC^2 = (e^2/8)*(C^2*S_v/tau + S_i*tau)/q^2 + (e^2/2)*C^2*A_f/q^2 for S_v = A_f/f of 1/f noise.
     Two terms stand apart, since a trial of the hit window does not build them itself: the reset loop's
-    N*C_in*n*UT/(2*A*q) with N = 2, and the 1/f noise between the loop's corner and 1/window.
+    N*C_in*n*UT/(2*A*q), and the 1/f noise between the loop's corner and 1/window. N is the shot noise on IN
+    over 2q times the loop's conductance times n*UT.
     """
     where = context(sizes, corner, bias, table)
-    _, amp = amplifier(sizes, corner, bias, where)
-    ut, ileak, branch, mirror = where.ut, where.ileak, amp["branch_a"], amp["mirror"]
+    found, amp = amplifier(sizes, corner, bias, where)
+    ut, ileak, mirror = where.ut, where.ileak, amp["mirror"]
+    sink, shifted, steer, dump = amp["sink_a"], amp["shift_a"], amp["steer_a"], amp["dump_a"]
     devices = sizes["device"]
+    tail, folded, cascode_sink = found["tail_na"] * 1e-9, found["folded_na"] * 1e-9, found["ibiasn_ratio"] * sink
 
-    # M3 and M0 carry the branch current into the mirror; M2 and Mt add theirs after it
+    # M0 and M1 reach Md through the divider at n1, M3 and Md carry it, and M2, Mt and M8 add theirs after the mirror
     transconductance = amp["branch_gm"]
-    folded = bias.ibiasp - bias.ibiasn
-    s_v = (2 * CHARGE * 2 * branch + 2 * CHARGE * (folded + bias.ibiasp) / mirror ** 2) / transconductance ** 2
-    s_i = 2 * CHARGE * ileak
+    source_g, shifter_gm = amp["source_g"], amp["shifter_gm"]
+    divided = shifter_gm / (source_g + shifter_gm)
+    s_shift = 2 * CHARGE * ((2 * sink + shifted) * divided ** 2 + shifted * (1 - divided) ** 2 + shifted)
+    s_v = (s_shift + 2 * CHARGE * (folded + tail + cascode_sink) / mirror ** 2) / transconductance ** 2
+    sunk = amp["beta"] * dump
+    s_i = 2 * CHARGE * (ileak + steer + sunk)
 
     # 1/f: each gate's noise times its transconductance over the one that IN sees at the same node
     def flicker(name, current, share):
@@ -491,8 +599,9 @@ def enc(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6):
 
     output_gm = mirror * transconductance
     a_f = (FLICKER_V2_UM2[devices["M1"]["type"]] / (devices["M1"]["w"] * devices["M1"]["l"])
-           + flicker("M3", branch, transconductance) + flicker("M0", branch, transconductance)
-           + flicker("M2", folded, output_gm) + flicker("Mt", bias.ibiasp, output_gm) + flicker("M8", bias.ibiasn, output_gm))
+           + flicker("M0", sink, amp["follower_gm"]) + flicker("M3", shifted, transconductance / (1 - divided))
+           + flicker("Md", shifted, transconductance) + flicker("M2", folded, output_gm)
+           + flicker("Mt", tail, output_gm) + flicker("M8", cascode_sink, output_gm))
 
     tau = amp["tau_s"]
     c_in = amp["caps"]["c_in_ff"]
@@ -501,10 +610,12 @@ def enc(sizes, corner, bias=Bias(), table=TABLE, window_s=5e-6):
     parallel = math.e ** 2 / 8 * s_i * tau / CHARGE ** 2
     flicker_band = math.e ** 2 / 2 * c_total ** 2 * a_f / CHARGE ** 2
 
-    # below the loop's corner the leakage and M5 carry the same current, and the loop's gain through Cf is C/Cf
+    # the loop acts through the steering pair's split, M5*M7/IRESET over n*UT, and its gain through Cf is C/Cf
     loop_gain = c_total / amp["caps"]["cf_ff"]
-    reset = 2 * c_in * amp["n_pair"] * ut / (2 * loop_gain * CHARGE)
-    corner_hz = ileak / (amp["n_pair"] * ut) / (2 * math.pi * amp["caps"]["cf_ff"])
+    conductance = steer * dump / bias.ireset / (amp["n_pair"] * ut)
+    shots = s_i / (2 * CHARGE * conductance * amp["n_pair"] * ut)
+    reset = shots * c_in * amp["n_pair"] * ut / (2 * loop_gain * CHARGE)
+    corner_hz = conductance / (2 * math.pi * amp["caps"]["cf_ff"])
     slow = c_total ** 2 * a_f * math.log(max(1 / window_s / corner_hz, 1.0)) / CHARGE ** 2
     return {"enc_e": math.sqrt(series + parallel + flicker_band), "enc_series_e": math.sqrt(series),
             "enc_parallel_e": math.sqrt(parallel), "enc_flicker_e": math.sqrt(flicker_band),
@@ -518,22 +629,22 @@ CF_RANGE_FF = (0.11, 0.145)
 THRESHOLD_AIM_E = 170.0
 DISPERSION_LIMIT_E = 30.0
 
-# the devices behind each part of the dispersion; the offset part is shared by the steering pair and M11
-MATCHED = {"offset": ("M5", "M7", "M11"), "sink": ("M10",), "reset": ("M6",)}
+# the devices behind each part of the dispersion
+MATCHED = {"offset": ("M5", "M7", "M11"), "mirror": ("Mf", "Mc"), "sink": ("M10",), "reset": ("M6",)}
 
 
 def seed(sizes, bias=Bias(), table=TABLE, corner="tt"):
     """The sizes with the matched devices grown and Cf chosen for a behavioural threshold of 170 e- at tt.
 
-    Each part of the dispersion is held to the limit over the square root of three at the gain floor.
+    Each part of the dispersion is held to the limit over the square root of their number at the gain floor.
     A device behind a larger part is lengthened to the next length that the fitted table holds, at the
     same W/L, so that its weak-inversion current stays put. Devices are never shrunk.
     """
     chosen = copy.deepcopy(sizes)
     found = dispersion(chosen, corner, bias, table)
     lengths = {kind: sorted({row["l_um"] for row in rows}) for kind, rows in context(sizes, corner, bias, table).entry.items()
-               if kind in ("nmos", "pmos")}
-    share = DISPERSION_LIMIT_E / math.sqrt(3) / (found["dispersion_floor_e"] / found["dispersion_e"])
+               if kind in KINDS.values()}
+    share = DISPERSION_LIMIT_E / math.sqrt(len(MATCHED)) / (found["dispersion_floor_e"] / found["dispersion_e"])
     for part, names in MATCHED.items():
         ratio = found[f"{part}_e"] / share
         if ratio <= 1:
