@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture reported seventeen findings, and its review of the gain change four more. The first table records findings 1 to 17, the second findings 18 to 21 and the third the findings of the third review that the S-curve, the threshold search and the entry points answer, 23, 24, 27, 28 and 30, each with how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
+The design review of the architecture reported seventeen findings, and its review of the gain change four more. The first table records findings 1 to 17, the second findings 18 to 21 and the third the findings of the third review that the S-curve, the threshold search, the entry points and the threshold over the operating range answer, 22 to 30 and 32, each with how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 3
      - An nMOS discriminator input conducts far beyond the current budget at the OUTA baseline.
      - high
-     - M11 is a pMOS from VDD and M10 an nMOS sink of IDB. VCASB is a diode-connected copy of M11 carrying k times IDB.
+     - M11 is a pMOS from VDD and M10 an nMOS sink of IDB. VCASB lies a step of the bias generator below a diode-connected copy of M11 at IDB.
      - goals ``q_outa_base``, ``q_standby``; the current row at every corner
    * - 4
      - After 600 e- the loop overshoots and recovers only through the leakage.
@@ -70,13 +70,13 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 12
      - M1 and M5 tunnel 0.75 pA into IN at ff_hot when V(IN) sits 0.4 V below VCASB.
      - high
-     - M1c cascode, V(IN) from a ground-referred reference, and M12, which sinks the junction current of M5's drain at the hot corners.
+     - M1c cascode and V(IN) from a ground-referred reference. The compensation device Mc sinks what M5's drain junction sources into IN at the hot corners (M12 did this until the compensation, see finding 25).
      - goals ``q_vdg_m1``, ``q_vgd_m5`` (at most 0.25 V, missed at ff_hot and pending), ``eq_top_sink``, ``sp_spurious``
    * - 13
      - The reset loop's shot noise below the loop corner is missed by short trials.
      - high
      - Fixed. What a trial cannot build enters each trial as an offset of the injected charge: the stationary white noise of ``.noise`` less the variance that the trials hold at the decision time, and the 1/f noise below 1/(5 us). The reset loop's part below its corner is printed apart (3.6 to 7.2 e- on the extracted netlist). The hand model carries the reset loop's term apart.
-     - ``test_offset_from_the_leakage_against_a_hand_calculation`` and ``test_offset_is_the_white_noise_that_the_trials_miss`` in ``tests/test_noise.py``; ``test_reset_noise_does_not_follow_the_leakage`` in ``tests/test_handmodel.py``; goal ``sc_enc_expected``
+     - ``test_offset_from_the_leakage_against_a_hand_calculation`` and ``test_offset_is_the_white_noise_that_the_trials_miss`` in ``tests/test_noise.py``; ``test_reset_noise_barely_follows_the_leakage`` in ``tests/test_handmodel.py``; goal ``sc_enc_expected``
    * - 14
      - A plain ``reset`` draws the mismatch again.
      - high
@@ -95,7 +95,7 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 17
      - C_in of 3.2 fF needs a small M1, a narrow device at IN and a short IN wire.
      - medium
-     - M1 is 0.3 um by 0.3 um, M5 is 0.15 um wide and the IN riser is short. Cf and M12 add to C_in, which is 3.6 fF on the extracted netlist.
+     - M1 is 0.3 um by 0.3 um, M5 is 0.15 um wide and the IN riser is short. Cf and Mc add to C_in, which is @@CIN@@ on the extracted netlist.
      - goal ``q_cin`` (at most 3.2 fF), missed and pending, left to the compact layout
 
 Findings of the gain change
@@ -143,6 +143,11 @@ Findings of the third review
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - 22
+     - The threshold fails inside the operating range: 262.9 e- at ff, 60 °C, 1.32 V and 0.05 pA on the extracted netlist, and the ends span 113.5 to 263 e-, a ratio of 2.32, from the steering pair's leakage term and the discriminator's overdrive.
+     - high
+     - Fixed by two of the plan's remedies together. A compensation device Mc sinks from IN a fixed fraction of the dump current through the slow node nf, so the pair no longer carries the leakage and the baseline moves by @@LEAKMV@@ over the leakage range instead of about 60 e- a decade. VCASB is a step of the bias generator below a copy of M11 at IDB, so the distance from baseline to trip does not follow n·UT. The two candidates are compared in "Threshold candidates over the operating range" (study/threshold_range.rst). On the extracted netlist the threshold spans @@RANGE@@ over the crossings and @@CFRANGE@@ with Cf 10 % above and below its drawn value.
+     - goals ``nt_threshold_ends``, ``nt_threshold_range``, ``nt_threshold_cf`` and ``nt_threshold_csensor``; ``study/threshold_range.py``; ``test_threshold_follows_the_step`` and ``test_threshold_follows_the_feedback_spread`` in ``tests/test_benches.py``
    * - 23
      - The hit window sets the threshold, and a search that finds nothing prints its bound: at ff_hot with 0.5 pA and a 2.5 us window nothing fires below 620 e-, and the bisection printed 619.7 e-.
      - high
@@ -153,6 +158,16 @@ Findings of the third review
      - high
      - Fixed. Each corner takes a fixed seed of its own, and the offset is referred by the transient gain at the threshold (1.07 mV/e at ff_hot, where the AC peak gives 2.43). The charges span ±3 expected σ and are extended until both ends lie 2.5 fitted σ from µ. 13 charges of 16 trials leave 10.9 to 12.1 % of error on σ. ``make scurve TRIALS=200`` ran at tt and ff_hot ("Pixel front-end", section "Noise and S-curve").
      - ``test_each_corner_has_a_fixed_seed_of_its_own``, ``test_two_corners_draw_differently_and_one_repeats``, ``test_transient_gain_against_the_gain_bench_and_q_over_cf``, ``test_extension_adds_charges_on_the_short_side`` and ``test_span_is_the_nearer_end`` in ``tests/test_noise.py``; goals ``sc_enc_error`` (at most 15 %) and ``sc_span`` (at least 2.5)
+   * - 25
+     - The loop lives because M12's junction cancels M5's drain junction, so a junction a few times leakier latches the pixel.
+     - medium
+     - Fixed. M12 is removed, and Mc can sink from IN up to about beta times IRESET, so the loop holds DC current sourced into IN within that range. The equilibrium bench runs again with four more junctions of M5's width on IN (0.2 pA at ff_hot pre-layout, twice the 89 fA of M5's own drain on the extracted netlist of the earlier layout) and must cross once, falling, at every corner and leakage end. The 1 pA case that latched the old loop now holds at tt.
+     - goals ``eq_junction_crossings`` and ``eq_junction_falling``; ``test_junction_copies_add_four_junctions`` and ``test_loop_holds_a_picoampere_sourced_into_in`` in ``tests/test_benches.py``
+   * - 26
+     - Cf is 0.11 fF of unshielded Metal2 coupling with no room for spread: ss_cold at 0.5 pA tolerates only −12 % of Cf.
+     - medium
+     - Answered for the spread. The testbench parameter ``cf_delta`` adds or removes 10 % of Cf's design value between OUTA and IN, and the threshold holds 100 to 250 e- with it at ss_cold and ff_hot, the corners of the least and greatest threshold, at both leakage ends (@@CFRANGE@@ on the extracted netlist). The shield is not drawn yet and stays pending.
+     - goal ``nt_threshold_cf``; ``test_threshold_follows_the_feedback_spread``; pending row ``unbuilt:pixel_fe:shield``
    * - 27
      - ``make study`` exits 0 when ngspice is missing or a deck fails, and overwrites the committed table with "no value" in all 60 cells.
      - high
@@ -163,11 +178,21 @@ Findings of the third review
      - medium
      - Fixed. The Makefile and every module refuse a ``PDK`` other than ihp-sg13g2 by name in one line. The sizes file is checked whole before any output, with Cf's layer, width and drawn length (within 2 % of ``cf_ff`` by Magic's sidewall rule), and its errors name the file. The layout names the missing KLayout technology folder or PCell library.
      - ``tests/test_kit.py``; the sizes and kit-folder tests of ``tests/test_netlist.py`` and ``tests/test_layout.py``
+   * - 29
+     - IBIASN at one tenth of IBIAS cannot be set, because M0 is a diode and the branch current moves with M0's VDS.
+     - high
+     - Fixed. M0 is again the follower's sink on an IBIAS line, at the VDS of n1 (0.3 to 0.5 V), and a separate diode Md keeps n2 low-impedance. The stub mirrors IBIASN and the folding current from IBIAS. The quiescent bench prints M8's current over M0's from kit copies held at the pixel's node voltages, because the extracted netlist renumbers its devices: @@RATIO@@ at the five corners.
+     - goal ``q_ibiasn_ratio`` (0.095 to 0.105); ``test_ibiasn_ratio_copies_against_the_instances`` in ``tests/test_benches.py``; ``test_ibiasn_ratio_against_bench`` in ``tests/test_handmodel.py``
    * - 30
      - An offset that takes the amplifier's white noise below 1/T_trial counts it twice, because the trial builds it.
      - high
      - Fixed by splitting the offset by memory. The decision run samples OUTA at the decision time over 96 trials without a pulse, and the offset holds the stationary ``.noise`` variance of the same sources less what those trials hold, with the 1/f noise below 1/(5 us). The run found the trials short of the white noise above the loop's corner at every corner (49 % held at ff_hot, 62 % at fs_hot, 72 to 95 % at tt and the cold corners), so part of the amplifier's noise belongs in the offset, and it is measured rather than assumed.
      - ``test_offset_is_the_white_noise_that_the_trials_miss``, ``test_trials_that_build_more_than_stationary_leave_only_the_flicker`` and ``test_sigma_without_the_offset_is_what_the_trials_build`` in ``tests/test_noise.py``; goal ``sc_enc_expected`` at every corner
+   * - 32
+     - A Krummenacher filter on thin-oxide MOS capacitance leaks as much as it is charged with.
+     - medium
+     - Answered with thick oxide rather than MIM. Mf and Mc are kit thick-oxide nMOS, whose model carries no gate current and 60 fA at VGS = 0 for 0.3 by 2 um at ff and 60 °C, and nf has no capacitor beyond their gates. The quiescent bench bounds nf's junction and gate current from copies with their channels shorted: @@NFLEAK@@ of M7's current at ff_hot. A MIM of the hundred femtofarads that the plan costed would take about 67 um² at 1.5 fF/um².
+     - goals ``q_nf_leak`` (at most 0.1), ``fl_crossings`` and ``fl_falling`` at both leakage ends; ``test_filter_crossing_against_operating_point`` and ``test_filter_with_a_sink_on_nf_has_no_crossing``
 
 Change of structure
 -------------------
@@ -185,9 +210,18 @@ Change of structure
    * - Cf drawn as two Metal2 wires from ``sizes.toml``
      - The smallest kit MIM capacitor is about 2 fF, and the LVS schematic may hold no ideal element.
      - goal ``cf_error``; ``tests/test_coupling.py``
-   * - M12 added at IN
-     - At ff_hot with 0.05 pA the extracted front-end latched with OUTA at VSS, because the drain junction of M5 sourced about 0.1 pA into IN.
-     - goals ``sp_spurious``, ``sp_spurious_ends`` and every ``*_ends`` goal at ff_hot with 0.05 pA
+   * - M12 added at IN, later removed
+     - At ff_hot with 0.05 pA the extracted front-end latched with OUTA at VSS, because the drain junction of M5 sourced about 0.1 pA into IN. The compensation took its place (finding 25).
+     - goals ``eq_junction_crossings`` and ``eq_junction_falling``
+   * - M0 back on an IBIAS line at n1, with the diode Md on n2
+     - IBIASN could not be held at one tenth of the branch current while M0 was the diode (finding 29).
+     - goal ``q_ibiasn_ratio``
+   * - Mc and Mf, thick-oxide nMOS, compensate the steering pair through nf
+     - The leakage term of the baseline put the threshold outside its row at ff_hot with 0.05 pA, and the loop could not sink (findings 22 and 25). Thin-oxide devices leak nanoamperes at ff_hot, so the pair of the compensation is thick oxide, the one departure from an all-thin-oxide cell.
+     - goals ``q_nf_leak``, ``fl_crossings``, ``fl_falling``, ``nt_threshold_range``
+   * - VCASB a step below a copy of M11 at IDB, instead of a copy at k·IDB
+     - n·UT·ln k follows temperature, and with the pair near balance it would have had to supply the whole threshold voltage (k of several hundred).
+     - goals ``nt_threshold_range`` and ``nt_threshold_tt``
 
 Cases of the second review
 --------------------------
@@ -204,7 +238,7 @@ The second review of the plan listed three cases. Each is entered here in brief.
      - Covered by
    * - 1
      - A hot pixel with 0.05 pA of leakage can latch, because spurious current into IN is limited only against the corner's own leakage.
-     - Held on the extracted netlist: at ff_hot with 0.05 pA the loop latched. M12 now sinks the junction current of M5's drain, and the spurious current sourced into IN is measured against 0.025 pA at every corner and leakage end. The threshold there is still 265 e-, pending.
+     - Held on the extracted netlist: at ff_hot with 0.05 pA the uncompensated loop latched. M12 sank the junction current of M5's drain until the compensation device Mc took over (finding 25). The spurious current sourced into IN is still measured against 0.025 pA at every corner and leakage end, where the compensation now makes it a sink.
      - goals ``sp_spurious`` and ``sp_spurious_ends``; every ``*_ends`` goal; ``test_spurious_current_counts_a_known_source``
    * - 2
      - The reset loop cancels a DC offset applied before ``.op``, so the low-frequency noise term never reaches the S-curve.

@@ -38,9 +38,10 @@ CORNER_BENCHES = ("threshold_2w", "quiescent", "gain", "response")
 # uncompensated threshold step
 # Without Mc the steering pair carries the leakage, and its baseline sits n*UT*ln((IRESET - ileak)/ileak) below
 # VCASB, so the uncompensated candidate needs a smaller step than the stub's for the same threshold at tt.
-# Found by `python3 study/threshold_range.py --find-step` on the template, sizes and stub of 0ef81e7: 0.14, 0.09
-# and 0.105 V gave 199.6, 152.7 and 166.8 e-, against 166.8 e- for the compensated design at 0.14 V.
-UNCOMPENSATED_STEP_V = 0.105
+# Found by `python3 study/threshold_range.py --find-step` on the template, sizes and stub of the commit that set Mf
+# to 4.8 um and the step to 0.13 V: 0.14, 0.09 and 0.114 V gave 199.6, 152.7 and 175.0 e-, against 175.0 e- for the
+# compensated design at 0.13 V.
+UNCOMPENSATED_STEP_V = 0.114
 FIRST_STEPS_V = (0.14, 0.09)
 MATCH_E = 5.0
 
