@@ -95,7 +95,7 @@ The design review of the architecture reported seventeen findings, and its revie
    * - 17
      - C_in of 3.2 fF needs a small M1, a narrow device at IN and a short IN wire.
      - medium
-     - M1 is 0.3 um by 0.3 um, M5 is 0.15 um wide and the IN riser is short. Cf and Mc add to C_in, which is @@CIN@@ on the extracted netlist.
+     - M1 is 0.3 um by 0.3 um, M5 is 0.15 um wide and the IN riser is short. Cf and Mc add to C_in, which is 3.50 to 3.52 fF on the extracted netlist (sign-off run of 2026-12-23 on ea9d904).
      - goal ``q_cin`` (at most 3.2 fF), missed and pending, left to the compact layout
 
 Findings of the gain change
@@ -146,7 +146,7 @@ Findings of the third review
    * - 22
      - The threshold fails inside the operating range: 262.9 e- at ff, 60 °C, 1.32 V and 0.05 pA on the extracted netlist, and the ends span 113.5 to 263 e-, a ratio of 2.32, from the steering pair's leakage term and the discriminator's overdrive.
      - high
-     - Fixed by two of the plan's remedies together. A compensation device Mc sinks from IN a fixed fraction of the dump current through the slow node nf, so the pair no longer carries the leakage and the baseline moves by @@LEAKMV@@ over the leakage range instead of about 60 e- a decade. VCASB is a step of the bias generator below a copy of M11 at IDB, so the distance from baseline to trip does not follow n·UT. The two candidates are compared in "Threshold candidates over the operating range" (study/threshold_range.rst). On the extracted netlist the threshold spans @@RANGE@@ over the crossings and @@CFRANGE@@ with Cf 10 % above and below its drawn value.
+     - Fixed by two of the plan's remedies together. A compensation device Mc sinks from IN a fixed fraction of the dump current through the slow node nf, so the pair no longer carries the leakage and the threshold at tt moves by 19 e- over the leakage range (177.3 against 158.6 e- in the sign-off run of 2026-12-23 on ea9d904) instead of about 60 e- a decade. VCASB is a step of the bias generator below a copy of M11 at IDB, so the distance from baseline to trip does not follow n·UT. The two candidates are compared in "Threshold candidates over the operating range" (study/threshold_range.rst). On the extracted netlist the threshold spans 136.9 to 224.8 e- over both ends of temperature and leakage at ss_cold and ff_hot, and 128.1 to 233.0 e- with Cf 10 % above and below its drawn value (sign-off run of 2026-12-23 on ea9d904). An earlier sign-off run with Mf 1.2 um wide (on 4a48b59) ran all 40 crossings and found the extremes at ss and ff.
      - goals ``nt_threshold_ends``, ``nt_threshold_range``, ``nt_threshold_cf`` and ``nt_threshold_csensor``; ``study/threshold_range.py``; ``test_threshold_follows_the_step`` and ``test_threshold_follows_the_feedback_spread`` in ``tests/test_benches.py``
    * - 23
      - The hit window sets the threshold, and a search that finds nothing prints its bound: at ff_hot with 0.5 pA and a 2.5 us window nothing fires below 620 e-, and the bisection printed 619.7 e-.
@@ -166,7 +166,7 @@ Findings of the third review
    * - 26
      - Cf is 0.11 fF of unshielded Metal2 coupling with no room for spread: ss_cold at 0.5 pA tolerates only −12 % of Cf.
      - medium
-     - Answered for the spread. The testbench parameter ``cf_delta`` adds or removes 10 % of Cf's design value between OUTA and IN, and the threshold holds 100 to 250 e- with it at ss_cold and ff_hot, the corners of the least and greatest threshold, at both leakage ends (@@CFRANGE@@ on the extracted netlist). The shield is not drawn yet and stays pending.
+     - Answered for the spread. The testbench parameter ``cf_delta`` adds or removes 10 % of Cf's design value between OUTA and IN, and the threshold holds 100 to 250 e- with it at ss_cold and ff_hot, the corners of the least and greatest threshold, at both leakage ends (128.1 to 233.0 e- on the extracted netlist, sign-off run of 2026-12-23 on ea9d904). The shield is not drawn yet and stays pending.
      - goal ``nt_threshold_cf``; ``test_threshold_follows_the_feedback_spread``; pending row ``unbuilt:pixel_fe:shield``
    * - 27
      - ``make study`` exits 0 when ngspice is missing or a deck fails, and overwrites the committed table with "no value" in all 60 cells.
@@ -181,7 +181,7 @@ Findings of the third review
    * - 29
      - IBIASN at one tenth of IBIAS cannot be set, because M0 is a diode and the branch current moves with M0's VDS.
      - high
-     - Fixed. M0 is again the follower's sink on an IBIAS line, at the VDS of n1 (0.3 to 0.5 V), and a separate diode Md keeps n2 low-impedance. The stub mirrors IBIASN and the folding current from IBIAS. The quiescent bench prints M8's current over M0's from kit copies held at the pixel's node voltages, because the extracted netlist renumbers its devices: @@RATIO@@ at the five corners.
+     - Fixed. M0 is again the follower's sink on an IBIAS line, at the VDS of n1 (0.3 to 0.5 V), and a separate diode Md keeps n2 low-impedance. The stub mirrors IBIASN and the folding current from IBIAS. The quiescent bench prints M8's current over M0's from kit copies held at the pixel's node voltages, because the extracted netlist renumbers its devices: 0.1003 to 0.1015 at the five corners (sign-off run of 2026-12-23 on ea9d904).
      - goal ``q_ibiasn_ratio`` (0.095 to 0.105); ``test_ibiasn_ratio_copies_against_the_instances`` in ``tests/test_benches.py``; ``test_ibiasn_ratio_against_bench`` in ``tests/test_handmodel.py``
    * - 30
      - An offset that takes the amplifier's white noise below 1/T_trial counts it twice, because the trial builds it.
@@ -191,7 +191,7 @@ Findings of the third review
    * - 32
      - A Krummenacher filter on thin-oxide MOS capacitance leaks as much as it is charged with.
      - medium
-     - Answered with thick oxide rather than MIM. Mf and Mc are kit thick-oxide nMOS, whose model carries no gate current and 60 fA at VGS = 0 for 0.3 by 2 um at ff and 60 °C, and nf has no capacitor beyond their gates. The quiescent bench bounds nf's junction and gate current from copies with their channels shorted: @@NFLEAK@@ of M7's current at ff_hot. A MIM of the hundred femtofarads that the plan costed would take about 67 um² at 1.5 fF/um².
+     - Answered with thick oxide rather than MIM. Mf and Mc are kit thick-oxide nMOS, whose model carries no gate current and 60 fA at VGS = 0 for 0.3 by 2 um at ff and 60 °C, and nf has no capacitor beyond their gates. The quiescent bench bounds nf's junction and gate current from copies with their channels shorted: 0.019 of M7's current at ff_hot (sign-off run of 2026-12-23 on ea9d904). A MIM of the hundred femtofarads that the plan costed would take about 67 um² at 1.5 fF/um².
      - goals ``q_nf_leak`` (at most 0.1), ``fl_crossings`` and ``fl_falling`` at both leakage ends; ``test_filter_crossing_against_operating_point`` and ``test_filter_with_a_sink_on_nf_has_no_crossing``
 
 Change of structure

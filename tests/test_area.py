@@ -70,11 +70,12 @@ def test_long_reset_strip_sets_the_width():
 
 
 def test_tall_diode_under_the_pair_raises_the_input_row():
+    # the committed diode already stands taller than the turned level shifter, so every extra um counts
     table = committed()
     base = area.estimate(table)[1]
-    shifter = area.SHIFTER_STACK_UM + area.run_length(table["device"]["M3"])
-    table["device"]["Mf"]["w"] = 4.0
-    assert area.estimate(table)[1] == pytest.approx(base + area.PAIR_STACK_UM + 4.0 - shifter)
+    assert area.PAIR_STACK_UM + table["device"]["Mf"]["w"] > area.SHIFTER_STACK_UM + area.run_length(table["device"]["M3"])
+    table["device"]["Mf"]["w"] += 1.2
+    assert area.estimate(table)[1] == pytest.approx(base + 1.2)
 
 
 def test_widest_input_device_sets_the_row_height():

@@ -40,7 +40,7 @@ def test_netlist_without_the_cell_fails(cases):
 
 
 def test_netlist_without_transistors_fails(cases):
-    with pytest.raises(noise.NoiseError, match="no sg13_lv transistor"):
+    with pytest.raises(noise.NoiseError, match="no kit transistor"):
         noise.transistors((cases / "noise_no_devices.spice").read_text())
 
 
@@ -402,9 +402,6 @@ def test_reset_loop_corner_against_the_hand_model(reset_loop_figures):
     assert found.loop_corner_hz == pytest.approx(1e3 * hand["loop_corner_khz"], rel=0.2)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the hand model's reset noise at tt is 4.88 e- against 7.39 e- "
-                                       "here; the trials refer by the transient gain, 1.10 mV/e against q/Cf = "
-                                       "1.46 mV/e, and M6 and M7 add 2.2 and 2.1 e- that the hand model leaves out")
 def test_reset_loop_noise_against_the_hand_model(reset_loop_figures):
     # the hand model puts the loop's noise term at N C_in n UT/(2 A q)
     found, hand = reset_loop_figures

@@ -154,7 +154,7 @@ def test_every_point_rewrites_the_table(main, table, tmp_path):
     assert len(calls) == 2 * (40 + 1 + 6 + 5 * 4)
     assert len({job.folder for job in calls}) == len(calls)
     uncompensated = [job for job in calls if job.deck.parents[3].name == "uncompensated"]
-    assert all(".param vth_step=0.105" in job.extra for job in uncompensated)
+    assert all(f".param vth_step={study.UNCOMPENSATED_STEP_V:g}" in job.extra for job in uncompensated)
     assert not any("vth_step" in line for job in calls if job not in uncompensated for line in job.extra)
     assert sum(".param csensor=1.5f" in job.extra for job in calls) == 6
 

@@ -62,7 +62,11 @@ IR6 IRESET VSS {ireset}
 * bias generator, so that the distance from baseline to trip does not follow n*UT
 XR11 NTRIP NTRIP VDD VDD sg13_lv_pmos w={m11_w} l={m11_l} ng=1
 IR11 NTRIP VSS {idb}
-Vstep NTRIP VCASB {vth_step}
+Vstep NTRIP NSTEP {vth_step}
+* the generator's output resistance and the line's capacitance along a column; without them the ideal step
+* drives a node that only gates load, and noisy transients stop on its branch current
+Rstep NSTEP VCASB 1meg
+Cvcasb VCASB VDD 1p
 
 * input reference, ground-referred so that the input stack keeps its room at ss_cold
 VRref VREF VSS {vin_ref}
