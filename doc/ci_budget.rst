@@ -93,3 +93,5 @@ Each deck other than the scurve bench's was rerun alone with one ngspice thread 
 The scurve bench was not rerun alone. Its times are the spans from its first deck to its last log in each corner's folder of the sign-off run of the CI run above, where it ran one ngspice process at a time (``--workers`` 1) and the sign-off ran two corners at once. The five corners took 229 to 259 s each, sf_cold the longest with its 15 charges.
 
 The threshold bench also runs 40 mismatch samples at each of the five corners, 200 runs of about 4 s. One sign-off thus spends about 190 s of ngspice time on the nominal runs of the other benches, about 1210 s on the scurve bench and about 830 s on the samples, which the sign-off spreads over both cores.
+
+The compensated front-end added runs that the table above does not price: equilibrium_junction and filter (one DC sweep each, at both leakage ends of every corner, 20 runs), 16 more equilibrium sweeps at the crossings of ss_cold and ff_hot, and 16 more threshold bisections (temperature and leakage ends, Cf 10 % above and below, and 1.5 and 3 fF of sensor capacitance, each at ss_cold and ff_hot). A threshold bisection at one point took 12 s of one core pre-layout in the runs of 2026-12-23. The 40 crossings of every process corner ran once, in the sign-off run of 2026-12-23 on 4a48b59, and are not part of the CI.
