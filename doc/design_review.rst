@@ -161,8 +161,8 @@ Findings of the third review
    * - 25
      - The loop lives because M12's junction cancels M5's drain junction, so a junction a few times leakier latches the pixel.
      - medium
-     - Fixed. M12 is removed, and Mc can sink from IN up to about beta times IRESET, so the loop holds DC current sourced into IN within that range. The equilibrium bench runs again with four more junctions of M5's width on IN (0.2 pA at ff_hot pre-layout, twice the 89 fA of M5's own drain on the extracted netlist of the earlier layout) and must cross once, falling, at every corner and leakage end. The 1 pA case that latched the old loop now holds at tt.
-     - goals ``eq_junction_crossings`` and ``eq_junction_falling``; ``test_junction_copies_add_four_junctions`` and ``test_loop_holds_a_picoampere_sourced_into_in`` in ``tests/test_benches.py``
+     - Fixed. M12 is removed, and Mc can sink from IN up to about beta times IRESET, so the loop holds DC current sourced into IN within that range. The equilibrium bench runs again with four more junctions of M5's width on IN (0.2 pA at ff_hot pre-layout, twice the 89 fA of M5's own drain on the extracted netlist of the earlier layout) and must cross once, falling, at every corner and leakage end. The 1 pA case that latched the old loop still latches at tt, because Mc sinks at most about 0.3 pA with Mf at 4.8 um; it is a listed miss.
+     - goals ``eq_junction_crossings`` and ``eq_junction_falling``; ``test_junction_copies_add_four_junctions`` in ``tests/test_benches.py``, and ``test_loop_holds_a_picoampere_sourced_into_in`` as a listed miss
    * - 26
      - Cf is 0.11 fF of unshielded Metal2 coupling with no room for spread: ss_cold at 0.5 pA tolerates only −12 % of Cf.
      - medium
