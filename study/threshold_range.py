@@ -147,12 +147,16 @@ def prepare(name, folder, inputs, table):
 
 
 def stub_step(inputs):
-    """The threshold step that the stub's .param line sets, in volts."""
+    """The threshold step in volts: the stub's .param line set it before the [bias] table of sizes.toml did."""
     text = (inputs / BLOCK / "benches/bias_stub.spice").read_text()
     match = re.search(r"(?m)^\.param\s.*\bvth_step=([^\s{}]+)", text)
-    value = figures.spice_value(match[1]) if match else None
+    if match:
+        value = figures.spice_value(match[1])
+    else:
+        bias = kit.read_toml(inputs / BLOCK / "sizes.toml", StudyError).get("bias", {})
+        value = bias.get("vth_step_v") if netlist.number(bias.get("vth_step_v")) else None
     if value is None:
-        raise StudyError("the bias stub no longer sets vth_step on a .param line")
+        raise StudyError("neither the bias stub's .param lines nor the [bias] table of sizes.toml set vth_step")
     return value
 
 

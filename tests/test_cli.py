@@ -25,6 +25,7 @@ OWN = {
     "scurve-fit": ["-m", "cochargesizer.scurve"],
     "static-noise": ["-m", "cochargesizer.static_noise"],
     "coupling": ["-m", "cochargesizer.coupling"],
+    "size": ["-m", "cochargesizer.optimise"],
     "study": ["study/n2_stage.py"],
 }
 

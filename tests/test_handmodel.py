@@ -238,11 +238,20 @@ def test_main_reports_a_garbled_table(cases, capsys):
     assert "error" in capsys.readouterr().err
 
 
-def test_stub_bias_reads_the_stub():
+def test_stub_bias_reads_the_stub_and_the_bias_table():
     bias = stub_bias()
     text = (ROOT / "blocks/pixel_fe/benches/bias_stub.spice").read_text()
-    assert f"ibias={bias.ibias * 1e9:g}n" in text and f"vth_step={bias.vth_step:g}" in text and f"vin_ref={bias.vin_ref:g}" in text
+    table = sizes()["bias"]
+    assert bias.ibias == pytest.approx(table["ibias_na"] * 1e-9) and bias.vth_step == pytest.approx(table["vth_step_v"])
+    assert bias.vin_ref == pytest.approx(table["vin_ref_v"]) and bias.idb == pytest.approx(table["idb_na"] * 1e-9)
+    assert "ireset=10p" in text and bias.ireset == pytest.approx(10e-12)
     assert "ibiasp={3 * ibias}" in text and bias.ibiasp == pytest.approx(3 * bias.ibias)
+
+
+def test_stub_bias_takes_a_given_bias_table(tmp_path):
+    table = sizes()
+    table["bias"]["ibias_na"] = 3.0
+    assert handmodel.stub_bias(ROOT / "blocks/pixel_fe/benches/bias_stub.spice", table).ibiasn == pytest.approx(0.3e-9)
 
 
 def write_stub(tmp_path, **changes):

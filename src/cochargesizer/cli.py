@@ -24,6 +24,8 @@ COMMANDS = {
     "scurve-fit": ("cochargesizer.scurve", "fit an S-curve to a file of 'charge hits trials' lines"),
     "static-noise": ("cochargesizer.static_noise", "compare OUTA's noise at rest in the noisy transient with .noise at one corner"),
     "coupling": ("cochargesizer.coupling", "check the extracted IN to OUTA coupling against Cf of the sizes file"),
+    "size": ("cochargesizer.optimise", "size a block by an Optuna study over its search.toml, seeded from its hand model; "
+                                      "--apply N copies trial N's point into its sizes.toml"),
     "study": (STUDY, "rerun the study of the n2 node and rewrite its table"),
 }
 

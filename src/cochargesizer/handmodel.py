@@ -62,14 +62,23 @@ OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mu
 SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[+-]?\d+)?[a-z]*)", re.IGNORECASE)
 
 
-def stub_bias(path=STUB):
+def stub_bias(path=STUB, sizes=None):
     """The currents and levels that the bench's bias stub sets in its .param lines, as numbers or as
-    expressions of its other parameters."""
+    expressions of its other parameters. A parameter that the stub does not set comes from the [bias] table of
+    the sizes, a table or a file, by default the sizes.toml of the block whose benches hold the stub, as the
+    stub's include of the rendered sizes gives it to ngspice."""
     path = Path(path)
     if not path.is_file():
         raise HandModelError(f"{path}: no such bias stub")
     text = " ".join(re.findall(r"(?im)^\.param\s+(.*)$", path.read_text()))
     params = {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", text)}
+    if sizes is None and (path.parent.parent / "sizes.toml").is_file():
+        sizes = path.parent.parent / "sizes.toml"
+    if sizes is not None:
+        table = sizes if isinstance(sizes, dict) else netlist.read_sizes(sizes)
+        for key, value in table.get("bias", {}).items():
+            name, unit = netlist.BIAS_KEY.fullmatch(key).groups()
+            params.setdefault(name.lower(), f"{value:g}{netlist.BIAS_SCALE[unit]}")
     missing = [name for name in STUB_PARAMS if name not in params]
     if missing:
         raise HandModelError(f"{path}: no .param {', '.join(missing)}")
@@ -518,29 +527,13 @@ def dispersion(sizes, corner, bias=Bias(), table=TABLE):
     """
     where = context(sizes, corner, bias, table)
     found = levels(sizes, corner, bias, where=where)
-    ut = where.ut
-    devices = sizes["device"]
-
-    def sigma_vt(name):
-        size = devices[name]
-        return AVT_MV_UM[size["type"]] * 1e-3 / math.sqrt(size["w"] * size["l"])
-
-    def sigma_width(name):
-        return WIDTH_SIGMA_UM / devices[name]["w"]
-
-    n = 1.3
-    offset = math.sqrt(sigma_vt("M5") ** 2 + sigma_vt("M7") ** 2 + 2 * sigma_vt("M11") ** 2
-                       + (n * ut) ** 2 * (sigma_width("M5") ** 2 + sigma_width("M7") ** 2 + 2 * sigma_width("M11") ** 2))
-
     # Mc's sink, a part of M5's current, moves by 1/(n_mc*UT) per volt of Mc against Mf, and the baseline
     # by n_pair*UT per unit of M5's current
     steer = found["steer_pa"] * 1e-12
     covered = found["beta"] * found["nf_charge_pa"] * 1e-12 / steer
     n_ratio = where.part("M5", steer).fit["n"] / where.part("Mc", covered * steer).fit["n"]
-    mirror = covered * math.hypot(n_ratio * math.hypot(sigma_vt("Mf"), sigma_vt("Mc")),
-                                  n * ut * math.hypot(sigma_width("Mf"), sigma_width("Mc")))
-    sink = math.hypot(math.sqrt(2) * sigma_vt("M10") / (n * ut), math.sqrt(2) * sigma_width("M10"))
-    reset = math.hypot(math.sqrt(2) * sigma_vt("M6") / (n * ut), math.sqrt(2) * sigma_width("M6"))
+    sigmas = mismatch(sizes, where.ut, covered, n_ratio)
+    offset, mirror, sink, reset = sigmas["offset_v"], sigmas["mirror_v"], sigmas["sink"], sigmas["reset"]
 
     def at(**change):
         return threshold(sizes, corner, bias, table, steps=16, **change)["threshold_e"]
@@ -556,6 +549,31 @@ def dispersion(sizes, corner, bias=Bias(), table=TABLE):
     floor = total * CHARGE / (sizes["feedback"]["cf_ff"] * 1e-15) * 1e3 / GAIN_FLOOR_MV_PER_E
     return {"dispersion_e": total, "dispersion_floor_e": floor, "offset_mv": offset * 1e3, "mirror_mv": mirror * 1e3,
             **{f"{name}_e": abs(part) for name, part in parts.items()}}
+
+
+def mismatch(sizes, ut, covered, n_ratio=1.0):
+    """The Pelgrom sigmas behind the threshold's dispersion: the trip's offset in volts from the steering pair and
+    M11 against its copy, the baseline's offset in volts from Mf and Mc, and the relative mismatch of M10's
+    current against its copy (sink) and of M6's against IRESET's (reset). covered is the part of M5's current
+    that Mc's sink makes up, and n_ratio M5's slope factor over Mc's."""
+    devices = sizes["device"]
+
+    def sigma_vt(name):
+        size = devices[name]
+        return AVT_MV_UM[size["type"]] * 1e-3 / math.sqrt(size["w"] * size["l"])
+
+    def sigma_width(name):
+        return WIDTH_SIGMA_UM / devices[name]["w"]
+
+    n = 1.3
+    offset = math.sqrt(sigma_vt("M5") ** 2 + sigma_vt("M7") ** 2 + 2 * sigma_vt("M11") ** 2
+                       + (n * ut) ** 2 * (sigma_width("M5") ** 2 + sigma_width("M7") ** 2 + 2 * sigma_width("M11") ** 2))
+
+    mirror = covered * math.hypot(n_ratio * math.hypot(sigma_vt("Mf"), sigma_vt("Mc")),
+                                  n * ut * math.hypot(sigma_width("Mf"), sigma_width("Mc")))
+    sink = math.hypot(math.sqrt(2) * sigma_vt("M10") / (n * ut), math.sqrt(2) * sigma_width("M10"))
+    reset = math.hypot(math.sqrt(2) * sigma_vt("M6") / (n * ut), math.sqrt(2) * sigma_width("M6"))
+    return {"offset_v": offset, "mirror_v": mirror, "sink": sink, "reset": reset}
 
 
 # noise
@@ -701,7 +719,7 @@ def main(argv=None, prog="python3 -m cochargesizer.handmodel"):
             print(f"wrote {characterise(args.table, args.limits)}")
             return 0
         sizes = netlist.read_sizes(args.sizes)
-        bias = stub_bias(args.stub)
+        bias = stub_bias(args.stub, sizes)
         found = {}
         for name in SHOWN:
             found[name] = levels(sizes, name, bias, table=args.table)

@@ -20,6 +20,10 @@ CF_WIDTH_UM = 0.2
 # reach while leaving room for a length rounded to 0.01 um, which is at most 0.5 % at 1 um.
 CF_TOLERANCE_PCT = 2.0
 
+# a key of the [bias] table and the scale of its unit in a .param line
+BIAS_KEY = re.compile(r"([a-z]\w*?)_(na|pa|v)")
+BIAS_SCALE = {"na": "n", "pa": "p", "v": ""}
+
 
 class SizeError(Exception):
     pass
@@ -62,7 +66,23 @@ def read_sizes(path):
             if not number(value) or value <= 0:
                 raise SizeError(f"{path}: {group}.{key} must be a positive number")
     check_feedback(table["feedback"], path)
+    check_bias(table.get("bias"), path)
     return table
+
+
+def check_bias(bias, path):
+    """The optional [bias] table: each key a SPICE parameter name with its unit, NAME_na, NAME_pa or NAME_v, and a
+    finite number, positive for a current."""
+    if bias is None:
+        return
+    if not isinstance(bias, dict):
+        raise SizeError(f"{path}: bias must be a table")
+    for key, value in bias.items():
+        match = BIAS_KEY.fullmatch(key)
+        if not match:
+            raise SizeError(f"{path}: bias.{key}: a key is a parameter name and its unit, NAME_na, NAME_pa or NAME_v")
+        if not number(value) or (match[2] != "v" and value <= 0):
+            raise SizeError(f"{path}: bias.{key} must be a {'positive ' if match[2] != 'v' else ''}number")
 
 
 def check_feedback(feedback, path):
@@ -95,7 +115,9 @@ def write_sizes(table, path, header):
         lines += [f"[device.{name}]", f'type = "{size["type"]}"', f"w = {size['w']:g}", f"l = {size['l']:g}"]
         lines += [f"repeats = {size['repeats']}"] if size.get("repeats", 1) != 1 else []
         lines.append("")
-    for group in ("feedback", "wiring"):
+    for group in ("feedback", "wiring", "bias"):
+        if group not in table:
+            continue
         lines.append(f"[{group}]")
         lines += [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:g}" for key, value in table[group].items()]
         lines.append("")
@@ -168,6 +190,11 @@ def parameters(table):
         segment = device["l"] / device.get("repeats", 1)
         lines.append(f".param {name.lower()}_w={device['w']:g}u {name.lower()}_l={device['l']:g}u {name.lower()}_segment={segment:g}u")
     lines.append(f".param cf_design={table['feedback']['cf_ff']:g}f")
+    bias = table.get("bias", {})
+    if bias:
+        lines.append("* currents and levels of the bias stub, from the [bias] table")
+        lines.append(".param " + " ".join(f"{BIAS_KEY.fullmatch(key)[1]}={value:g}{BIAS_SCALE[BIAS_KEY.fullmatch(key)[2]]}"
+                                          for key, value in bias.items()))
     return "\n".join(lines) + "\n"
 
 

@@ -174,9 +174,10 @@ def seeded(header, seed):
 
 # decks
 
-def testbench(netlist):
-    """The project's testbench with the given netlist in place of the pre-layout one."""
-    bench = BLOCK.benches / "testbench.spice"
+def testbench(netlist, benches=None):
+    """The project's testbench with the given netlist in place of the pre-layout one. benches names another
+    folder of the block's benches, whose bias stub includes another rendering of the sizes."""
+    bench = Path(benches or BLOCK.benches) / "testbench.spice"
     text = bench.read_text()
     include = re.compile(rf"(?im)^\.include\s+\S*{re.escape(BLOCK.name)}_prelayout\.spice\s*$")
     if not include.search(text):
@@ -282,11 +283,11 @@ class Operating:
     total: list
 
 
-def operating(folder, header, netlist, devices):
+def operating(folder, header, netlist, devices, benches=None):
     """sid and sig of every transistor, and OUTA's noise from PULSE split into its parts, in one run."""
     probes = {device.name: device.probe() for device in devices}
     ops = [f"print @{probe}[sid] @{probe}[sig]" for probe in probes.values()]
-    body = testbench(netlist).splitlines() + [
+    body = testbench(netlist, benches).splitlines() + [
         "Vpulse pulse 0 dc 0 ac 1",
         ".control",
         *constants().rest,

@@ -1,8 +1,10 @@
 * bias stub: the periphery of one column, standing in for the bias generator
 * kit transistors copy the pixel's devices, series repeats included; IBIAS, IDB, IRESET, the input reference
-* and the threshold step are ideal, and IBIASN and the folding current are mirrored from IBIAS
+* and the threshold step are ideal, and IBIASN and the folding current are mirrored from IBIAS.
+* IBIAS, IDB, the input reference and the threshold step come from the [bias] table of sizes.toml, which the
+* sizes file below sets as ibias, idb, vin_ref and vth_step
 .include ../../../build/pixel_fe/pixel_fe_sizes.spice
-.param ibias=4.2n idb=1.4n ireset=10p vin_ref=0.72 vth_step=0.13 icasn=2n
+.param ireset=10p icasn=2n
 * the folding current, IBIASN at one tenth of IBIAS, and the current that M3 passes into Md when M2 carries the rest
 .param ibiasp={3 * ibias} ibiasn={ibias / 10}
 .param ishift={(ibiasp - ibiasn) * (md_w / md_l) / (m2_w / m2_l)}
