@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 # every block has its sources in blocks/NAME, its outputs in build/NAME and its sign-off in signoff/NAME.toml
 BLOCKS := pixel_fe
 
-.PHONY: all netlist gds signoff check study scurve clean
+.PHONY: all netlist gds signoff check study estimators size scurve clean
 
 all: netlist gds
 
@@ -39,6 +39,15 @@ study:
 	$(PYTHON) -m cochargesizer study
 	$(PYTHON) study/threshold_range.py --workers $(WORKERS)
 
+# the optimiser's estimators against their full benches at tt, on the committed sizes
+estimators: netlist
+	$(PYTHON) study/estimators.py --workers $(WORKERS)
+
+# a sizing study of the front-end on the SQLite study under runs/, resumed where it stopped
+SIZE_TRIALS ?= 12
+size: netlist
+	$(PYTHON) -m cochargesizer size pixel_fe --trials $(SIZE_TRIALS)
+
 # the long S-curve on the extracted netlist of the last sign-off run, outside CI
 TRIALS ?= 200
 WORKERS ?= 2
@@ -50,8 +59,10 @@ scurve: netlist
 	$(PYTHON) -m cochargesizer scurve --every-corner --trials $(TRIALS) --workers $(WORKERS) \
 		$(if $(CORNERS),--corners $(CORNERS)) --netlist $(EXTRACTED) --folder runs/scurve
 
+# the tests spread over the cores that this process may use, with pytest-xdist
+TEST_WORKERS ?= $(shell nproc)
 check:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) tests
 
 clean:
 	rm -rf build runs

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture reported seventeen findings, and its review of the gain change four more. The first table records findings 1 to 17, the second findings 18 to 21 and the third the findings of the third review that the S-curve, the threshold search, the entry points and the threshold over the operating range answer, 22 to 30 and 32, each with how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
+The design review of the architecture reported seventeen findings, and its review of the gain change four more. The first table records findings 1 to 17, the second findings 18 to 21 and the third the findings of the third review that the S-curve, the threshold search, the entry points, the threshold over the operating range and the optimiser answer, 22 to 33, each with how the front-end answers it and which test or sign-off item covers it. A goal named ``q_*`` or ``eq_*`` is a ``[[goal]]`` of ``signoff/pixel_fe.toml`` on a figure of the quiescent or equilibrium bench, judged at all five corners on the extracted netlist. A goal that is missed stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -188,11 +188,22 @@ Findings of the third review
      - high
      - Fixed by splitting the offset by memory. The decision run samples OUTA at the decision time over 96 trials without a pulse, and the offset holds the stationary ``.noise`` variance of the same sources less what those trials hold, with the 1/f noise below 1/(5 us). The run found the trials short of the white noise above the loop's corner at every corner (49 % held at ff_hot, 62 % at fs_hot, 72 to 95 % at tt and the cold corners), so part of the amplifier's noise belongs in the offset, and it is measured rather than assumed.
      - ``test_offset_is_the_white_noise_that_the_trials_miss``, ``test_trials_that_build_more_than_stationary_leave_only_the_flicker`` and ``test_sigma_without_the_offset_is_what_the_trials_build`` in ``tests/test_noise.py``; goal ``sc_enc_expected`` at every corner
+   * - 31
+     - Pruned and failed trials teach Optuna's multi-objective samplers nothing, and a resumed fixed-seed study replays its first points and enqueues the seed again.
+     - high
+     - Fixed in ``cochargesizer size``. Every trial completes with both objectives and a graded value for each constraint at each point, set with Optuna's ``set_constraint``, so that the constrained TPE sampler ranks an infeasible trial by its summed violation. A violation is relative to its bound; a figure that could not be measured (a latched operating point, a run that does not converge) and a re-run point skipped after a miss at tt count as 10, and a bisection at its bound as the bound's figure. Only a fault of the tool fails a trial, with its reason. The seed is enqueued only into an empty study, and a resumed study's sampler takes a seed drawn from the study's seed and the count of finished trials. The sampler starts with a sixth of the budget in random trials, 4 to 20.
+     - ``test_reruns_not_run_are_violated``, ``test_unmeasured_figure_completes_the_trial_as_a_violation``, ``test_fault_of_the_tool_fails_the_trial_with_its_reason_and_the_study_goes_on``, ``test_resumed_study_continues_its_count_without_repeating_its_first_points``, ``test_feasible_trial_ranks_ahead_of_a_better_infeasible_one`` and ``test_deck_that_fails_fails_the_trial`` in ``tests/test_optimise.py``; the studies of 60 trials in "Pixel front-end", section "Sizing study"
    * - 32
      - A Krummenacher filter on thin-oxide MOS capacitance leaks as much as it is charged with.
      - medium
      - Answered with thick oxide rather than MIM. Mf and Mc are kit thick-oxide nMOS, whose model carries no gate current and 60 fA at VGS = 0 for 0.3 by 2 um at ff and 60 °C, and nf has no capacitor beyond their gates. The quiescent bench bounds nf's junction and gate current from copies with their channels shorted: 0.019 of M7's current at ff_hot (sign-off run of 2026-12-23 on ea9d904). A MIM of the hundred femtofarads that the plan costed would take about 67 um² at 1.5 fF/um².
      - goals ``q_nf_leak`` (at most 0.1), ``fl_crossings`` and ``fl_falling`` at both leakage ends; ``test_filter_crossing_against_operating_point`` and ``test_filter_with_a_sink_on_nf_has_no_crossing``
+
+   * - 33
+     - The fixed-seed budget test fits neither CI nor two workers: 150 trials with re-runs cost 48 to 63 minutes of one core, and parallel trials make the outcome depend on finishing order.
+     - medium
+     - Answered for the optimiser: the sampler is sequential by default and a trial spends ``--workers`` cores on its own ngspice runs side by side, so a seeded study repeats exactly on any number of cores; ``--parallel-trials`` runs trials at once for speed only. The trial's cost is measured and entered in ``doc/ci_budget.rst``, section "Sizing study". The budget test of release 3 is not written yet (``unbuilt:sizer:optimiser_budget_test`` stays in ``signoff/pending``).
+     - ``test_one_seed_gives_the_same_trials_on_one_and_two_cores`` and ``test_short_study_of_the_front_end_completes_its_trials`` in ``tests/test_optimise.py``, which CI runs
 
 Change of structure
 -------------------

@@ -295,7 +295,7 @@ def test_stub_expression_beyond_arithmetic_on_its_parameters_fails(tmp_path, val
 # For 20 e- at tt the bench's OUTA reaches 21 mV 4 us after the hit while the charge left at IN is worth 17 mV,
 # an overshoot that the first-order amplifier of the behavioural model cannot make.
 THRESHOLD_MISS = pytest.mark.xfail(strict=True, reason="listed miss: the behavioural threshold gives 204 e- at tt and "
-                                                       "194 e- at ss_cold against 175.0 and 161.5 e- on the bench")
+                                                       "194 e- at ss_cold against 175.6 and 162.1 e- on the bench")
 
 
 @pytest.fixture(scope="module")

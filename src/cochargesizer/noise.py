@@ -25,7 +25,10 @@ INSTANCE = "xdut"
 # is zero at the operating point of each trial. A sample left at IN would be a DC current that the loop
 # cannot always return.
 STEP_S = 10e-9
-INJECT_AT_S = 0.2e-6
+# the pulse's corners lie half a sample off the samples' boundaries: a corner that falls on a trrandom breakpoint,
+# a rounding apart, stopped noisy trials with a timestep too small at four corners of the sign-off in the CI run of
+# a6fa943, and the same trial ran through with the pulse 5 ns later
+INJECT_AT_S = 0.205e-6
 CHARGES, TRIALS = 13, 16
 DECISIONS = 96
 SPAN_SIGMA = 2.5

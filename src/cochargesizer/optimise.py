@@ -355,6 +355,16 @@ class Runner:
                 values[variable.key] = trial.suggest_float(variable.key, variable.low, variable.high, step=variable.grid)
         folder = self.folder / f"trial_{trial.number:04d}"
         started, cpu = time.time(), child_seconds()
+        first_s = first_cpu = None
+
+        def cost():
+            # wall seconds and the ngspice runs' CPU seconds, at the first points and in all; under --parallel-trials
+            # the CPU seconds of trials that overlap are counted in each
+            whole_s, whole_cpu = time.time() - started, child_seconds() - cpu
+            trial.set_user_attr("seconds", {"first": round(whole_s if first_s is None else first_s, 2), "all": round(whole_s, 2)})
+            trial.set_user_attr("child_cpu_seconds", {"first": round(whole_cpu if first_cpu is None else first_cpu, 2),
+                                                      "all": round(whole_cpu, 2)})
+
         try:
             sizes = self.estimator.apply(self.table, values)
             found, notes = self.estimator.measure(sizes, folder, list(self.search.points), self.workers, self.limits)
@@ -367,7 +377,9 @@ class Runner:
         except Exception as error:  # a fault of the tool: the trial fails with its reason and the study goes on
             reason = f"{type(error).__name__}: {error}"
             trial.set_user_attr("failure", reason[:2000])
+            cost()
             raise
+        cost()
         constraints = constraint_values(self.search, found, rerun)
         # Optuna's samplers rank an infeasible trial by the sum of its positive constraint values
         for name, value in zip(constraint_names(self.search), constraints):
@@ -377,8 +389,6 @@ class Runner:
         trial.set_user_attr("constraints", constraints)
         trial.set_user_attr("rerun", rerun)
         trial.set_user_attr("feasible", all(value <= 0 for value in constraints))
-        trial.set_user_attr("seconds", {"first": round(first_s, 2), "all": round(time.time() - started, 2)})
-        trial.set_user_attr("child_cpu_seconds", {"first": round(first_cpu, 2), "all": round(child_seconds() - cpu, 2)})
         return objective_values(self.search, found)
 
 
@@ -413,7 +423,7 @@ def progress(total, initial, search, enabled):
         return contextlib.nullcontext(None)
     from tqdm import tqdm
 
-    return tqdm(total=total, initial=initial, unit="trial", desc="trials", file=sys.stderr, dynamic_ncols=True)
+    return tqdm(total=total, initial=initial, unit="trial", desc="trials", file=sys.stderr, dynamic_ncols=True, disable=None)
 
 
 def best_text(search, found):
@@ -493,6 +503,46 @@ def table_text(search, shown):
     return "\n".join("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in [heads, *rows])
 
 
+def costs(study):
+    """What the study's trials took: (lines of text, figures). Trials count in number order, failed ones included."""
+    import optuna
+
+    trials = sorted(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.FAIL)),
+                    key=lambda trial: trial.number)
+    cpu = [trial.user_attrs.get("child_cpu_seconds") for trial in trials]
+    wall = [trial.user_attrs.get("seconds") for trial in trials]
+    if not trials or any(value is None for value in cpu + wall):
+        return ["the cost of the trials is not recorded for every trial"], {}
+    figures = {"cpu_s": sum(value["all"] for value in cpu), "wall_s": sum(value["all"] for value in wall)}
+    lines = [f"ngspice CPU time {figures['cpu_s']:.0f} s over {len(trials)} trials, {figures['wall_s']:.0f} s of trial wall time"]
+    first = [(value["first"], seconds["first"]) for value, seconds in zip(cpu, wall)]
+    reruns = [(value["all"] - value["first"], seconds["all"] - seconds["first"])
+              for trial, value, seconds in zip(trials, cpu, wall) if trial.user_attrs.get("rerun")]
+    figures["first_cpu_s"], figures["first_wall_s"] = median([a for a, _ in first]), median([b for _, b in first])
+    lines.append(f"a trial at its first points: median {figures['first_cpu_s']:.1f} s of ngspice CPU, {figures['first_wall_s']:.1f} s wall")
+    if reruns:
+        figures["rerun_cpu_s"], figures["rerun_wall_s"] = median([a for a, _ in reruns]), median([b for _, b in reruns])
+        lines.append(f"its re-runs: median {figures['rerun_cpu_s']:.1f} s of ngspice CPU, {figures['rerun_wall_s']:.1f} s wall, "
+                     f"over the {len(reruns)} trials re-run")
+    spent = 0.0
+    for index, (trial, value) in enumerate(zip(trials, cpu), 1):
+        spent += value["all"]
+        if trial.state == optuna.trial.TrialState.COMPLETE and trial.user_attrs.get("feasible"):
+            figures.update(first_feasible=trial.number, first_feasible_count=index, first_feasible_cpu_s=spent)
+            lines.append(f"first trial feasible at every point: trial {trial.number}, after {index} trials and {spent:.0f} s "
+                         "of ngspice CPU")
+            break
+    else:
+        lines.append("no trial is feasible at every point")
+    return lines, figures
+
+
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
 def report(search, study, name, folder):
     found = records(study)
     feasible = [record for record in found if violation(record) == 0]
@@ -501,6 +551,7 @@ def report(search, study, name, folder):
 
     failed = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.FAIL,))
     lines.append(f"{len(found) + len(failed)} trials: {len(found)} complete, {len(feasible)} feasible at every point, {len(failed)} failed")
+    lines += costs(study)[0]
     for trial in failed:
         lines.append(f"  trial {trial.number} failed: {trial.user_attrs.get('failure', 'no reason recorded')}")
     if feasible:
@@ -584,7 +635,7 @@ def arguments(parser):
     parser.add_argument("block", nargs="?", default="pixel_fe", help="the block, a folder under blocks/ or a path (default: %(default)s)")
     parser.add_argument("--trials", type=int, default=DEFAULT_TRIALS, help="the study's total of trials; a resumed study runs "
                                                                             "only those it lacks (default: %(default)s)")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1,
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
                         help="cores for the ngspice runs of a trial, one thread a run (default: the core count, %(default)s)")
     parser.add_argument("--parallel-trials", type=int, default=1, help="trials at once, sharing the workers; faster, but the "
                                                                        "study no longer repeats exactly (default: 1)")

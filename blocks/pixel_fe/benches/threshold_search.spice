@@ -9,7 +9,9 @@ end
 let stop = 1.001u + v(window)
 set stop = "$&stop"
 
-* the charge is changed with alter and never with reset, which would draw the kit's mismatch again
+* the charge is changed with alter and never with reset, which would draw the kit's mismatch again.
+* A step of at most 25 ns, against the default of the 5 ns print step, puts the threshold 0 to 0.6 e- (one step of
+* the bisection) higher at the five corners and both leakage ends, pre-layout, and takes 4 s a bisection instead of 10.5
 let low_e = 20
 let high_e = 620
 let fired = 0
@@ -19,7 +21,7 @@ while trial lt 10
   let mid_e = (low_e + high_e) / 2
   let step_v = mid_e * q / cinj
   alter @vpulse[pwl] = [ 0 0 1u 0 1.001u -$&step_v ]
-  tran 5n $stop
+  tran 5n $stop 0 25n
   let outd_min = vecmin(v(outd))
   set outd_min = "$&outd_min"
   setplot $rest
