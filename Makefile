@@ -59,10 +59,11 @@ scurve: netlist
 	$(PYTHON) -m cochargesizer scurve --every-corner --trials $(TRIALS) --workers $(WORKERS) \
 		$(if $(CORNERS),--corners $(CORNERS)) --netlist $(EXTRACTED) --folder runs/scurve
 
-# the tests spread over the cores that this process may use, with pytest-xdist
+# the tests spread over the cores that this process may use, with pytest-xdist; the static noise test's transient
+# takes about 10 minutes of one core, so it is collected first and does not start last
 TEST_WORKERS ?= $(shell nproc)
 check:
-	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) tests/test_static_noise.py tests
 
 clean:
 	rm -rf build runs

@@ -95,3 +95,26 @@ The scurve bench was not rerun alone. Its times are the spans from its first dec
 The threshold bench also runs 40 mismatch samples at each of the five corners, 200 runs of about 4 s. One sign-off thus spends about 190 s of ngspice time on the nominal runs of the other benches, about 1210 s on the scurve bench and about 830 s on the samples, which the sign-off spreads over both cores.
 
 The compensated front-end added runs that the table above does not price: equilibrium_junction and filter (one DC sweep each, at both leakage ends of every corner, 20 runs), 16 more equilibrium sweeps at the crossings of ss_cold and ff_hot, and 16 more threshold bisections (temperature and leakage ends, Cf 10 % above and below, and 1.5 and 3 fF of sensor capacitance, each at ss_cold and ff_hot). A threshold bisection at one point took 12 s of one core pre-layout in the runs of 2026-12-23. The 40 crossings of every process corner ran once, in the sign-off run of 2026-12-23 on 4a48b59, and are not part of the CI.
+
+Sizing study
+------------
+
+A trial of ``cochargesizer size pixel_fe`` runs at tt the quiescent, equilibrium and gain benches, four threshold bisections (the threshold and its three slopes for the dispersion) and one ``.noise`` run, on the pre-layout netlist. A trial that meets every constraint at tt runs the quiescent, equilibrium, gain and threshold benches again at ss_cold and ff_hot with 0.05 and 0.5 pA, 16 runs. The figures are medians over the two studies of 60 trials in "Pixel front-end", section "Sizing study" (runs of 2026-12-23 on 98439f5, 2 workers a study, the two studies side by side on 4 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of a trial
+     - ngspice CPU time
+     - Wall time on 2 workers
+     - Trials
+   * - at tt
+     - 24 s
+     - 14 s
+     - every trial, 60 a study
+   * - the four re-run points
+     - 41 s
+     - 21 s
+     - 19 of 60 in each study
+
+A study of 60 trials took about 2290 s of ngspice CPU and 21 minutes of wall time on 2 workers. At these costs a study of 150 trials in which a third is re-run takes about 150 × 24 + 50 × 41 = 5650 s of ngspice CPU, 47 minutes on 2 cores. CI's tests run a study of three trials on two workers and the first two of them again on one (``tests/test_optimise.py``): 39 s and 48 s of wall time, and 7 s for the trial whose deck fails, held to two cores with ``taskset -c 2,3`` on 2026-12-23.

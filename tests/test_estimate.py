@@ -1,6 +1,3 @@
-"""The front-end's estimator for the optimiser: verdicts on the circuit against faults of the tool, points, Cf's
-drawn length, and the dispersion estimate against a hand calculation."""
-
 import math
 
 import pytest

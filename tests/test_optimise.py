@@ -1,6 +1,3 @@
-"""The Optuna study: search.toml read whole, graded constraints, ranking, seed, resume, repetition on any number of
-cores, failed trials, --apply, and a short study of the front-end on two workers."""
-
 import math
 import shutil
 
@@ -199,6 +196,14 @@ def test_study_enqueues_the_seed_first_and_records_every_trial(toy, tmp_path):
             assert len(trial.values) == 2 and len(trial.user_attrs["constraints"]) == 7
             assert set(trial.constraints) == set(optimise.constraint_names(optimise.read_search(toy, sizes())))
     assert (tmp_path / "runs" / "toy_block-seed1" / "pareto.png").stat().st_size > 1000
+
+
+def test_seed_that_fails_stops_the_study_before_its_first_trial(toy, tmp_path, capsys):
+    estimator = toy / "estimate.py"
+    estimator.write_text(estimator.read_text().replace('chosen["device"]["M1"]["w"] = 0.5', 'chosen["device"]["M99"]["w"] = 0.5'))
+    assert run(toy, tmp_path, "--trials", "2", "--workers", "1") == 1
+    assert "the estimator's seed failed, so the study has no first trial: KeyError: 'M99'" in capsys.readouterr().err
+    assert len(load(tmp_path, toy).trials) == 0
 
 
 def test_fault_of_the_tool_fails_the_trial_with_its_reason_and_the_study_goes_on(toy, tmp_path, capsys):

@@ -1,14 +1,8 @@
-"""The front-end's cheap figures of one trial, on the pre-layout netlist, for `cochargesizer size`.
-
-At tt a trial runs the quiescent bench (current, the window of the operating point), the equilibrium bench (the
-crossings of the net current into IN), the gain bench (200 e-), the threshold bench's bisection, .noise at rest and
-three more bisections that give the threshold's slopes for the dispersion. At a re-run point it runs the quiescent,
-equilibrium, gain and threshold benches. Every run is one ngspice thread in a folder of its own, and the runs of one
-call go side by side over the given workers.
+"""The front-end's figures of one trial for `cochargesizer size`, from its benches on the pre-layout netlist.
 
 A run that ends in a verdict on the circuit (a latched operating point, a bisection at its bound, a run that does not
-converge, a measurement that finds no crossing) gives the figure that says so or no figure; only a fault of the tool
-raises EstimateError: ngspice missing, a deck or include that can't be read, an output line that can't be parsed.
+converge, a measurement that finds no crossing) gives the figure that says so or none. Only a fault of the tool raises
+EstimateError, because the optimiser fails that trial and learns nothing from it.
 """
 
 import copy

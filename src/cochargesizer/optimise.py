@@ -444,7 +444,11 @@ def optimise(args, folder, search, estimator, table, limits):
     study = open_study(optuna, args, search, sizes_digest, name)
     done = finished(study)
     if not study.trials and not args.unseeded:
-        seeded = estimator.seed(table, limits)
+        try:
+            seeded = estimator.seed(table, limits)
+        except Exception as error:
+            raise SearchError(f"the estimator's seed failed, so the study has no first trial: {type(error).__name__}: {error}; "
+                              "--unseeded starts it without") from None
         point = {}
         for variable in search.variables:
             value = lookup(seeded, variable.key)
@@ -578,20 +582,24 @@ def draw(search, found, path, name):
     def coordinates(group):
         return [record["values"][0] for record in group], [record["values"][1] if len(record["values"]) > 1 else record["number"] for record in group]
 
-    feasible = [record for record in found if violation(record) == 0]
-    infeasible = [record for record in found if violation(record) > 0 and record["values"][0] < search.objectives[0].unmeasured]
+    # a trial without a measured objective has no place on the axes
+    measured = [record for record in found
+                if all(value < objective.unmeasured for value, objective in zip(record["values"], search.objectives))]
+    feasible = [record for record in measured if violation(record) == 0]
+    infeasible = [record for record in measured if violation(record) > 0]
     figure, axes = plt.subplots(figsize=(6, 4.5))
     axes.scatter(*coordinates(infeasible), s=14, c="0.7", label="infeasible")
     axes.scatter(*coordinates(feasible), s=18, c="tab:blue", label="feasible")
     front = sorted(pareto(feasible), key=lambda record: record["values"][0])
     if front:
         axes.plot(*coordinates(front), "o-", c="tab:red", ms=5, label="Pareto front")
-    seeds = [record for record in found if record["seed"] and record["values"][0] < search.objectives[0].unmeasured]
+    seeds = [record for record in measured if record["seed"]]
     if seeds:
         axes.scatter(*coordinates(seeds), s=80, marker="*", c="k", label="hand-model seed")
     axes.set_xlabel(x_name)
     axes.set_ylabel(y_name)
-    axes.set_title(f"study {name}: {len(found)} complete trials")
+    left = len(found) - len(measured)
+    axes.set_title(f"study {name}: {len(found)} complete trials" + (f", {left} unmeasured not drawn" if left else ""), fontsize=10)
     axes.legend(fontsize=8)
     figure.tight_layout()
     files.replace_by(path, lambda temporary: figure.savefig(temporary, dpi=110))

@@ -1,9 +1,5 @@
-"""A test estimator for the optimiser's own tests: figures computed from the sizes at once, without ngspice.
-
-enc_e falls and area_um2 rises with M1's width, dispersion_e falls with M5's length and threshold_e follows the
-threshold step, so that the study has a front and constraints that some points miss. An IBIAS above 5 nA is a fault
-of the tool, which fails the trial, and a step below 0.09 V leaves the threshold unmeasured at tt.
-"""
+"""A test estimator whose figures follow the sizes without ngspice. IBIAS above 5 nA raises, as a fault of the tool
+would, and a threshold step below 0.09 V leaves the threshold unmeasured."""
 
 import copy
 

@@ -6,14 +6,21 @@ CochargeSizer sizes nano-amp in-pixel analog blocks on IHP SG13G2. It renders on
 
 The machine provides ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit and the `signoff` command. `PDK_ROOT` names the folder that holds the kit's folder `ihp-sg13g2`: on this machine `PDK_ROOT=/opt/pdk`, which make and `.ci/run` take when it is unset. The project builds only on ihp-sg13g2: a `PDK` that names another kit (a login shell may set one) is refused by make and by every subcommand in one line, so set `PDK=ihp-sg13g2` or leave it unset.
 
-The project needs Python 3.11 or newer (`requires-python = ">=3.11"` in `pyproject.toml`; it reads TOML with the standard library's `tomllib`); `python3` on this machine is 3.11. `python3 -m venv .venv && .venv/bin/pip install -e ".[test]"` installs it with pytest and puts the `cochargesizer` command in `.venv/bin`. Without installing, `PYTHONPATH=src python3 -m cochargesizer` is the same command, which is how make runs it.
+The project needs Python 3.11 or newer (`requires-python = ">=3.11"` in `pyproject.toml`; it reads TOML with the standard library's `tomllib`); `python3` on this machine is 3.11. `python3 -m venv .venv && .venv/bin/pip install -e ".[test]"` installs it with the packages it imports (Optuna, tqdm, matplotlib) and pytest with pytest-xdist, and puts the `cochargesizer` command in `.venv/bin`. Without installing, `PYTHONPATH=src python3 -m cochargesizer` is the same command, which is how make runs it.
 
-`make check PYTHON=.venv/bin/python` runs the tests. They run ngspice and KLayout, and take about 7 to 8 minutes on 4 cores: `time taskset -c 4-7 .venv/bin/python -m pytest -q tests` took 7 min 43 s and 8 min 28 s of wall time in two runs on 2026-12-23. In CI, on 2 cores, they took 7 minutes (420 s, `doc/ci_budget.rst`).
+`make check PYTHON=.venv/bin/python` runs the tests, spread over the cores that the shell may use by pytest-xdist (`TEST_WORKERS=N` sets another count). They run ngspice and KLayout; one noisy transient of the static noise test alone takes about 10 minutes of one core, so they take about 11 minutes on 6 cores (`taskset -c 2-7 .venv/bin/python -m pytest -q -n 6 tests` took 11 min 29 s on 2026-12-23, before the 25 ns bisection step). Their time in CI, on 2 cores, is in `doc/ci_budget.rst`.
 
 | Command | What it does |
 |---|---|
-| `bash .ci/run` | the main job: makes a virtual environment, runs the tests, builds the netlist and the layout from source and runs `signoff run signoff/pixel_fe.toml` |
+| `make size PYTHON=.venv/bin/python` | the main job: sizes the front-end by a study of 12 trials (`SIZE_TRIALS=N` sets another total) on the SQLite study `runs/pixel_fe.db`, seeded from the hand model, and prints the Pareto front; run again with a larger total, it resumes the same study and runs only the trials it lacks |
+| `bash .ci/run` | the CI: makes a virtual environment, runs the tests, builds the netlist and the layout from source and runs `signoff run signoff/pixel_fe.toml` |
 | `python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make check PYTHON=.venv/bin/python` | the tests alone |
+
+### Sizing a block
+
+`cochargesizer size pixel_fe` runs an Optuna study over the variables of `blocks/pixel_fe/search.toml`: keys of `sizes.toml` (bias currents and levels in its `[bias]` table, Cf, device widths and lengths on the kit's 5 nm grid) with their bounds, scale and grid. It minimises ENC and threshold dispersion at tt under the budget's constraints (current, area, gain, threshold at tt, and threshold, gain, current and one equilibrium crossing at ss_cold and ff_hot at both leakage ends). Every trial renders the pre-layout netlist in its own folder under `runs/STUDY/trial_NNNN/`, runs the block's estimator (`blocks/pixel_fe/estimate.py`) at tt with one ngspice thread a run over `--workers` cores (default: every core the process may use), and, when it meets every constraint at tt, again at the re-run points. The hand model's seed is the first trial of a new study (`--unseeded` leaves it out). The sampler is sequential, so a study with one `--seed` gives the same trials on any number of cores; `--parallel-trials N` runs N trials at once, faster but no longer repeatable. The study lives in `runs/pixel_fe.db` (`--storage URL` names another, `--study NAME` another study); `--trials N` is the study's total, so an interrupted study continues where it stopped. A progress bar shows trials, feasible trials and the best point. At the end it prints the trials' cost, the first feasible trial and the Pareto front of the feasible trials, and draws it into `runs/STUDY/pareto.png`. `cochargesizer size --apply N` copies trial N's point into `sizes.toml`, after which `make netlist gds signoff` builds and signs off the sized block. A fault of the tool (ngspice missing, a deck that cannot be read, an output line that cannot be parsed) fails its trial with the reason, and the study goes on.
+
+A block of one's own needs `blocks/NAME/search.toml` and an estimator file beside it with `measure`, `apply` and `seed` functions (see `src/cochargesizer/optimise.py`); the optimiser knows nothing else of the block. `make estimators` compares the front-end's estimators with their full benches at tt and rewrites `study/estimators.rst`.
 
 Every step is a subcommand of `cochargesizer`, and `cochargesizer SUBCOMMAND --help` describes its options and their defaults. Each runs from the project's root, on the block `blocks/pixel_fe` unless `--block` names another, and refuses another kit.
 
@@ -27,6 +34,7 @@ Every step is a subcommand of `cochargesizer`, and `cochargesizer SUBCOMMAND --h
 | `cochargesizer scurve-fit FILE` | fits an S-curve to a file of `charge hits trials` lines and prints the threshold, the ENC and the error of the ENC |
 | `cochargesizer static-noise --folder DIR` | compares OUTA's noise at rest in the noisy transient with `.noise` at one corner |
 | `cochargesizer coupling --netlist FILE` | checks Cf, the extracted IN to OUTA coupling, against `cf_ff` of the sizes file; the sign-off runs it as its coupling bench |
+| `cochargesizer size [BLOCK]` | sizes a block by an Optuna study over its `search.toml` (see "Sizing a block"); `--apply N` copies trial N's point into its `sizes.toml` |
 | `cochargesizer study` | reruns the study of the n2 node (`study/n2_stage.py`) and rewrites its table in `study/n2_stage.rst` |
 
 Every module also runs on its own as `python3 -m cochargesizer.MODULE`, and the study as `python3 study/n2_stage.py`; `python3 study/layout_figures.py OLD.csv NEW.csv` tabulates the figures of two sign-off runs.
@@ -43,11 +51,12 @@ Every block has its sources in `blocks/NAME/`, its outputs in `build/NAME/` and 
 
 | Path | Contents |
 |---|---|
-| `src/cochargesizer/` | the `cochargesizer` command (`cli`), kit access, the block's paths (`block`), netlist rendering, the layout step, figure parsing, the Cf check on the extracted netlist (`coupling`), the hand model of the levels (`handmodel`), the area estimate (`area`), the S-curve (`noise`, `scurve`), the batch ngspice runner (`runner`) |
-| `blocks/pixel_fe/` | the front-end: `sizes.toml`, the netlist template `pixel_fe.spice.in`, the KLayout generator `layout.py` and the design note `pixel_fe.rst` |
+| `src/cochargesizer/` | the `cochargesizer` command (`cli`), kit access, the block's paths (`block`), netlist rendering, the layout step, figure parsing, the Cf check on the extracted netlist (`coupling`), the hand model of the levels (`handmodel`), the area estimate (`area`), the S-curve (`noise`, `scurve`), the batch ngspice runner (`runner`), the Optuna study (`optimise`) |
+| `blocks/pixel_fe/` | the front-end: `sizes.toml`, the netlist template `pixel_fe.spice.in`, the KLayout generator `layout.py`, the study's `search.toml` and estimator `estimate.py`, and the design note `pixel_fe.rst` |
 | `blocks/pixel_fe/benches/` | ngspice testbenches (quiescent, equilibrium, gain, hit window, loop, threshold and threshold at twice the hit window, hit delay, response, recovery, spurious current), the threshold search that three of them include, and the bias stub |
 | `build/pixel_fe/` | the netlists and the GDS that `make netlist gds` writes; not committed |
-| `study/` | the study of the n2 node and its generated table, and the figures of two layouts |
+| `study/` | the study of the n2 node, the threshold over the operating range and the estimators against their benches, each with its generated table, and the figures of two layouts |
+| `runs/` | the sizing studies and their run folders; not committed |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests and their inputs in `tests/cases/` |
 | `doc/` | the review table and the CI budget |
