@@ -312,3 +312,31 @@ def test_out_moves_every_output(root, tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.splitlines() == [f"wrote {out / name}" for name in OUTPUTS]
     assert list((tmp_path / "work").iterdir()) == [], "a build folder under the working folder"
     assert tree(root / "build") == before, "a file of the project's build folder was written"
+
+
+def sizes_with_bias(root, tmp_path, line):
+    text = (root / "blocks/pixel_fe/sizes.toml").read_text().replace("ibias_na = 4.2", line)
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("line, message", [("ibias = 4.2", "bias.ibias: a key is a parameter name and its unit"),
+                                           ("ibias_na = 0.0", "bias.ibias_na must be a positive number"),
+                                           ("ibias_na = -0.001", "bias.ibias_na must be a positive number"),
+                                           ('ibias_na = "4.2n"', "bias.ibias_na must be a positive number")])
+def test_bias_that_the_stub_cannot_take_fails(root, tmp_path, line, message):
+    with pytest.raises(netlist.SizeError, match=message):
+        netlist.read_sizes(sizes_with_bias(root, tmp_path, line))
+
+
+def test_bias_current_just_above_zero_and_a_negative_level_read(root, tmp_path):
+    path = sizes_with_bias(root, tmp_path, "ibias_na = 0.001\noffset_v = -0.05")
+    assert netlist.read_sizes(path)["bias"]["offset_v"] == -0.05
+
+
+def test_bias_renders_as_parameters_and_writes_back(root, tmp_path):
+    table = netlist.read_sizes(root / "blocks/pixel_fe/sizes.toml")
+    assert ".param ibias=4.2n idb=1.4n vin_ref=0.72 vth_step=0.13\n" in netlist.parameters(table)
+    netlist.write_sizes(table, tmp_path / "sizes.toml", "written back")
+    assert netlist.read_sizes(tmp_path / "sizes.toml")["bias"] == table["bias"]

@@ -536,8 +536,6 @@ def costs(study):
             lines.append(f"first trial feasible at every point: trial {trial.number}, after {index} trials and {spent:.0f} s "
                          "of ngspice CPU")
             break
-    else:
-        lines.append("no trial is feasible at every point")
     return lines, figures
 
 
