@@ -248,6 +248,14 @@ def test_resumed_study_with_another_search_is_refused(toy, tmp_path, capsys):
     assert "was started with another search_digest" in capsys.readouterr().err
 
 
+def test_parallel_trials_run_the_budget_once(toy, tmp_path):
+    assert run(toy, tmp_path, "--trials", "6", "--workers", "2", "--parallel-trials", "2") == 0
+    trials = load(tmp_path, toy).trials
+    assert sorted(trial.number for trial in trials) == list(range(6))
+    assert all(trial.state.is_finished() for trial in trials) and sum(1 for trial in trials if trial.user_attrs.get("seed")) == 1
+    assert len({tuple(sorted(trial.params.items())) for trial in trials}) == 6
+
+
 def test_finished_study_runs_nothing_more(toy, tmp_path):
     assert run(toy, tmp_path, "--trials", "2", "--workers", "1") == 0
     assert run(toy, tmp_path, "--trials", "2", "--workers", "1") == 0
