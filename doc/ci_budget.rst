@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 0,1`` (CI run of 2026-12-23 on 4b7c53f, the commit after the scurve bench's offset split).
+CI must end within 60 minutes on a machine with 2 cores. The table gives the wall time of each stage of ``.ci/run``, as its own stage lines printed them in a run on a clean clone with an empty HOME, held to two cores with ``taskset -c 2,3`` (CI run of 2026-12-23 on c98d9b9, which ended SIGNOFF OPEN with only the pending rows open).
 
 .. list-table::
    :header-rows: 1
@@ -9,17 +9,17 @@ CI must end within 60 minutes on a machine with 2 cores. The table gives the wal
    * - Stage
      - Wall time
    * - virtual environment and pip install
-     - 5 s
-   * - pytest (412 tests, 3 of them listed misses, ngspice and KLayout runs included)
-     - 420 s
+     - 16 s
+   * - pytest over 2 workers with pytest-xdist (675 tests, 10 of them listed misses, ngspice and KLayout runs included)
+     - 935 s
    * - netlist and layout
      - 2 s
-   * - ``signoff run signoff/pixel_fe.toml``: DRC, LVS, extraction, the Cf check, eleven benches with the scurve bench, and 200 mismatch samples of the threshold bench
-     - 1144 s
+   * - ``signoff run signoff/pixel_fe.toml``: DRC, LVS, extraction, the Cf check, 16 benches with the scurve bench, 200 mismatch samples of the threshold bench and the crossings of the operating range
+     - 2046 s
    * - whole run
-     - 1571 s
+     - 2999 s
 
-The plan allots 5 minutes to pytest, and the suite runs 120 s over that. The whole run stays inside the 45 minutes that the scurve bench's sizing was held to.
+The plan allots 5 minutes to pytest and 35 to the sign-off, and both run over. The static noise test alone holds one worker for about 10 minutes with its one long noisy transient, and the scurve bench takes about 600 s of one core at each corner. The CI run of a6fa943 took 4333 s, over the hour, with the tests on one core (1102 s) and bisections of 5 ns steps, and its sign-off failed on the scurve bench. Bisection steps of at most 25 ns and the tests over both cores brought the run of 98439f5 to 3078 s and that of c98d9b9 to 2999 s.
 
 Bench cost
 ----------
@@ -92,7 +92,7 @@ Each deck other than the scurve bench's was rerun alone with one ngspice thread 
 
 The scurve bench was not rerun alone. Its times are the spans from its first deck to its last log in each corner's folder of the sign-off run of the CI run above, where it ran one ngspice process at a time (``--workers`` 1) and the sign-off ran two corners at once. The five corners took 229 to 259 s each, sf_cold the longest with its 15 charges.
 
-The threshold bench also runs 40 mismatch samples at each of the five corners, 200 runs of about 4 s. One sign-off thus spends about 190 s of ngspice time on the nominal runs of the other benches, about 1210 s on the scurve bench and about 830 s on the samples, which the sign-off spreads over both cores.
+The threshold bench also runs 40 mismatch samples at each of the five corners, 200 runs of about 4 s (10 s on the compensated front-end with 5 ns steps, 4 s again with steps of at most 25 ns). One sign-off thus spends about 190 s of ngspice time on the nominal runs of the other benches, about 1210 s on the scurve bench and about 830 s on the samples, which the sign-off spreads over both cores.
 
 The compensated front-end added runs that the table above does not price: equilibrium_junction and filter (one DC sweep each, at both leakage ends of every corner, 20 runs), 16 more equilibrium sweeps at the crossings of ss_cold and ff_hot, and 16 more threshold bisections (temperature and leakage ends, Cf 10 % above and below, and 1.5 and 3 fF of sensor capacitance, each at ss_cold and ff_hot). A threshold bisection at one point took 12 s of one core pre-layout in the runs of 2026-12-23. The 40 crossings of every process corner ran once, in the sign-off run of 2026-12-23 on 4a48b59, and are not part of the CI.
 
