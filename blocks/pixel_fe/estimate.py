@@ -136,20 +136,28 @@ def run(benches, bench, corner, extra, folder, wanted):
         raise EstimateError(f"{folder}: {error}") from None
 
 
-def noise_figures(benches, corner, folder, gain_mv_per_e):
-    """ENC from .noise at rest, as the scurve bench's expected sigma: the stationary white and shot noise and the 1/f
-    noise below 1/(5 us), referred to charge by the gain bench's rise per electron."""
+def noise_point(benches, corner, folder):
+    """.noise at rest on the trial's pre-layout netlist, or the verdict on the circuit."""
     header = noise.header_lines(None, corner)
     prelayout = benches.parent.parent.parent / "build" / NAME / f"{NAME}_prelayout.spice"
-    devices = noise.transistors(prelayout.read_text())
     try:
-        point = noise.operating(folder, header, prelayout, devices, benches)
-        found = noise.budget(point, WINDOW_S, gain_mv_per_e * 1e-3, 0.0)
+        return noise.operating(folder, header, prelayout, noise.transistors(prelayout.read_text()), benches), None
     except noise.NoiseError as error:
         text = str(error)
-        if LATCHED in text or DIVERGED.search(text) or "has no corner" in text:
-            return {}, "noise: " + text[:120]
+        if LATCHED in text or DIVERGED.search(text):
+            return None, "noise: " + text[:120]
         raise EstimateError(f"{folder}: {text}") from None
+
+
+def enc(point, gain_mv_per_e):
+    """ENC as the scurve bench's expected sigma: the stationary white and shot noise and the 1/f noise below 1/(5 us),
+    referred to charge by the gain bench's rise per electron."""
+    try:
+        found = noise.budget(point, WINDOW_S, gain_mv_per_e * 1e-3, 0.0)
+    except noise.NoiseError as error:
+        if "has no corner" in str(error):
+            return {}, "noise: " + str(error)[:120]
+        raise EstimateError(str(error)) from None
     return {"enc_e": found.expected_e, "enc_stationary_e": found.stationary_e, "enc_flicker_slow_e": found.flicker_slow_e}, None
 
 
@@ -162,41 +170,46 @@ def measure(table, folder, points, workers=1, limits=None):
     except netlist.SizeError as error:
         raise EstimateError(str(error)) from None
     base = prepare(table, folder / "base")
-    sink = None
+
+    # (point, deck, name of its figure or None for the bench's own, benches, corner, extra lines, run folder, figures)
     jobs = []
     for point in points:
         corner, extra = corner_of(point, corners)
         for bench in RERUN_BENCHES:
-            jobs.append((point, bench, base, corner, extra, folder / point / bench, FIGURES[bench]))
+            jobs.append((point, bench, None, base, corner, extra, folder / point / bench, FIGURES[bench]))
         if point == "tt":
-            sink = sink or prepare(table, folder / "sink", {"M10": SINK_SCALE})
+            sink = prepare(table, folder / "sink", {"M10": SINK_SCALE})
             step = table["bias"]["vth_step_v"] + OFFSET_STEP_V
-            jobs += [(point, "threshold_offset", base, corner, extra + (f".param vth_step={step:g}",), folder / point / "offset", ("threshold_e",)),
-                     (point, "threshold_sink", sink, corner, extra, folder / point / "sink", ("threshold_e",)),
-                     (point, "threshold_reset", base, corner, extra + (f".param ireset={10 * RESET_SCALE:g}p",),
+            ireset = handmodel.stub_bias(HERE / "benches" / "bias_stub.spice", table).ireset * RESET_SCALE
+            jobs += [(point, "threshold", "threshold_offset_e", base, corner, extra + (f".param vth_step={step:g}",),
+                      folder / point / "offset", ("threshold_e",)),
+                     (point, "threshold", "threshold_sink_e", sink, corner, extra, folder / point / "sink", ("threshold_e",)),
+                     (point, "threshold", "threshold_reset_e", base, corner, extra + (f".param ireset={ireset:g}",),
                       folder / point / "reset", ("threshold_e",))]
 
     def one(job):
-        point, bench, benches, corner, extra, where, wanted = job
-        found, said = run(benches, bench.split("_")[0], corner, extra, where, wanted)
-        if bench != bench.split("_")[0]:
-            found = {f"{bench}_e": value for value in found.values()}
-        return point, bench, found, said
+        point, deck, name, benches, corner, extra, where, wanted = job
+        found, said = run(benches, deck, corner, extra, where, wanted)
+        return point, name or deck, {name: value for value in found.values()} if name else found, said
 
     results = {point: {} for point in points}
     notes = {point: [] for point in points}
     with ThreadPoolExecutor(max(1, workers)) as pool:
-        done = list(pool.map(one, jobs))
-        # .noise needs the gain, so it runs after the benches
-        for point, bench, found, said in done:
+        # .noise runs beside the benches; only its referral to charge waits for the gain
+        rest = pool.submit(noise_point, base, corners["tt"], folder / "tt" / "noise") if "tt" in points else None
+        for point, bench, found, said in pool.map(one, jobs):
             results[point].update(found)
             if said:
                 notes[point].append(f"{bench}: {said}")
-        if "tt" in points and "gain_mv_per_e" in results["tt"] and results["tt"]["gain_mv_per_e"] > 0:
-            found, said = noise_figures(base, corners["tt"], folder / "tt" / "noise", results["tt"]["gain_mv_per_e"])
-            results["tt"].update(found)
+        if rest is not None:
+            point, said = rest.result()
+            gain = results["tt"].get("gain_mv_per_e")
             if said:
                 notes["tt"].append(said)
+            elif gain is not None and gain > 0:
+                found, said = enc(point, gain)
+                results["tt"].update(found)
+                notes["tt"] += [said] if said else []
     if "tt" in points:
         results["tt"].update(dispersion(table, results["tt"], corners["tt"]))
         results["tt"]["area_um2"] = area.estimate(table)[2]

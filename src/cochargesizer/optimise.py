@@ -417,7 +417,7 @@ def open_study(optuna, args, search, sizes_digest, name):
     return study
 
 
-def progress(total, initial, search, enabled):
+def progress(total, initial, enabled):
     """A tqdm bar of trials with the feasible count and the best ENC so far, or nothing."""
     if not enabled:
         return contextlib.nullcontext(None)
@@ -463,7 +463,7 @@ def optimise(args, folder, search, estimator, table, limits):
     runner = Runner(search, estimator, table, limits, Path(args.runs) / name, max(1, args.workers // parallel))
     print(f"study {name} in {args.storage}: {done} trials finished, {remaining} to run of {args.trials}, "
           f"{args.workers} workers, {parallel} trial{'s' if parallel > 1 else ''} at once", file=sys.stderr)
-    with progress(args.trials, done, search, not args.quiet) as bar:
+    with progress(args.trials, done, not args.quiet) as bar:
         def report(study_, trial):
             if bar is not None:
                 bar.update(1)
