@@ -15,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src
 # every block has its sources in blocks/NAME, its outputs in build/NAME and its sign-off in signoff/NAME.toml
 BLOCKS := pixel_fe
 
-.PHONY: all netlist gds signoff check study estimators size scurve clean
+.PHONY: all netlist gds signoff check study estimators size scurve mc clean
 
 all: netlist gds
 
@@ -58,6 +58,14 @@ scurve: netlist
 	test -f $(EXTRACTED) || { echo "no $(EXTRACTED): run make signoff first"; exit 1; }
 	$(PYTHON) -m cochargesizer scurve --every-corner --trials $(TRIALS) --workers $(WORKERS) \
 		$(if $(CORNERS),--corners $(CORNERS)) --netlist $(EXTRACTED) --folder runs/scurve
+
+# the threshold bench over mismatch samples at one corner, on the pre-layout netlist or on NETLIST
+SAMPLES ?= 400
+CORNER ?= tt
+NETLIST ?=
+mc: netlist
+	$(PYTHON) -m cochargesizer mc --samples $(SAMPLES) --corner $(or $(CORNER),tt) --workers $(WORKERS) \
+		$(if $(NETLIST),--netlist $(NETLIST))
 
 # the tests spread over the cores that this process may use, with pytest-xdist; the static noise test's transient
 # takes about 10 minutes of one core, so it is collected first and does not start last

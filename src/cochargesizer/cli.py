@@ -22,6 +22,8 @@ COMMANDS = {
     "scurve": ("cochargesizer.noise", "run the S-curve: the short form at one corner, as the sign-off runs it, or the long form "
                                       "over the corners with --every-corner"),
     "scurve-fit": ("cochargesizer.scurve", "fit an S-curve to a file of 'charge hits trials' lines"),
+    "mc": ("cochargesizer.mc", "run the threshold bench over mismatch samples at one corner; write the thresholds, their "
+                               "mean and sigma, a histogram and the S-curve over pixels"),
     "static-noise": ("cochargesizer.static_noise", "compare OUTA's noise at rest in the noisy transient with .noise at one corner"),
     "coupling": ("cochargesizer.coupling", "check the extracted IN to OUTA coupling against Cf of the sizes file"),
     "size": ("cochargesizer.optimise", "size a block by an Optuna study over its search.toml, seeded from its hand model; "

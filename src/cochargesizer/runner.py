@@ -52,15 +52,32 @@ def run(job, minutes=10):
         raise RunError(f"{folder}: {error}") from None
 
 
-def run_all(jobs, workers=2, minutes=10):
-    """The figures of every job, in order, from a pool of the given number of workers."""
+def run_each(jobs, workers=2, minutes=10):
+    """The figures of every job, in order, or the RunError of each job that failed, from a pool of the given
+    number of workers. Every job runs, whatever the others give."""
     if not isinstance(workers, int) or isinstance(workers, bool) or workers < 1:
         raise RunError(f"the pool needs a whole number of workers, not {workers!r}")
     folders = [Path(job.folder).resolve() for job in jobs]
     if len(set(folders)) != len(folders):
         raise RunError("two jobs share a run folder")
+
+    def attempt(job):
+        try:
+            return run(job, minutes)
+        except RunError as error:
+            return error
+
     with ThreadPoolExecutor(workers) as pool:
-        return list(pool.map(lambda job: run(job, minutes), jobs))
+        return list(pool.map(attempt, jobs))
+
+
+def run_all(jobs, workers=2, minutes=10):
+    """The figures of every job, in order; the first failure raises, once every job has run."""
+    results = run_each(jobs, workers, minutes)
+    for result in results:
+        if isinstance(result, RunError):
+            raise result
+    return results
 
 
 if __name__ == "__main__":
