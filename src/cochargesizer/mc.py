@@ -191,6 +191,15 @@ def report_text(summary, heading, reference=None):
     return "\n".join(lines) + "\n"
 
 
+def bin_edges(values, sigma):
+    """Bin width and first edge of the histogram. A bisection gives thresholds on a grid of its last step, so the
+    bins take a whole number of steps and their edges fall between grid points, to avoid bins of unequal counts."""
+    steps = [after - before for before, after in zip(values, values[1:]) if after - before > 1e-9]
+    quantum = min(steps) if steps else 1.0
+    width = max(1, round(sigma / 4 / quantum)) * quantum
+    return width, values[0] - quantum / 2
+
+
 def draw(samples, summary, folder, title):
     import matplotlib
 
@@ -202,8 +211,7 @@ def draw(samples, summary, folder, title):
 
     # histogram with the normal of the sample mean and sigma
     figure, axes = plt.subplots(figsize=(6, 4.2))
-    width = max(1.0, round(summary.sigma / 4))
-    low = math.floor(values[0] / width) * width
+    width, low = bin_edges(values, summary.sigma)
     bins = [low + width * k for k in range(int((values[-1] - low) / width) + 2)]
     axes.hist(values, bins=bins, color="0.6", edgecolor="0.3", label=f"{summary.measured} pixels{failed}")
     grid = [bins[0] + (bins[-1] - bins[0]) * k / 200 for k in range(201)]
@@ -291,6 +299,12 @@ def main(argv=None, prog="python3 -m cochargesizer.mc"):
             folder = Path(args.report)
             samples = read_samples(folder / "thresholds.csv")
             heading = [f"summary rewritten from {folder / 'thresholds.csv'}"]
+            earlier = folder / "summary.txt"
+            if earlier.is_file():
+                # the run's own lines (bench, netlist, CPU time) stand above the first figure
+                lines = earlier.read_text(encoding="utf-8", errors="replace").splitlines()
+                kept = lines[:next((k for k, line in enumerate(lines) if line.startswith("samples:")), 0)]
+                heading = [line for line in kept if not line.startswith("summary rewritten")] + heading
         else:
             if args.samples < 3:
                 raise McError(f"--samples {args.samples}: a sigma and its fit need at least 3 samples")
@@ -315,13 +329,14 @@ def main(argv=None, prog="python3 -m cochargesizer.mc"):
             heading = [f"{args.deck} of {name} at {args.corner}, seeds {seeds[0]} to {seeds[-1]}",
                        f"netlist: {netlist_path} (sha256 {digest(netlist_path)})",
                        f"ngspice CPU time: {cpu:.0f} s"]
-        title = heading[0] if args.report else f"{name} at {args.corner}, {netlist_path.name}, seeds {seeds[0]} to {seeds[-1]}"
+        title = f"{heading[0]}" if args.report else f"{name} at {args.corner}, {netlist_path.name}, seeds {seeds[0]} to {seeds[-1]}"
         summary, text = write_report(folder, samples, heading, reference, title, fresh=not args.report)
     except (McError, kit.KitError, runner.RunError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(text, end="")
-    print(f"wrote {folder / 'thresholds.csv'}, summary.txt, histogram.png and scurve.png", file=sys.stderr)
+    written = "summary.txt" if args.report else "thresholds.csv, summary.txt"
+    print(f"wrote {written}, histogram.png and scurve.png in {folder}", file=sys.stderr)
     if summary.failed:
         print(f"error: {len(summary.failed)} of {summary.samples} samples failed; they are listed in the summary", file=sys.stderr)
         return 1

@@ -32,6 +32,7 @@ Every step is a subcommand of `cochargesizer`, and `cochargesizer SUBCOMMAND --h
 | `cochargesizer area` | estimates the cell's width, height and area from its sizes, without drawing it |
 | `cochargesizer scurve` | the S-curve from noisy transient trials. The short form runs one corner, as the sign-off's scurve bench runs it (`python3 -m cochargesizer.noise`, with `--netlist`, `--header` and `--folder` from signoff), or `--corner NAME` with `--netlist` and `--folder`; `--every-corner` runs the long form over the corners of the limits file (`--corners` picks some) and draws the curves into `FOLDER/scurves.svg` |
 | `cochargesizer scurve-fit FILE` | fits an S-curve to a file of `charge hits trials` lines and prints the threshold, the ENC and the error of the ENC |
+| `cochargesizer mc` | runs the threshold bench over mismatch samples with fixed seeds at one corner (`--samples`, default 400, `--corner`, default tt) on the pre-layout netlist or the one `--netlist` names, and writes every sample's threshold to `thresholds.csv`, their mean and sigma with statistical errors to `summary.txt`, and `histogram.png` and `scurve.png` (the hit probability over the pixels against charge, with its erf fit) into `runs/mc/CORNER_NETLIST/`; see "Monte Carlo" |
 | `cochargesizer static-noise --folder DIR` | compares OUTA's noise at rest in the noisy transient with `.noise` at one corner |
 | `cochargesizer coupling --netlist FILE` | checks Cf, the extracted IN to OUTA coupling, against `cf_ff` of the sizes file; the sign-off runs it as its coupling bench |
 | `cochargesizer size [BLOCK]` | sizes a block by an Optuna study over its `search.toml` (see "Sizing a block"); `--apply N` copies trial N's point into its `sizes.toml` |
@@ -40,6 +41,10 @@ Every step is a subcommand of `cochargesizer`, and `cochargesizer SUBCOMMAND --h
 Every module also runs on its own as `python3 -m cochargesizer.MODULE`, and the study as `python3 study/n2_stage.py`; `python3 study/layout_figures.py OLD.csv NEW.csv` tabulates the figures of two sign-off runs.
 
 `make netlist` writes `build/pixel_fe/pixel_fe.spice` (the LVS schematic), `build/pixel_fe/pixel_fe_prelayout.spice` (the same with Cf and the wiring estimate) and `build/pixel_fe/pixel_fe_sizes.spice` from `blocks/pixel_fe/sizes.toml` by `cochargesizer netlist`, and `make gds` draws `build/pixel_fe/pixel_fe.gds` from the same file by `cochargesizer layout`. The sizes file is checked whole before anything is written, with Cf's drawn length held within 2 % of `cf_ff` by Magic's sidewall rule, and every netlist, table and GDS is renamed into place only once it is complete, so a failed step leaves the previous output as it was. `make signoff` runs the sign-off on both. `make study` runs `cochargesizer study`. `make scurve TRIALS=200 CORNERS="tt ff_hot" WORKERS=8` runs the long S-curve by `cochargesizer scurve --every-corner`, 200 trials a charge, on the extracted netlist of the last sign-off run, with up to WORKERS ngspice runs at once, and draws the curves into `runs/scurve/scurves.svg`.
+
+### Monte Carlo
+
+`make mc` runs `cochargesizer mc` with `SAMPLES` (default 400), `CORNER` (default tt), `WORKERS` (default 2) and, where given, `NETLIST`. `make mc NETLIST=build/signoff/pixel_fe/netlists/pixel_fe.spice` takes the extracted netlist of the last sign-off run. Sample k has the seed k, as in the sign-off's mismatch rows, so on the same netlist and corner the first 40 samples are the sign-off's 40. A sample whose run fails (a search that ends at a bound, a latched loop, a run without the figure) is kept in `thresholds.csv` with its reason, listed in the summary and left out of the mean and sigma, and the command then exits 1. `--report FOLDER` rewrites the summary and plots from `FOLDER/thresholds.csv` without running, and `--reference SIGMA N` compares the sigma with another of N samples, such as the sign-off's, within that one's statistical error, sigma/sqrt(2(N-1)). A run of 400 samples at tt on the extracted netlist takes about 2000 s of ngspice CPU.
 
 ## Sign-off
 
