@@ -99,22 +99,22 @@ The compensated front-end added runs that the table above does not price: equili
 Sizing study
 ------------
 
-A trial of ``cochargesizer size pixel_fe`` runs at tt the quiescent, equilibrium and gain benches, four threshold bisections (the threshold and its three slopes for the dispersion) and one ``.noise`` run, on the pre-layout netlist. A trial that meets every constraint at tt runs the quiescent, equilibrium, gain and threshold benches again at ss_cold and ff_hot with 0.05 and 0.5 pA, 16 runs. The figures are medians over the two studies of 60 trials in "Pixel front-end", section "Sizing study" (runs of 2026-12-23 on 98439f5, 2 workers a study, the two studies side by side on 4 cores).
+A trial of ``cochargesizer size pixel_fe`` runs at tt the quiescent, equilibrium and gain benches, four threshold bisections (the threshold and its three slopes for the dispersion) and one ``.noise`` run, on the pre-layout netlist. A trial that meets every constraint at tt runs the quiescent, equilibrium, gain and threshold benches again at ss_cold and ff_hot with 0.05 and 0.5 pA, 16 runs. The figures are the seeded study of 150 trials in "Pixel front-end", section "Sizing study" (run of 2026-12-24 on 16cfadf, 3 workers, side by side with the unseeded study on 6 cores).
 
 .. list-table::
    :header-rows: 1
 
    * - Part of a trial
      - ngspice CPU time
-     - Wall time on 2 workers
+     - Wall time on 3 workers
      - Trials
    * - at tt
      - 24 s
-     - 14 s
-     - every trial, 60 a study
+     - 10 s
+     - every trial, 150
    * - the four re-run points
-     - 41 s
-     - 21 s
-     - 19 of 60 in each study
+     - 44 s
+     - 16 s
+     - 74 of 150
 
-A study of 60 trials took about 2290 s of ngspice CPU and 21 minutes of wall time on 2 workers. At these costs a study of 150 trials in which a third is re-run takes about 150 × 24 + 50 × 41 = 5650 s of ngspice CPU, 47 minutes on 2 cores. CI's tests run a study of three trials on two workers and the first two of them again on one (``tests/test_optimise.py``): 39 s and 48 s of wall time, and 7 s for the trial whose deck fails, held to two cores with ``taskset -c 2,3`` on 2026-12-23.
+The study of 150 trials took 7040 s of ngspice CPU and 45 minutes of trial wall time on 3 workers. ``make mc`` takes about 4 s of ngspice CPU a sample at tt on the extracted netlist (1592 s for 400 samples, run of 2026-12-24 on 52b78b1). CI's tests run a study of three trials on two workers and the first two of them again on one (``tests/test_optimise.py``): 39 s and 48 s of wall time, and 7 s for the trial whose deck fails, held to two cores with ``taskset -c 2,3`` on 2026-12-23.
