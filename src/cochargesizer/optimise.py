@@ -17,10 +17,12 @@ are violated by the same. Only a fault of the tool, which the estimator raises, 
 import argparse
 import contextlib
 import hashlib
+import importlib
 import importlib.util
 import math
 import os
 import resource
+import socket
 import sys
 import time
 import warnings
@@ -38,10 +40,20 @@ SCALES = ("linear", "log")
 UNMEASURED = 10.0
 TOP_KEYS = {"estimator", "points", "reruns", "objective", "constraint", "variable"}
 DEFAULT_TRIALS = 12
+# a worker process on a shared study proves it is alive this often; another process fails its running trial once
+# the proof is this old and runs its point again, once
+HEARTBEAT_S = 60
+GRACE_S = 180
+# the PostgreSQL drivers that SQLAlchemy knows, psycopg 3 first, by module and dialect
+DRIVERS = (("psycopg", "postgresql+psycopg"), ("psycopg2", "postgresql+psycopg2"))
 
 
 class SearchError(Exception):
     pass
+
+
+class StudyFull(Exception):
+    """Raised in place of a new trial of a shared study that holds its total."""
 
 
 @dataclass(frozen=True)
@@ -334,6 +346,15 @@ def finished(study):
     return len(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.FAIL)))
 
 
+def counted(trials):
+    """The trials that count toward the study's total: all of them, whatever their state, but the re-runs of a dead
+    worker's trials, which stand in for the failed trial that they repeat."""
+    import optuna
+
+    retried = optuna.storages.RetryHeartbeatStaleTrialCallback.retried_trial_number
+    return sum(1 for trial in trials if retried(trial) is None)
+
+
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -347,6 +368,7 @@ class Runner:
         self.folder, self.workers = Path(folder), workers
 
     def __call__(self, trial):
+        trial.set_user_attr("worker", f"{socket.gethostname()}:{os.getpid()}")
         values = {}
         for variable in self.search.variables:
             if variable.scale == "log":
@@ -393,18 +415,124 @@ class Runner:
 
 
 def storage_url(url, runs, name):
-    if url:
+    """The storage's URL, with the dialect of the installed driver for a PostgreSQL one."""
+    if not url:
+        Path(runs).mkdir(parents=True, exist_ok=True)
+        return f"sqlite:///{Path(runs).resolve() / name}.db"
+    if not shared(url):
         return url
-    Path(runs).mkdir(parents=True, exist_ok=True)
-    return f"sqlite:///{Path(runs).resolve() / name}.db"
+    scheme, _, rest = url.partition("://")
+    wanted = [(module, dialect) for module, dialect in DRIVERS if scheme in ("postgresql", "postgres", dialect)]
+    for module, dialect in wanted:
+        with contextlib.suppress(ImportError):
+            importlib.import_module(module)
+            return f"{dialect}://{rest}"
+    names = " or ".join(module for module, _ in wanted) or "psycopg"
+    raise SearchError(f"the storage {shown(url)} needs the PostgreSQL driver {names}: pip install -e '.[postgres]' installs psycopg")
 
 
-def open_study(optuna, args, search, sizes_digest, name):
+def shared(url):
+    """Whether the storage is a PostgreSQL server that several workers may share."""
+    return url.partition("://")[0].split("+")[0] in ("postgresql", "postgres")
+
+
+def shown(url):
+    """The URL without its password."""
+    if not shared(url):
+        return url
+    import sqlalchemy
+
+    try:
+        return sqlalchemy.engine.make_url(url).render_as_string(hide_password=True)
+    except Exception:
+        return url.partition("://")[0] + "://..."
+
+
+def first_line(error):
+    """The first line of a database error, without SQLAlchemy's wrapping."""
+    text = str(getattr(error, "orig", None) or error).strip()
+    return text.splitlines()[0] if text else type(error).__name__
+
+
+@contextlib.contextmanager
+def reported(url):
+    """A database error as one line."""
+    import sqlalchemy
+
+    try:
+        yield
+    except sqlalchemy.exc.SQLAlchemyError as error:
+        raise SearchError(f"{shown(url)}: the study's database failed: {first_line(error)}") from None
+
+
+@contextlib.contextmanager
+def locked(engine, what):
+    """A transaction that holds PostgreSQL's advisory lock of what it names until it ends, in every worker alike."""
+    import sqlalchemy
+
+    key = int.from_bytes(hashlib.sha256(f"cochargesizer {what}".encode()).digest()[:8], "big", signed=True)
+    with engine.begin() as connection:
+        connection.execute(sqlalchemy.text("select pg_advisory_xact_lock(:key)"), {"key": key})
+        yield
+
+
+def server_storage(optuna, url, name, total):
+    """The RDB storage of a shared study, with a heartbeat that re-runs a dead worker's trial once and a count that
+    refuses a new trial once the study holds its total. Every worker counts and creates under one lock, so the total
+    is exact however many workers ask at once."""
+    import sqlalchemy
+
+    class Storage(optuna.storages.RDBStorage):
+        # Optuna creates every trial here. An enqueued one (the seed, or a dead worker's trial run again) comes
+        # with its template and is never refused.
+        def _create_new_trial(self, study_id, template_trial=None):
+            if template_trial is not None:
+                return super()._create_new_trial(study_id, template_trial)
+            with locked(self.locks, f"study {name}"):
+                if counted(self.get_all_trials(study_id, deepcopy=False)) >= total:
+                    raise StudyFull(name)
+                return super()._create_new_trial(study_id, template_trial)
+
+    options = {"connect_args": {"connect_timeout": 20}, "pool_pre_ping": True}
+    locks = sqlalchemy.create_engine(url, poolclass=sqlalchemy.pool.NullPool, connect_args=options["connect_args"])
+    try:
+        # two workers that meet an empty database would both create Optuna's tables
+        with locked(locks, "tables"):
+            storage = Storage(url, engine_kwargs=options, heartbeat_interval=HEARTBEAT_S, grace_period=GRACE_S,
+                              heartbeat_stale_trial_callback=optuna.storages.RetryHeartbeatStaleTrialCallback(max_retry=1))
+    except Exception as error:
+        locks.dispose()
+        raise SearchError(f"{shown(url)}: cannot open the study's database: {first_line(error)}") from None
+    storage.locks = locks
+    return storage
+
+
+def local_storage(optuna, url):
+    """The RDB storage of a study on one machine. SQLite ignores the row lock by which Optuna takes a trial from the
+    queue, so that two parallel trials could both take the seed and run it twice; a lock of the process stands in."""
+    if not url.startswith("sqlite"):
+        return url
+    import threading
+
+    class Storage(optuna.storages.RDBStorage):
+        taking = threading.Lock()
+
+        def set_trial_state_values(self, trial_id, state, values=None):
+            with self.taking:
+                return super().set_trial_state_values(trial_id, state, values)
+
+    try:
+        return Storage(url)
+    except Exception as error:
+        raise SearchError(f"{url}: cannot open the study's database: {first_line(error)}") from None
+
+
+def open_study(optuna, storage, args, search, sizes_digest, name):
     directions = ["minimize"] * len(search.objectives)
     try:
-        study = optuna.create_study(storage=args.storage, study_name=name, directions=directions, load_if_exists=True)
+        study = optuna.create_study(storage=storage, study_name=name, directions=directions, load_if_exists=True)
     except Exception as error:
-        raise SearchError(f"{args.storage}: cannot open the study {name}: {error}") from None
+        raise SearchError(f"{shown(args.storage)}: cannot open the study {name}: {first_line(error)}") from None
     marks = {"search_digest": search.digest, "sizes_digest": sizes_digest, "seed": args.seed, "seeded": not args.unseeded}
     held = study.user_attrs
     if not held:
@@ -412,9 +540,19 @@ def open_study(optuna, args, search, sizes_digest, name):
             study.set_user_attr(key, value)
     elif any(held.get(key) != value for key, value in marks.items()):
         differs = ", ".join(key for key, value in marks.items() if held.get(key) != value)
-        raise SearchError(f"the study {name} in {args.storage} was started with another {differs}; resume it with the "
+        raise SearchError(f"the study {name} in {shown(args.storage)} was started with another {differs}; resume it with the "
                           "same search.toml, sizes.toml, --seed and seeding, or start a new one with --study")
     return study
+
+
+def worker_seed(study, seed, done):
+    """The sampler's seed of a worker that joins a shared study. Workers that join at the same count of finished
+    trials take turns under the study's lock, and every turn but the first is mixed into the seed, so that two
+    workers never share a seed and a lone worker draws what it would on SQLite."""
+    last = study.user_attrs.get("joined", {})
+    turn = last.get("processes", 0) if last.get("finished") == done else 0
+    study.set_user_attr("joined", {"finished": done, "processes": turn + 1})
+    return reseed(seed, done) if turn == 0 else zlib.crc32(f"{seed}/{done}/{turn}".encode()) % (2 ** 31)
 
 
 def progress(total, initial, enabled):
@@ -441,39 +579,58 @@ def optimise(args, folder, search, estimator, table, limits):
     sizes_digest = hashlib.sha256(Path(folder, "sizes.toml").read_bytes()).hexdigest()[:16]
     name = args.study or f"{folder.name}-seed{args.seed}" + ("-unseeded" if args.unseeded else "")
     args.storage = storage_url(args.storage, args.runs, folder.name)
-    study = open_study(optuna, args, search, sizes_digest, name)
-    done = finished(study)
-    if not study.trials and not args.unseeded:
-        try:
-            seeded = estimator.seed(table, limits)
-        except Exception as error:
-            raise SearchError(f"the estimator's seed failed, so the study has no first trial: {type(error).__name__}: {error}; "
-                              "--unseeded starts it without") from None
-        point = {}
-        for variable in search.variables:
-            value = lookup(seeded, variable.key)
-            if not number(value):
-                raise SearchError(f"the estimator's seed has no number at {variable.key}")
-            point[variable.key] = variable.snap(value)
-        study.enqueue_trial(point, user_attrs={"seed": True})
-    remaining = max(args.trials - done, 0)
+    several = shared(args.storage)
+    storage = server_storage(optuna, args.storage, name, args.trials) if several else local_storage(optuna, args.storage)
+
+    # opened, marked and seeded by one worker at a time
+    with reported(args.storage), locked(storage.locks, f"study {name}") if several else contextlib.nullcontext():
+        study = open_study(optuna, storage, args, search, sizes_digest, name)
+        done = finished(study)
+        running = len(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,))) if several else 0
+        seed = worker_seed(study, args.seed, done) if several else reseed(args.seed, done)
+        if not study.trials and not args.unseeded:
+            try:
+                seeded = estimator.seed(table, limits)
+            except Exception as error:
+                raise SearchError(f"the estimator's seed failed, so the study has no first trial: {type(error).__name__}: {error}; "
+                                  "--unseeded starts it without") from None
+            point = {}
+            for variable in search.variables:
+                value = lookup(seeded, variable.key)
+                if not number(value):
+                    raise SearchError(f"the estimator's seed has no number at {variable.key}")
+                point[variable.key] = variable.snap(value)
+            study.enqueue_trial(point, user_attrs={"seed": True})
+
+    remaining = max(args.trials - done - running, 0)
     parallel = max(1, args.parallel_trials)
-    study.sampler = optuna.samplers.TPESampler(seed=reseed(args.seed, done), n_startup_trials=startup_trials(args.trials),
-                                               multivariate=True, constant_liar=parallel > 1)
+    # the liar changes nothing while no other trial runs, so a lone worker on a shared study still draws as on SQLite
+    study.sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=startup_trials(args.trials), multivariate=True,
+                                               constant_liar=parallel > 1 or several)
     runner = Runner(search, estimator, table, limits, Path(args.runs) / name, max(1, args.workers // parallel))
-    print(f"study {name} in {args.storage}: {done} trials finished, {remaining} to run of {args.trials}, "
-          f"{args.workers} workers, {parallel} trial{'s' if parallel > 1 else ''} at once", file=sys.stderr)
+    print(f"study {name} in {shown(args.storage)}: {done} trials finished, " + (f"{running} running in other processes, " if running else "")
+          + f"{remaining} to run of {args.trials}, {args.workers} workers, {parallel} trial{'s' if parallel > 1 else ''} at once",
+          file=sys.stderr)
     with progress(args.trials, done, not args.quiet) as bar:
         def report(study_, trial):
             if bar is not None:
-                bar.update(1)
+                bar.update(finished(study_) - bar.n)
                 bar.set_postfix_str(best_text(search, records(study_)))
             if trial.state.name == "FAIL":
                 print(f"trial {trial.number} failed: {trial.user_attrs.get('failure', 'no reason recorded')}", file=sys.stderr)
 
-        if remaining:
-            study.optimize(runner, n_trials=remaining, n_jobs=parallel, catch=(Exception,), callbacks=[report],
-                           gc_after_trial=False, show_progress_bar=False)
+        options = dict(n_jobs=parallel, catch=(Exception,), callbacks=[report], gc_after_trial=False, show_progress_bar=False)
+        with reported(args.storage):
+            if several:
+                # every worker runs until the storage refuses a trial beyond the total
+                with contextlib.suppress(StudyFull):
+                    study.optimize(runner, n_trials=None, **options)
+            elif remaining:
+                study.optimize(runner, n_trials=remaining, **options)
+
+    held = counted(study.get_trials(deepcopy=False))
+    if held > args.trials:
+        print(f"the study {name} holds {held} trials, {held - args.trials} more than --trials {args.trials}", file=sys.stderr)
     return study, name
 
 
@@ -612,7 +769,7 @@ def apply_trial(args, folder, search, estimator, table, number):
     try:
         study = optuna.load_study(study_name=name, storage=args.storage)
     except Exception as error:
-        raise SearchError(f"{args.storage}: no study {name}: {error}") from None
+        raise SearchError(f"{shown(args.storage)}: no study {name}: {first_line(error)}") from None
     chosen = [trial for trial in study.get_trials(deepcopy=False) if trial.number == number]
     if not chosen or chosen[0].state != optuna.trial.TrialState.COMPLETE:
         state = chosen[0].state.name.lower() if chosen else "absent"
@@ -639,14 +796,17 @@ def apply_trial(args, folder, search, estimator, table, number):
 
 def arguments(parser):
     parser.add_argument("block", nargs="?", default="pixel_fe", help="the block, a folder under blocks/ or a path (default: %(default)s)")
-    parser.add_argument("--trials", type=int, default=DEFAULT_TRIALS, help="the study's total of trials; a resumed study runs "
-                                                                            "only those it lacks (default: %(default)s)")
+    parser.add_argument("--trials", type=int, default=DEFAULT_TRIALS, help="the study's total of trials, over every worker "
+                                                                            "process; a resumed study runs only those it lacks "
+                                                                            "(default: %(default)s)")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)),
                         help="cores for the ngspice runs of a trial, one thread a run (default: the core count, %(default)s)")
     parser.add_argument("--parallel-trials", type=int, default=1, help="trials at once, sharing the workers; faster, but the "
                                                                        "study no longer repeats exactly (default: 1)")
     parser.add_argument("--seed", type=int, default=1, help="the sampler's seed (default: %(default)s)")
-    parser.add_argument("--storage", help="the study's storage URL (default: sqlite:///RUNS/NAME.db)")
+    parser.add_argument("--storage", help="the study's storage URL (default: sqlite:///RUNS/NAME.db); on a postgresql:// "
+                                          "URL several cochargesizer size processes, on one machine or several, share the "
+                                          "study, which then no longer repeats exactly")
     parser.add_argument("--study", help="the study's name (default: NAME-seedSEED, with -unseeded without the seed)")
     parser.add_argument("--runs", default="runs", help="the folder of the run folders and the default storage (default: %(default)s)")
     parser.add_argument("--unseeded", action="store_true", help="do not enqueue the hand model's seed as the first trial")
