@@ -340,3 +340,29 @@ def test_bias_renders_as_parameters_and_writes_back(root, tmp_path):
     assert ".param ibias=4.2n idb=1.4n vin_ref=0.72 vth_step=0.13\n" in netlist.parameters(table)
     netlist.write_sizes(table, tmp_path / "sizes.toml", "written back")
     assert netlist.read_sizes(tmp_path / "sizes.toml")["bias"] == table["bias"]
+
+
+# sizes written back over the committed file
+
+def test_update_keeps_comments_and_changes_only_values(root):
+    text = (root / "blocks/pixel_fe/sizes.toml").read_text()
+    table = netlist.read_sizes(root / "blocks/pixel_fe/sizes.toml")
+    table["device"]["M5"]["l"] = 12.5
+    table["bias"]["idb_na"] = 1.75
+    written = netlist.update_sizes(text, table, "a new header")
+    assert written.splitlines()[0] == "# a new header"
+    assert [line for line in written.splitlines()[1:] if line.startswith("#")] == \
+        [line for line in text.splitlines()[1:] if line.startswith("#")]
+    assert "l = 12.5" in written and "idb_na = 1.75" in written
+
+
+def test_update_with_a_key_missing_on_either_side_raises(root):
+    text = (root / "blocks/pixel_fe/sizes.toml").read_text()
+    table = netlist.read_sizes(root / "blocks/pixel_fe/sizes.toml")
+    table["bias"]["ireset_pa"] = 10.0
+    with pytest.raises(netlist.SizeError, match="no line for bias.ireset_pa"):
+        netlist.update_sizes(text, table, "header")
+    del table["bias"]["ireset_pa"]
+    del table["bias"]["idb_na"]
+    with pytest.raises(netlist.SizeError, match="bias.idb_na is in the sizes file"):
+        netlist.update_sizes(text, table, "header")

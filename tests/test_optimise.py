@@ -269,7 +269,9 @@ def test_apply_writes_the_trial_into_the_sizes(toy, tmp_path, capsys):
     written = netlist.read_sizes(toy / "sizes.toml")
     assert written["device"]["M5"]["l"] == pytest.approx(trial.params["device.M5.l"])
     assert written["bias"]["ibias_na"] == pytest.approx(trial.params["bias.ibias_na"], rel=1e-5)
-    assert (toy / "sizes.toml").read_text().startswith("# sizes of trial 2 of the study toy_block-seed1")
+    text = (toy / "sizes.toml").read_text()
+    assert text.startswith("# sizes of trial 2 of the study toy_block-seed1")
+    assert "# Cf, drawn as two parallel Metal2 wires between OUTA and IN" in text and "sized by hand" not in text
     assert "wrote trial 2's point" in capsys.readouterr().out
 
 

@@ -124,6 +124,47 @@ def write_sizes(table, path, header):
     return files.replace(path, "\n".join(lines))
 
 
+def sizes_value(value):
+    return f'"{value}"' if isinstance(value, str) else f"{value:g}"
+
+
+def update_sizes(text, table, header):
+    """The text of a sizes file with the table's values in place of its own and its first comment line replaced by
+    the header, every other comment and the order kept. A key that the table lacks, or one that the text lacks,
+    raises, so that the text and the table say the same."""
+    section, seen, lines = None, set(), text.splitlines()
+    if lines and lines[0].startswith("#"):
+        lines[0] = f"# {header}"
+    else:
+        lines.insert(0, f"# {header}")
+    for index, line in enumerate(lines):
+        head = re.fullmatch(r"\s*\[([\w.]+)\]\s*(#.*)?", line)
+        if head:
+            section = head[1].split(".")
+            continue
+        entry = re.fullmatch(r"(\s*)(\w+)(\s*=\s*)([^#]*?)(\s*#.*)?", line)
+        if not entry or section is None:
+            continue
+        where = table
+        for part in section + [entry[2]]:
+            if not isinstance(where, dict) or part not in where:
+                raise SizeError(f"{'.'.join(section + [entry[2]])} is in the sizes file but not in the sizes to write")
+            where = where[part]
+        lines[index] = f"{entry[1]}{entry[2]}{entry[3]}{sizes_value(where)}{entry[5] or ''}"
+        seen.add(".".join(section + [entry[2]]))
+
+    def keys(node, prefix):
+        for key, value in node.items():
+            if isinstance(value, dict):
+                yield from keys(value, prefix + [key])
+            else:
+                yield ".".join(prefix + [key])
+
+    if missing := sorted(set(keys(table, [])) - seen):
+        raise SizeError(f"the sizes file has no line for {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
 def device_of(instance, devices):
     """The sizes entry that a template instance belongs to: M5_2 is the second series repeat of M5."""
     if instance in devices:

@@ -782,9 +782,9 @@ def apply_trial(args, folder, search, estimator, table, number):
     feasible = bool(trial.user_attrs.get("feasible"))
     header = (f"sizes of trial {number} of the study {name} ({'feasible' if feasible else 'not feasible'} at every point), "
               f"written by `{PROG} --apply {number}`; widths and lengths in um")
-    # written beside the sizes and read back whole before it replaces them
+    # written beside the sizes, with their comments, and read back whole before it replaces them
     trial_path = target.with_name(".sizes.applied.toml")
-    netlist.write_sizes(sizes, trial_path, header)
+    files.replace(trial_path, netlist.update_sizes(target.read_text(encoding="utf-8"), sizes, header))
     try:
         netlist.read_sizes(trial_path)
     except netlist.SizeError:
