@@ -45,6 +45,7 @@ OXIDE_ACTIV = 0.27    # thick oxide to thin activ
 OXIDE_GATE = 0.34     # thick oxide to a thin gate
 OXIDE_WELL = 0.62     # nwell to n+ activ inside thick oxide
 OXIDE_GAP = 0.44      # between the thick-oxide pair, room for their shared gate contact
+RISER_GAP = 0.51      # a metal2 riser's centre to a short jog's, whose metal2 is 0.4 wide
 GRID = 0.005
 
 
@@ -145,6 +146,7 @@ class Drawing:
 
     def square(self, layer, x, y, width, height=None):
         height = width if height is None else height
+        x, y = snap(x), snap(y)
         self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def hull(self, layer, *boxes):
@@ -176,6 +178,7 @@ class Drawing:
 
     def jog(self, x, low, high, landing=False):
         """via1 at low, via2 at high, and metal2 between them wide enough for its minimum area"""
+        x, low, high = snap(x), snap(low), snap(high)
         self.via1(x, low, landing=landing)
         self.via2(x, high)
         bottom, top = min(low, high) - END, max(low, high) + END
@@ -185,6 +188,7 @@ class Drawing:
         self.rect("metal2", x - width / 2, bottom, x + width / 2, top)
 
     def strap(self, x, low, high):
+        x, low, high = snap(x), snap(low), snap(high)
         self.rect("metal2", x - WIRE / 2, min(low, high) - END, x + WIRE / 2, max(low, high) + END)
 
     def line(self, y, left, right, width=WIRE, layer="metal3"):
@@ -227,15 +231,38 @@ class Device:
         oxide = region("thickox")
         self.oxide = None if oxide.is_empty() else box(oxide)
         pads = region("metal1").merged()
+
+        # the PCell leaves out the contact of a diffusion narrower than 0.3 um when w is an odd multiple of 5 nm, so it
+        # is drawn here, centred on the diffusion's own square and with metal1 for the endcaps
+        contacts, activ = region("cont"), region("activ")
+        grid = round(GRID / layout.dbu)
+        self.contacts, endcaps = [], db.Region()
+        for pad in pads.each():
+            if not contacts.interacting(db.Region(pad)).is_empty():
+                continue
+            edges, whole = pad.bbox(), activ.bbox()
+            column = (activ & db.Region(db.Box(edges.left, whole.bottom, edges.right, whole.top))).bbox()
+            x = round(edges.center().x / grid) * grid
+            y = round((column.bottom + column.top) / 2 / grid) * grid
+            cont = db.Box(x - 80, y - 80, x + 80, y + 80)
+            if not (db.Region(cont.enlarged(70, 70)) - activ).is_empty():
+                raise LayoutError(f"{name}: a diffusion of w={spec['w']:g} um has no contact and no room for one")
+            metal = db.Box(x - 80, y - 130, x + 80, y + 130)
+            self.contacts.append((box(db.Region(cont)), box(db.Region(metal))))
+            endcaps.insert(metal)
+        pads = (pads + endcaps).merged()
         self.pads = sorted((box(db.Region(pad)) for pad in pads.each()), key=lambda pad: (pad.left, pad.bottom))
         first = "s" if left is None or self.nets["s"] == left else "d"
         self.order = (first, "d" if first == "s" else "s")
 
     def place(self, x, y):
-        shift = db.DVector(x, y)
+        shift = db.DVector(snap(x), snap(y))
         self.drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DCplxTrans(shift) * self.turn))
         self.activ, self.poly, self.channel = (box.moved(shift) for box in (self.activ, self.poly, self.channel))
         self.pads = [pad.moved(shift) for pad in self.pads]
+        for cont, metal in self.contacts:
+            self.drawing.box("cont", cont.moved(shift))
+            self.drawing.box("metal1", metal.moved(shift))
         if self.oxide is not None:
             self.oxide = self.oxide.moved(shift)
         return self
@@ -247,14 +274,16 @@ class Device:
         return found[0]
 
     def at(self, net):
-        return self.pad(net).center()
+        centre = self.pad(net).center()
+        return db.DPoint(snap(centre.x), snap(centre.y))
 
     def gate_top(self):
         return self.channel.top + GATE_POLY
 
-    def gate(self, side, at):
-        """Poly contact on side n, s, e or w of the channel, centred at 'at' along it. Returns its metal1 pad."""
-        channel, near, far = self.channel, 0.15, 0.31
+    def gate(self, side, at, reach=0.0):
+        """Poly contact on side n, s, e or w of the channel, centred at 'at' along it and 'reach' further out on
+        a poly bridge. Returns its metal1 pad."""
+        channel, near, far, at = self.channel, 0.15 + snap(reach), 0.31 + snap(reach), snap(at)
         if side == "n":
             cont = db.DBox(at - 0.08, channel.top + near, at + 0.08, channel.top + far)
             metal = db.DBox(at - 0.15, cont.bottom, at + 0.15, cont.bottom + 0.3)
@@ -269,6 +298,8 @@ class Device:
             metal = db.DBox(cont.right - 0.3, at - 0.15, cont.right, at + 0.15)
         self.drawing.box("cont", cont)
         self.drawing.box("poly", cont.enlarged(0.07, 0.07))
+        if reach > 0:
+            self.drawing.hull("poly", channel, cont)
         self.drawing.box("metal1", metal)
         return metal.center()
 
@@ -329,7 +360,8 @@ class Series:
         raise ValueError(f"{self.name} has no outer diffusion on {net}")
 
     def at(self, net):
-        return self.pad(net).center()
+        centre = self.pad(net).center()
+        return db.DPoint(snap(centre.x), snap(centre.y))
 
     def gate(self, side, at):
         """One poly contact on a bridge beyond the activ that ties each repeat's gate to the next, since the
@@ -413,7 +445,8 @@ def build(devices, feedback):
 
     # the follower gate sits under the steering drain, so IN is one short riser
     in_x = m5.pad("IN").center().x
-    shift_left = in_x - m1.poly.center().x + m1.pad("n1").left - 0.07
+    m1_x = snap(in_x - m1.poly.center().x)
+    shift_left = m1_x + m1.pad("n1").left - 0.07
 
     # substrate tie and the bottom row's height, gates up
     tie_bottom = 0.0
@@ -426,10 +459,10 @@ def build(devices, feedback):
     shift_top = shift_tie + TAP + TIE_WELL
 
     # input row, high enough for Mf under Mc to clear the bottom row
-    mc_offset = (m1.activ.height() - mc.activ.height()) / 2
+    mc_offset = snap((m1.activ.height() - mc.activ.height()) / 2)
     mf_drop = OXIDE_GAP + mf.activ.height() + (mf.activ.bottom - mf.oxide.bottom)
     row1 = max(shift_top + WELL, shift_tie + TAP + POLY_GAP + GATE_METAL, row2_top + OXIDE_GATE + mf_drop - mc_offset)
-    m1.place(in_x - m1.poly.center().x, row1)
+    m1.place(m1_x, row1)
     m1c.place(m1.activ.right + ACTIV_GAP, row1)
     m8.place(m1c.activ.right + 0.27, row1)
     m9.place(m8.activ.right + ACTIV_GAP, row1)
@@ -445,14 +478,18 @@ def build(devices, feedback):
 
     # reset strips, each with its gate contact on top
     well_bottom = max(row1_top + WELL, shift_top + WELL_GAP, mc.activ.top + OXIDE_WELL)
-    y = well_bottom + WELL
+    # each strip is spaced by its own poly, which reaches further below its activ when w is 0.3 um or more
+    strips, y = db.DBox(), well_bottom + WELL
     for strip in (m5, m7, m6):
+        if not strips.empty():
+            y += strip.activ.bottom - strip.poly.bottom
         strip.place(0.0, y)
-        y = strip.gate_top() + POLY_GAP + (strip.activ.bottom - strip.poly.bottom)
+        strips += strip.activ
+        y = strip.gate_top() + POLY_GAP
 
     # tail, cascode and discriminator load
     row4 = m6.gate_top() + POLY_GAP + GATE_POLY
-    m11.place(m5.activ.right - m11.activ.width(), row4)
+    m11.place(strips.right - m11.activ.width(), row4)
     m4.place(m11.activ.left - 0.45 - m4.activ.width(), row4)
     mt.place(m4.activ.left - ACTIV_GAP - mt.activ.width(), row4)
     vdd_tie = max(max(device.activ.top for device in (m11, m4)) + POLY_GAP, mt.gate_top() + POLY_GAP + 0.1) + PSD_TIE
@@ -461,7 +498,7 @@ def build(devices, feedback):
     m2.place(mt.pad("n4").center().x - m2.pad("n4").center().x, row2_top - m2.activ.height())
     md.place(m2.activ.left - ACTIV_GAP - md.activ.width(), row2_top - md.activ.height())
     # M10 reaches past the strips, so the OUTD riser passes beside them and M11's gate, not over them
-    outd_x = m5.activ.right + 0.2
+    outd_x = strips.right + 0.2
     m10.place(max(m2.activ.right + ACTIV_GAP, outd_x - m10.pad("OUTD").center().x), row2_top - m10.activ.height())
 
     # follower sink below the tie, its gate bridges facing the tie
@@ -476,17 +513,17 @@ def build(devices, feedback):
     well_top = vdd_tie + TAP + TIE_WELL
 
     left = min(m3.activ.left - WELL, oxide.left, md.activ.left, m0.activ.left)
-    right = max(m5.activ.right, m10.activ.right, m0.activ.right) + WELL
+    right = max(strips.right, m10.activ.right, m0.activ.right) + WELL
 
     # wells and implants
     draw.rect("nwell", left, well_bottom, right, well_top)
-    draw.rect("psd", m5.activ.left - 0.18, m5.channel.bottom - PSD_GATE, m5.activ.right + 0.18, vdd_tie - PSD_TIE)
+    draw.rect("psd", strips.left - 0.18, m5.channel.bottom - PSD_GATE, strips.right + 0.18, vdd_tie - PSD_TIE)
     draw.rect("nwell", m3.activ.left - WELL, shift_well, m3.activ.right + WELL, shift_top)
 
     # ties
     vss_tie = draw.tie(left + 0.05, tie_bottom, right - WELL, p_type=True)
     shift_tie_box = draw.tie(m3.activ.left, shift_tie, m3.activ.right, p_type=False)
-    vdd_tie_box = draw.tie(m5.activ.left, vdd_tie, m5.activ.right, p_type=False)
+    vdd_tie_box = draw.tie(strips.left, vdd_tie, strips.right, p_type=False)
     draw.hull("metal1", m3.pad("n1"), shift_tie_box)
     pad = m11.pad("VDD")
     draw.rect("metal1", pad.left, pad.bottom, pad.right, vdd_tie_box.top)
@@ -498,24 +535,34 @@ def build(devices, feedback):
     for pad in (m6.pad("VDD"), mt.pad("VDD")):
         draw.rect("metal1", pad.left, pad.top, pad.right, vdd_tie_box.bottom)
 
-    # gate contacts
+    # gate contacts, those between the bottom row and the tail kept clear of the n4 riser, which lands where M2 lies
+    riser = m2.at("n4").x
+
+    def beside(device, preferred):
+        return clear_of(device.poly.left + 0.3, device.poly.right - 0.3, preferred, (riser,), RISER_GAP)
+
+    # the level shifter's contact moves out along a poly bridge instead
+    shift_gate = m3.channel.right + 0.3
+    if abs(shift_gate - riser) < RISER_GAP:
+        shift_gate = riser + RISER_GAP
     gates = {
         "M0": m0.gate("n", m0.poly.center().x),
         "Md": md.gate("n", md.poly.right - 0.5),
         "M2": m2.gate("n", m2.poly.left + 1.1),
         "M10": m10.gate("n", m10.poly.center().x),
-        "M3": m3.gate("e", m3.channel.center().y),
+        "M3": m3.gate("e", m3.channel.center().y, shift_gate - m3.channel.right - 0.3),
         "M1": m1.gate("n", m1.poly.center().x),
-        "M1c": m1c.gate("s", m1c.poly.center().x),
-        "M8": m8.gate("n", m8.poly.left + 1.0),
-        "M9": m9.gate("n", m9.poly.center().x),
-        "M5": m5.gate("n", m5.poly.left + 3.6),
-        "M7": m7.gate("n", m7.poly.right - 0.4),
-        "Mt": mt.gate("n", mt.poly.left + 1.5),
+        "M1c": m1c.gate("s", beside(m1c, m1c.poly.center().x)),
+        "M8": m8.gate("n", beside(m8, m8.poly.left + 1.0)),
+        "M9": m9.gate("n", beside(m9, m9.poly.center().x)),
+        "M5": m5.gate("n", beside(m5, m5.poly.left + 3.6)),
+        "M7": m7.gate("n", beside(m7, m7.poly.right - 0.4)),
+        "Mt": mt.gate("n", beside(mt, mt.poly.left + 1.5)),
         "M4": m4.gate("s", m4.poly.left + 0.25),
     }
     # M11's drop onto the OUTA line keeps clear of the drops from M4 and M9
-    spot = clear_of(m11.poly.left + 0.3, m11.poly.right - 0.3, m11.poly.left + 0.3, (m4.at("OUTA").x, m9.at("OUTA").x), 0.6)
+    drops = (m4.at("OUTA").x, m9.at("OUTA").x, riser)
+    spot = clear_of(m11.poly.left + 0.3, m11.poly.right - 0.3, m11.poly.left + 0.3, drops, 0.6)
     gates["M11"] = m11.gate("s", spot)
     # the IRESET riser runs down between the M8 source strap and the M5 and M7 gate risers
     gates["M6"] = m6.gate("n", snap((m8.at("VSS").x + gates["M5"].x) / 2))
@@ -568,10 +615,13 @@ def build(devices, feedback):
     point = gates["Md"]
     draw.rect("metal1", point.x - 0.15, point.y - 0.15, pad.right, point.y + 0.15)
 
-    # n5
-    draw.hull("metal1", m5.pad("n5"), m6.pad("n5"))
-    pad = m7.pad("n5")
-    draw.rect("metal1", pad.left, pad.bottom, m5.pad("n5").right, pad.top)
+    # n5 on a bar at the furthest strip end, clear of the M7 gate contact
+    ends = [strip.pad("n5") for strip in (m5, m7, m6)]
+    bar = max(ends, key=lambda pad: pad.right)
+    draw.rect("metal1", bar.left, min(pad.bottom for pad in ends), bar.right, max(pad.top for pad in ends))
+    for pad in ends:
+        if pad.right < bar.right:
+            draw.rect("metal1", pad.left, pad.bottom, bar.right, pad.top)
 
     # IN
     point, pad = gates["M1"], m5.pad("IN")
