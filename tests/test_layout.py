@@ -210,23 +210,42 @@ def test_short_jog_keeps_the_metal2_minimum_area(tmp_path):
     assert all(edge % 5 == 0 for edge in edges), f"metal2 edges {edges} (nm) off the 5 nm grid"
 
 
-@pytest.fixture(scope="module")
-def drawn(netlist, tmp_path_factory):
-    """The committed cell, drawn once: its metal3 boxes and labels, its metal4 and metal5 shape counts and its labels."""
-    folder = tmp_path_factory.mktemp("drawn")
+# the committed cell and the study's points that sizes files under tests/cases hold
+SIZES = {"committed": ROOT / "blocks/pixel_fe/sizes.toml", "trial125": ROOT / "tests/cases/sizes_trial125.toml",
+         "trial144": ROOT / "tests/cases/sizes_trial144.toml"}
+
+
+@pytest.fixture(scope="module", params=sorted(SIZES))
+def drawn(request, tmp_path_factory):
+    """A cell, drawn once: its metal3 boxes and labels, its metal4 and metal5 shape counts, its labels and the
+    corners of its shapes off the 5 nm grid."""
+    from cochargesizer import netlist as render
+
+    sizes = SIZES[request.param]
+    folder = tmp_path_factory.mktemp(f"drawn_{request.param}")
+    assert render.main(["--sizes", str(sizes), "--template", str(ROOT / "blocks/pixel_fe/pixel_fe.spice.in"), "--out", str(folder)]) == 0
     out = folder / "fe.gds"
-    done = draw(ROOT / "blocks/pixel_fe/sizes.toml", netlist, out)
+    done = draw(sizes, folder / "pixel_fe.spice", out)
     assert done.returncode == 0, done.stderr
-    return probe(folder, "ly = db.Layout()", f"ly.read({str(out)!r})", "top = ly.top_cell()",
-                 "shapes = lambda layer, kind: [s for s in top.each_shape(ly.layer(layer, kind))]",
-                 "result = {'metal3': [[b.left, b.bottom, b.right, b.top] for b in (s.dbbox() for s in shapes(30, 0) if not s.is_text())],",
-                 "          'metal3_labels': {s.dtext.string: s.dtext.y for s in shapes(30, 25) if s.is_text()},",
-                 "          'metal4': len(shapes(50, 0)), 'metal5': len(shapes(67, 0)),",
-                 "          'pulse': [s.dtext.string for s in shapes(67, 25) if s.is_text()],",
-                 "          'labels': sorted({s.dtext.string for layer in (8, 10, 30, 67) for s in shapes(layer, 25) if s.is_text()})}",
-                 "region = lambda layer: db.Region(top.begin_shapes_rec(ly.layer(layer, 0))).merged()",
-                 "oxide, gates = region(44), region(1) & region(5)",
-                 "result.update(oxide=oxide.count(), thick_gates=gates.interacting(oxide).count())")
+    found = probe(folder, "ly = db.Layout()", f"ly.read({str(out)!r})", "top = ly.top_cell()",
+                  "shapes = lambda layer, kind: [s for s in top.each_shape(ly.layer(layer, kind))]",
+                  "result = {'metal3': [[b.left, b.bottom, b.right, b.top] for b in (s.dbbox() for s in shapes(30, 0) if not s.is_text())],",
+                  "          'metal3_labels': {s.dtext.string: s.dtext.y for s in shapes(30, 25) if s.is_text()},",
+                  "          'metal4': len(shapes(50, 0)), 'metal5': len(shapes(67, 0)),",
+                  "          'pulse': [s.dtext.string for s in shapes(67, 25) if s.is_text()],",
+                  "          'labels': sorted({s.dtext.string for layer in (8, 10, 30, 67) for s in shapes(layer, 25) if s.is_text()})}",
+                  "region = lambda layer: db.Region(top.begin_shapes_rec(ly.layer(layer, 0))).merged()",
+                  "oxide, gates = region(44), region(1) & region(5)",
+                  "result.update(oxide=oxide.count(), thick_gates=gates.interacting(oxide).count(), off_grid=[])",
+                  "for index in ly.layer_indexes():",
+                  "    found = top.begin_shapes_rec(index)",
+                  "    while not found.at_end():",
+                  "        shape = found.shape()",
+                  "        if not shape.is_text():",
+                  "            corners = [(point.x, point.y) for point in shape.polygon.transformed(found.trans()).each_point_hull()]",
+                  "            result['off_grid'] += [[str(ly.get_info(index)), x, y] for x, y in corners if x % 5 or y % 5][:1]",
+                  "        found.next()")
+    return dict(found, sizes=str(sizes))
 
 
 def test_drawn_lines_lie_on_the_track_grid(drawn):
@@ -257,10 +276,15 @@ def test_metal4_is_free_metal5_holds_only_pulse_and_every_port_is_labelled(drawn
 def test_thick_oxide_is_one_region_over_the_thick_devices_alone(drawn):
     from cochargesizer import kit, netlist as render
 
-    devices = render.read_sizes(ROOT / "blocks/pixel_fe/sizes.toml")["device"].values()
+    devices = render.read_sizes(drawn["sizes"])["device"].values()
     thick = sum(int(device.get("repeats", 1)) for device in devices if kit.TYPES[device["type"]][0].startswith("sg13_hv_"))
     assert thick and drawn["oxide"] == 1, drawn["oxide"]
     assert drawn["thick_gates"] == thick, f"{drawn['thick_gates']} gates under ThickGateOx, {thick} thick devices"
+
+
+def test_every_shape_lies_on_the_grid(drawn):
+    # odd multiples of 5 nm in the study's sizes put centred shapes on 2.5 nm
+    assert not drawn["off_grid"], f"corners off the 5 nm grid (layer, x and y in nm): {drawn['off_grid'][:5]}"
 
 
 def test_every_device_type_has_a_pcell(tmp_path):

@@ -227,6 +227,7 @@ class Device:
         start = box(region("activ")).p1
         self.turn = db.DCplxTrans(-start.x, -start.y) * self.turn
         self.activ, self.poly = box(region("activ")), box(region("poly"))
+        self.diffusions = [box(db.Region(part)) for part in region("activ").each()]
         self.channel = box(region("activ") & region("poly"))
         oxide = region("thickox")
         self.oxide = None if oxide.is_empty() else box(oxide)
@@ -260,6 +261,7 @@ class Device:
         self.drawing.top.insert(db.DCellInstArray(self.cell.cell_index(), db.DCplxTrans(shift) * self.turn))
         self.activ, self.poly, self.channel = (box.moved(shift) for box in (self.activ, self.poly, self.channel))
         self.pads = [pad.moved(shift) for pad in self.pads]
+        self.diffusions = [part.moved(shift) for part in self.diffusions]
         for cont, metal in self.contacts:
             self.drawing.box("cont", cont.moved(shift))
             self.drawing.box("metal1", metal.moved(shift))
@@ -283,7 +285,26 @@ class Device:
     def gate(self, side, at, reach=0.0):
         """Poly contact on side n, s, e or w of the channel, centred at 'at' along it and 'reach' further out on
         a poly bridge. Returns its metal1 pad."""
-        channel, near, far, at = self.channel, 0.15 + snap(reach), 0.31 + snap(reach), snap(at)
+        # a contact wider than a short gate overhangs it, so it steps out until it clears the diffusions and their pads
+        reach = snap(reach)
+        while True:
+            cont, metal = self.gate_boxes(side, snap(at), reach)
+            poly = cont.enlarged(0.07, 0.07)
+            if (all(distance(poly, part) >= 0.07 - 1e-9 and distance(cont, part) >= 0.14 - 1e-9 for part in self.diffusions)
+                    and all(distance(metal, pad) >= METAL_GAP - 1e-9 for pad in self.pads)):
+                break
+            reach += GRID
+            if reach > 1.0:
+                raise LayoutError(f"{self.name}: no room for a gate contact on its {side} side")
+        self.drawing.box("cont", cont)
+        self.drawing.box("poly", poly)
+        if reach > 0:
+            self.drawing.box("poly", bridge(self.channel, side, poly))
+        self.drawing.box("metal1", metal)
+        return metal.center()
+
+    def gate_boxes(self, side, at, reach):
+        channel, near, far = self.channel, 0.15 + reach, 0.31 + reach
         if side == "n":
             cont = db.DBox(at - 0.08, channel.top + near, at + 0.08, channel.top + far)
             metal = db.DBox(at - 0.15, cont.bottom, at + 0.15, cont.bottom + 0.3)
@@ -296,12 +317,7 @@ class Device:
         else:
             cont = db.DBox(channel.left - far, at - 0.08, channel.left - near, at + 0.08)
             metal = db.DBox(cont.right - 0.3, at - 0.15, cont.right, at + 0.15)
-        self.drawing.box("cont", cont)
-        self.drawing.box("poly", cont.enlarged(0.07, 0.07))
-        if reach > 0:
-            self.drawing.hull("poly", channel, cont)
-        self.drawing.box("metal1", metal)
-        return metal.center()
+        return cont, metal
 
 
 class Series:
@@ -426,6 +442,26 @@ ARRANGEMENT = {
 }
 
 
+def distance(first, second):
+    """Edge or corner distance between two boxes, 0 where they touch or overlap."""
+    dx = max(first.left - second.right, second.left - first.right, 0.0)
+    dy = max(first.bottom - second.top, second.bottom - first.top, 0.0)
+    return math.hypot(dx, dy)
+
+
+def bridge(channel, side, poly):
+    """Gate poly from the channel's side n, s, e or w out to a contact's poly, no wider than the gate."""
+    low, high = max(channel.left, poly.left), min(channel.right, poly.right)
+    if side == "n":
+        return db.DBox(low, channel.top, high, poly.bottom)
+    if side == "s":
+        return db.DBox(low, poly.top, high, channel.bottom)
+    low, high = max(channel.bottom, poly.bottom), min(channel.top, poly.top)
+    if side == "e":
+        return db.DBox(channel.right, low, poly.left, high)
+    return db.DBox(poly.right, low, channel.left, high)
+
+
 def clear_of(low, high, preferred, others, gap):
     """The point from low to high nearest to preferred that keeps gap from every other, or preferred when none does."""
     spots = [preferred] + [other + side * gap for other in others for side in (-1, 1)]
@@ -497,8 +533,9 @@ def build(devices, feedback):
     # bottom row under the tail: the n4 riser of M2 lands straight on the Mt pad it feeds
     m2.place(mt.pad("n4").center().x - m2.pad("n4").center().x, row2_top - m2.activ.height())
     md.place(m2.activ.left - ACTIV_GAP - md.activ.width(), row2_top - md.activ.height())
-    # M10 reaches past the strips, so the OUTD riser passes beside them and M11's gate, not over them
-    outd_x = strips.right + 0.2
+    # M10 reaches past the strips, so the OUTD riser passes beside them and M11's gate, not over them, and
+    # past the OUTA drop at the end of the input row
+    outd_x = max(strips.right + 0.2, m9.at("OUTA").x + RISER_GAP)
     m10.place(max(m2.activ.right + ACTIV_GAP, outd_x - m10.pad("OUTD").center().x), row2_top - m10.activ.height())
 
     # follower sink below the tie, its gate bridges facing the tie
@@ -556,7 +593,7 @@ def build(devices, feedback):
         "M8": m8.gate("n", beside(m8, m8.poly.left + 1.0)),
         "M9": m9.gate("n", beside(m9, m9.poly.center().x)),
         "M5": m5.gate("n", beside(m5, m5.poly.left + 3.6)),
-        "M7": m7.gate("n", beside(m7, m7.poly.right - 0.4)),
+        "M7": m7.gate("n", beside(m7, min(m5.poly.left + 3.6, m7.poly.right - 0.4))),
         "Mt": mt.gate("n", beside(mt, mt.poly.left + 1.5)),
         "M4": m4.gate("s", m4.poly.left + 0.25),
     }
@@ -565,7 +602,9 @@ def build(devices, feedback):
     spot = clear_of(m11.poly.left + 0.3, m11.poly.right - 0.3, m11.poly.left + 0.3, drops, 0.6)
     gates["M11"] = m11.gate("s", spot)
     # the IRESET riser runs down between the M8 source strap and the M5 and M7 gate risers
-    gates["M6"] = m6.gate("n", snap((m8.at("VSS").x + gates["M5"].x) / 2))
+    risers = (m8.at("VSS").x, gates["M5"].x, gates["M7"].x, riser)
+    middle = snap((m8.at("VSS").x + min(gates["M5"].x, gates["M7"].x)) / 2)
+    gates["M6"] = m6.gate("n", clear_of(m6.poly.left + 0.3, m6.poly.right - 0.3, middle, risers, RISER_GAP))
 
     # Mf and Mc share one poly contact in the gap between them
     span = (max(mf.channel.left, mc.channel.left), min(mf.channel.right, mc.channel.right))
