@@ -38,7 +38,7 @@ Every step is a subcommand of `cochargesizer`, and `cochargesizer SUBCOMMAND --h
 | `cochargesizer size [BLOCK]` | sizes a block by an Optuna study over its `search.toml` (see "Sizing a block"); `--apply N` copies trial N's point into its `sizes.toml` |
 | `cochargesizer study` | reruns the study of the n2 node (`study/n2_stage.py`) and rewrites its table in `study/n2_stage.rst` |
 
-Every module also runs on its own as `python3 -m cochargesizer.MODULE`, and the study as `python3 study/n2_stage.py`; `python3 study/layout_figures.py OLD.csv NEW.csv` tabulates the figures of two sign-off runs.
+Every module also runs on its own as `python3 -m cochargesizer.MODULE`, and the study as `python3 study/n2_stage.py`; `python3 study/layout_figures.py OLD.csv NEW.csv` tabulates the figures of two sign-off runs. `python3 study/resized.py --hand A.csv [ENDS.csv] --study B.csv [ENDS.csv]` sets two designs side by side at every corner and leakage end, from the values.csv files of their sign-off runs and of `signoff sim` at the leakage ends, with each bounded row's least margin.
 
 `make netlist` writes `build/pixel_fe/pixel_fe.spice` (the LVS schematic), `build/pixel_fe/pixel_fe_prelayout.spice` (the same with Cf and the wiring estimate) and `build/pixel_fe/pixel_fe_sizes.spice` from `blocks/pixel_fe/sizes.toml` by `cochargesizer netlist`, and `make gds` draws `build/pixel_fe/pixel_fe.gds` from the same file by `cochargesizer layout`. The sizes file is checked whole before anything is written, with Cf's drawn length held within 2 % of `cf_ff` by Magic's sidewall rule, and every netlist, table and GDS is renamed into place only once it is complete, so a failed step leaves the previous output as it was. `make signoff` runs the sign-off on both. `make study` runs `cochargesizer study`. `make scurve TRIALS=200 CORNERS="tt ff_hot" WORKERS=8` runs the long S-curve by `cochargesizer scurve --every-corner`, 200 trials a charge, on the extracted netlist of the last sign-off run, with up to WORKERS ngspice runs at once, and draws the curves into `runs/scurve/scurves.svg`.
 
