@@ -707,7 +707,9 @@ def build(devices, feedback):
     draw.square("via1", inner, bottom + END, CUT)
     draw.square("metal1", inner, bottom + END, 0.3)
     draw.rect("metal2", inner - WIRE / 2, bottom, inner + WIRE / 2, bottom + feedback["length_um"])
-    draw.rect("metal2", outer - WIRE / 2, bottom, outer + WIRE / 2, outa_y + END)
+    # the OUTA finger runs at least as far as the IN finger, past the OUTA line where the cell is low, so that
+    # every um of length_um faces OUTA
+    draw.rect("metal2", outer - WIRE / 2, bottom, outer + WIRE / 2, max(outa_y + END, snap(bottom + feedback["length_um"])))
     draw.via2(outer, outa_y)
     ends.append(outer)
     draw.line(outa_y, min(ends) - END, max(ends) + END)
