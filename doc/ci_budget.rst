@@ -118,3 +118,5 @@ A trial of ``cochargesizer size pixel_fe`` runs at tt the quiescent, equilibrium
      - 74 of 150
 
 The study of 150 trials took 7040 s of ngspice CPU and 45 minutes of trial wall time on 3 workers. ``make mc`` takes about 4 s of ngspice CPU a sample at tt on the extracted netlist (1592 s for 400 samples, run of 2026-12-24 on 52b78b1). CI's tests run a study of three trials on two workers and the first two of them again on one (``tests/test_optimise.py``): 39 s and 48 s of wall time, and 7 s for the trial whose deck fails, held to two cores with ``taskset -c 2,3`` on 2026-12-23.
+
+``tests/test_mc.py`` runs four samples of the threshold bench at tt and three quiescent runs, about 20 s of wall time on one core, and ``tests/test_optimise_postgres.py`` starts a PostgreSQL server on loopback and runs two worker processes on the toy block, about 10 s (runs of 2026-12-24). The CI run of 2026-12-24 on a050535, with the other cores loaded by sign-off runs, took 1202 s for pytest on two cores.

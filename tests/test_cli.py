@@ -23,6 +23,7 @@ OWN = {
     "area": ["-m", "cochargesizer.area"],
     "scurve": ["-m", "cochargesizer.noise"],
     "scurve-fit": ["-m", "cochargesizer.scurve"],
+    "mc": ["-m", "cochargesizer.mc"],
     "static-noise": ["-m", "cochargesizer.static_noise"],
     "coupling": ["-m", "cochargesizer.coupling"],
     "size": ["-m", "cochargesizer.optimise"],
