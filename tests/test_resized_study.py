@@ -38,9 +38,18 @@ def test_least_margin_first_whichever_design_holds_it():
     assert [entry[1] for entry in resized.margins(study, hand, limits)] == ["current", "enc"]
 
 
-def test_point_drops_the_supply_only():
+def test_point_drops_the_supply_and_the_statistic():
     assert resized.point("tt vdd=1.2") == "tt"
     assert resized.point("ff_hot ileak=0.05p vdd=1.2") == "ff_hot ileak=0.05p"
+    assert resized.point("ss_cold ileak=0.5p, sigma of 40 samples") == "ss_cold ileak=0.5p"
+
+
+def test_margins_come_from_the_sign_off_runs_alone():
+    limits = {"threshold": (100, 250, False)}
+    signed = ({("threshold", "tt"): 170.0}, {("threshold", "tt"): 160.0})
+    every = ({("threshold", "tt"): 170.0, ("threshold", "ff_hot ileak=0.05p"): 260.0}, signed[1])
+    text = resized.document(*every, ("a", "b"), limits, "two runs", signed)
+    assert "260" in text.split("Least margin")[0] and "260" not in text.split("Least margin")[1]
 
 
 @pytest.mark.parametrize("case", ["resized_garbled.csv", "resized_no_where.csv", "no_such_file.csv"])
