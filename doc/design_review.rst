@@ -259,3 +259,19 @@ The second review of the plan listed three cases. Each is entered here in brief.
      - OUTD has no defined load, so the delay and threshold do not hold for a real pixel.
      - OUTD drives at most 3 fF, in the port table of "Pixel front-end" and in every transient deck.
      - ``Cload`` in ``blocks/pixel_fe/benches/testbench.spice``; goal ``hd_delay``
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 28 28
+
+   * - No.
+     - Case
+     - Answer
+     - Covered by
+   * - 1
+     - One ``sg13g2_inv_1`` and its wire on OUTD exceed 3 fF, and the threshold fails 250 e- at ff_hot, 0.05 pA.
+     - The port table bounds OUTD's load at 3 fF and ties IBIASN and the folding current to M0.
+     - ``Cload``

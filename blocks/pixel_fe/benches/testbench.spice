@@ -17,7 +17,7 @@ Cinj pulse in {cinj}
 * Cf moved by a fraction of its design value, for the spread of the drawn coupling
 Cdelta outa in {cf_delta * cf_design}
 
-* OUTD drives one sg13g2_inv_1 and its wire
+* load on OUTD, at most 3 fF in all
 Cload outd 0 3f
 
 * the default gmin of 1e-12 S would carry a picoampere at 1 V
